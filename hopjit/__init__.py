@@ -1,0 +1,1 @@
+"""hopjit measurement and model code"""

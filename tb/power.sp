@@ -1,0 +1,121 @@
+hopjit power at 100 MHz
+.include $ROOT/tb/clocks.inc
+.include $ROOT/spice/hopjit_htree.spice
+.include $ROOT/spice/hopjit_core.spice
+.include $ROOT/spice/hopjit_top.spice
+
+* supplies, one source a domain
+vdda vdda 0 {vdd}
+vddc vddc 0 {vdd}
+
+* clocks, clk_in dithered by a few ps around the lead
+vref refsrc 0 pulse(0 {vdd} 2n {edge_ps*1p} {edge_ps*1p} {period_ns*0.5n-edge_ps*1p} {period_ns*1n})
+rref refsrc clk_ref {source_ohm}
+vin insrc 0 pwl(
++ 0 0
++ {2n-lead_ps*1p+0p} 0 {2n-lead_ps*1p+0p+edge_ps*1p} {vdd} {2n-lead_ps*1p+0p+5n} {vdd} {2n-lead_ps*1p+0p+5n+edge_ps*1p} 0
++ {12n-lead_ps*1p+7p} 0 {12n-lead_ps*1p+7p+edge_ps*1p} {vdd} {12n-lead_ps*1p+7p+5n} {vdd} {12n-lead_ps*1p+7p+5n+edge_ps*1p} 0
++ {22n-lead_ps*1p+-13p} 0 {22n-lead_ps*1p+-13p+edge_ps*1p} {vdd} {22n-lead_ps*1p+-13p+5n} {vdd} {22n-lead_ps*1p+-13p+5n+edge_ps*1p} 0
++ {32n-lead_ps*1p+21p} 0 {32n-lead_ps*1p+21p+edge_ps*1p} {vdd} {32n-lead_ps*1p+21p+5n} {vdd} {32n-lead_ps*1p+21p+5n+edge_ps*1p} 0
++ {42n-lead_ps*1p+-5p} 0 {42n-lead_ps*1p+-5p+edge_ps*1p} {vdd} {42n-lead_ps*1p+-5p+5n} {vdd} {42n-lead_ps*1p+-5p+5n+edge_ps*1p} 0
++ {52n-lead_ps*1p+11p} 0 {52n-lead_ps*1p+11p+edge_ps*1p} {vdd} {52n-lead_ps*1p+11p+5n} {vdd} {52n-lead_ps*1p+11p+5n+edge_ps*1p} 0
++ {62n-lead_ps*1p+-17p} 0 {62n-lead_ps*1p+-17p+edge_ps*1p} {vdd} {62n-lead_ps*1p+-17p+5n} {vdd} {62n-lead_ps*1p+-17p+5n+edge_ps*1p} 0
++ {72n-lead_ps*1p+3p} 0 {72n-lead_ps*1p+3p+edge_ps*1p} {vdd} {72n-lead_ps*1p+3p+5n} {vdd} {72n-lead_ps*1p+3p+5n+edge_ps*1p} 0
++ {82n-lead_ps*1p+-9p} 0 {82n-lead_ps*1p+-9p+edge_ps*1p} {vdd} {82n-lead_ps*1p+-9p+5n} {vdd} {82n-lead_ps*1p+-9p+5n+edge_ps*1p} 0)
+rin insrc clk_in {source_ohm}
+
+* trim at mid-scale
+vtrimhi trimhi 0 {vdd}
+rtrim4 trimhi trim4 1k
+rtrim3 0 trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+
+xtop clk_ref clk_in trim0 trim1 trim2 trim3 trim4 clk_adc clk_cnt q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 vdda vddc 0 hopjit_top
+
+* loads: ADC sampler, counter clock tree, counter capture pins
+cadc clk_adc 0 20f
+ccnt clk_cnt 0 20f
+cq0 q0 0 1.55f
+cq1 q1 0 1.55f
+cq2 q2 0 1.55f
+cq3 q3 0 1.55f
+cq4 q4 0 1.55f
+cq5 q5 0 1.55f
+cq6 q6 0 1.55f
+cq7 q7 0 1.55f
+cq8 q8 0 1.55f
+cq9 q9 0 1.55f
+cq10 q10 0 1.55f
+cq11 q11 0 1.55f
+cq12 q12 0 1.55f
+cq13 q13 0 1.55f
+cq14 q14 0 1.55f
+cq15 q15 0 1.55f
+cq16 q16 0 1.55f
+cq17 q17 0 1.55f
+cq18 q18 0 1.55f
+cq19 q19 0 1.55f
+cq20 q20 0 1.55f
+cq21 q21 0 1.55f
+cq22 q22 0 1.55f
+cq23 q23 0 1.55f
+cq24 q24 0 1.55f
+cq25 q25 0 1.55f
+cq26 q26 0 1.55f
+cq27 q27 0 1.55f
+cq28 q28 0 1.55f
+cq29 q29 0 1.55f
+cq30 q30 0 1.55f
+cq31 q31 0 1.55f
+cq32 q32 0 1.55f
+cq33 q33 0 1.55f
+cq34 q34 0 1.55f
+cq35 q35 0 1.55f
+cq36 q36 0 1.55f
+cq37 q37 0 1.55f
+cq38 q38 0 1.55f
+cq39 q39 0 1.55f
+cq40 q40 0 1.55f
+cq41 q41 0 1.55f
+cq42 q42 0 1.55f
+cq43 q43 0 1.55f
+cq44 q44 0 1.55f
+cq45 q45 0 1.55f
+cq46 q46 0 1.55f
+cq47 q47 0 1.55f
+cq48 q48 0 1.55f
+cq49 q49 0 1.55f
+cq50 q50 0 1.55f
+cq51 q51 0 1.55f
+cq52 q52 0 1.55f
+cq53 q53 0 1.55f
+cq54 q54 0 1.55f
+cq55 q55 0 1.55f
+cq56 q56 0 1.55f
+cq57 q57 0 1.55f
+cq58 q58 0 1.55f
+cq59 q59 0 1.55f
+cq60 q60 0 1.55f
+cq61 q61 0 1.55f
+cq62 q62 0 1.55f
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save i(vdda) i(vddc) v(vdda) v(clk_ref)
+tran 10p 92n 0 50p
+
+* average over eight whole cycles after the first
+meas tran ia avg i(vdda) from=12n to=92n
+meas tran ic avg i(vddc) from=12n to=92n
+let supply = v(vdda)[0]
+let vdda_mw = -ia * supply * 1e3
+let vddc_mw = -ic * supply * 1e3
+let total_mw = vdda_mw + vddc_mw
+echo "vdda_mw = $&vdda_mw"
+echo "vddc_mw = $&vddc_mw"
+echo "total_mw = $&total_mw"
+.endc
+.end
