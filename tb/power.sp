@@ -101,11 +101,11 @@ cq60 q60 0 1.55f
 cq61 q61 0 1.55f
 cq62 q62 0 1.55f
 
-.option method=gear reltol=1e-4
+.option method=gear
 .control
 set num_threads=1
 save i(vdda) i(vddc) v(vdda) v(clk_ref)
-tran 10p 92n 0 50p
+tran 10p 92n 0 500p
 
 * average over eight whole cycles after the first
 meas tran ia avg i(vdda) from=12n to=92n

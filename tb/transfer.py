@@ -86,7 +86,8 @@ cadc clk_adc 0 20f
 ccnt clk_cnt 0 20f
 
 * counter and trim search, one Icarus instance through d_cosim
-vrst rstsrc 0 pwl(0 0 {RESET_NS * 1e-9:.4e} 0 {RESET_NS * 1e-9 + 50e-12:.4e} {vdd})
+* Reset falls after time 0, because Icarus sees no negedge of a reset that starts low and the registers stay unknown.
+vrst rstsrc 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 {RESET_NS * 1e-9:.4e} 0 {RESET_NS * 1e-9 + 50e-12:.4e} {vdd})
 {cosim.bridges(vdd)}
 abridge_in [clk_cnt rstsrc {qs}] [dclk drst {digital_q}] adc_in
 {cosim.logic_instance(build / "hopjit_logic.vvp")}
@@ -95,11 +96,11 @@ abridge_out [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dtrim0 dtrim1 dtrim2 dtri
 {chr(10).join(f"ccode{bit} code{bit} 0 1f" for bit in range(6))}
 cdone done 0 1f
 
-.option method=gear reltol=1e-4
+.option method=gear
 .control
 set num_threads=1
 save v(clk_ref) v(clk_in) v(clk_cnt) {" ".join(f"v(q{index})" for index in range(COUNTED))} {" ".join(f"v(code{bit})" for bit in range(6))} {" ".join(f"v(trim{bit})" for bit in range(5))} v(done) {leaves} i(vdda) i(vddc)
-tran 10p {stop:.6e} 0 20p
+tran 10p {stop:.6e} 0 200p
 set filetype=binary
 write transfer.raw
 rusage all
@@ -147,6 +148,9 @@ def analyse(raw, clocks, vdd):
                  - measure.edge_in_window(time, raw[f"v(xtop.xcore.lr{index})"], level, *window) for index in range(64)]
         td.append(np.mean(pairs))
     td = np.array(td)
+
+    if trims[0] != 16:
+        raise measure.MeasureError(f"the trim search logic holds {trims[0]} after its first capture, not 16: it never left reset")
 
     search = slice(0, SEARCH_CYCLES)
     sweep = slice(SEARCH_CYCLES, SEARCH_CYCLES + len(SKEWS_PS))

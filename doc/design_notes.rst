@@ -1,0 +1,43 @@
+Design notes
+============
+
+Each entry is a failure met while the design was built, with its cause and the fix that the design now carries.
+
+Counter and co-simulation
+-------------------------
+
+Wide ports read as unknown
+   The code read 31.5 with every output bit unknown. ngspice's Icarus shim moves each port as one 32-bit word, so the 63-bit decision port never arrived. The co-simulation top splits q into two ports (``tb/hopjit_cosim.sv``), and the netlist order of the nodes is unchanged.
+
+Two Icarus instances crash ngspice
+   A deck with one d_cosim instance for the counter and one for the trim search stopped with a segmentation fault. Icarus runs once per ngspice process, so both modules sit in one top (``hopjit_logic_cosim``).
+
+Outputs one nanosecond late
+   d_cosim has an output delay of its own, which defaults to 1 ns, and dac_bridge has no delay setting. The model sets ``delay=10p``.
+
+Measures failed on a vector named like a node
+   A control vector named ``done``, the same as a digital node, made its measures fail with "out of interval". Control vectors now have names that no node has.
+
+Delay buffer and bias
+---------------------
+
+Switched MIM trim went negative
+   With MIM capacitors behind series nMOS switches, the floating bottom plate dipped to -0.5 V on the falling ramp and turned the off switch on in reverse. The trim loads are now nMOS gates whose source and drain plate is driven by a small inverter for each bit, so no node floats.
+
+Ramp node unfinished at ff_hot
+   With a pMOS starving ratio of 2.25 the ramp node did not finish rising at ff_hot and trim 31, so the next edge came early. The ratio was raised to 9.
+
+Bias lost regulation at ss_cold
+   Below 0.97 V at ss_cold the bias loop lost regulation and a separate vbp diode branch collapsed, so the 100 us ramp settled in 5.12 us. A wider follower and reference, with vbp taken from the mirror gate, bring it to 2.48 us.
+
+Delay at the centre code above its target
+   The delay buffer takes 150 ps at trim 16 at tt, above the 100 ps target of the plan. The lead is a fixed time, so the delay at trim 0 at ss_cold (126 ps) must stay 15 ps under the typical delay at trim 16. With the starving devices fully on, trim 0 at ss_cold still took about 105 ps with this input stage, load and trim, so one starved stage and a bias whose current rises at the cold corner were kept. A bias that follows inverter drive needs a 6.3 ps LSB to reach at ff_hot, which becomes 9 ps at ss_cold, over the 8 ps limit.
+
+Benches
+-------
+
+Deck parameters inside .control
+   ngspice can't read deck parameters in ``.control`` ("RHS vdd/2 invalid"). The benches take the supply from a node (``v(vdda)``) or pass values in with ``.csparam``.
+
+Vectors lost across analyses
+   Vectors made before a ``tran`` disappear from the new plot, so worst-case values across analyses are carried in ``set`` variables.
