@@ -33,6 +33,18 @@ Bias lost regulation at ss_cold
 Delay at the centre code above its target
    The delay buffer takes 150 ps at trim 16 at tt, above the 100 ps target of the plan. The lead is a fixed time, so the delay at trim 0 at ss_cold (126 ps) must stay 15 ps under the typical delay at trim 16. With the starving devices fully on, trim 0 at ss_cold still took about 105 ps with this input stage, load and trim, so one starved stage and a bias whose current rises at the cold corner were kept. A bias that follows inverter drive needs a 6.3 ps LSB to reach at ff_hot, which becomes 9 ps at ss_cold, over the 8 ps limit.
 
+Whole circuit
+-------------
+
+Trim search never left reset
+   The first whole-circuit run held trim at 0 and found no comparator set in any cycle. Icarus sees no negedge of a reset that is already low at time 0, so the search and counter registers stayed unknown and the outputs never moved. The bench now starts rst_n high and pulls it low after time 0, and the analysis fails when the search logic does not hold 16 after its first capture.
+
+Lead taken from the delay buffer alone
+   The bench lead was first set to the delay buffer's own delay at trim 16. In the whole circuit the sampling path and the reference path do not differ by exactly that delay, because the buffer's output edge differs from the receiver's and the comparators load each leaf differently as td changes (about 10 ps over the sweep). The lead is set from the whole circuit, and the trim bench judges the reach from the buffer delay that the lead asks for.
+
+Sparse refactored at ss_cold
+   Every whole-circuit bench ran about ten times slower at ss_cold than at tt with the same number of iterations. The Sparse solver spent 90% of the run refactoring the matrix, because the nodes that only off devices touch have almost no conductance at -40 C. The benches now use KLU, which gave the same figures in a tenth of the time. KLU is kept out of .noise runs, which it breaks.
+
 Benches
 -------
 

@@ -65,5 +65,5 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - C4
      - The code centres only because the bench leads clk_in by the typical delay of the delay buffer, which no port description tells the user. With aligned edges the code sits at 63 for every trim.
      - serious
-     - The port table gives the lead that clk_in needs over clk_ref and its tolerance, taken from the trim's reach at all corners.
-     - trim bench (reach at three corners). A trim search at both ends of the tolerance on the whole circuit is pending.
+     - The port table gives the lead that clk_in needs over clk_ref and its range, taken from the trim's reach at all corners with 15 ps left for path mismatch.
+     - lead bench, a trim search on the whole circuit at both ends of the range at every corner (``lead_failures``), and the trim bench's reach rows.

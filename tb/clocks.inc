@@ -1,10 +1,14 @@
 * hopjit bench clocks
 
-* clk_in leads clk_ref by the lead that centres the code at trim 16 at tt (transfer bench)
-.param lead_ps=141
+* clk_in leads clk_ref so that the trim's reach is balanced over the corners (lead bench)
+.param lead_ps=165
 .param period_ns=10
 .param edge_ps=50
 .param source_ohm=100
 
-* delay buffer alone at trim 16 at tt (trim bench), the centre its reach is judged from
-.param vdb_centre_ps=151
+* delay buffer alone at the trim that the lead asks for at tt (trim bench), about 11 ps under the lead
+.param vdb_centre_ps=154
+
+* range of lead that the trim can centre at every corner with 15 ps left for path mismatch
+.param lead_min_ps=152
+.param lead_max_ps=187

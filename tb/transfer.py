@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""hopjit transfer bench"""
+"""hopjit transfer and lead benches"""
 
 import os
 import pathlib
@@ -26,7 +26,7 @@ def clock_params():
     """The constants of tb/clocks.inc, so that decks and this script share one lead."""
     text = (ROOT / "tb" / "clocks.inc").read_text()
     params = dict(re.findall(r"(?m)^\.param\s+(\w+)\s*=\s*([-\d.eE+]+)", text))
-    needed = ("lead_ps", "period_ns", "edge_ps", "source_ohm")
+    needed = ("lead_ps", "lead_min_ps", "lead_max_ps", "period_ns", "edge_ps", "source_ohm")
     if any(name not in params for name in needed):
         raise SystemExit(f"tb/clocks.inc lacks one of {needed}")
     return {name: float(params[name]) for name in needed}
@@ -40,27 +40,44 @@ def pwl(edges, vdd, edge):
     return " ".join(points)
 
 
-def schedule(clocks):
-    """Rising edge of clk_ref and external skew for each cycle."""
+def schedule(clocks, mode):
+    """Rising edge of clk_ref, advance of clk_in and search starts, cycle by cycle."""
     period = clocks["period_ns"] * 1e-9
-    cycles = SEARCH_CYCLES + len(SKEWS_PS) + 1
-    skews = [0.0] * SEARCH_CYCLES + [skew * 1e-12 for skew in SKEWS_PS] + [0.0]
-    rises = [FIRST_EDGE_NS * 1e-9 + cycle * period for cycle in range(cycles)]
-    return rises, skews, period
+    lead = clocks["lead_ps"] * 1e-12
+    if mode == "transfer":
+        advances = [lead] * SEARCH_CYCLES + [lead - skew * 1e-12 for skew in SKEWS_PS] + [lead]
+        searches = [0]
+    elif mode == "lead":
+        advances = [clocks["lead_min_ps"] * 1e-12] * SEARCH_CYCLES + [clocks["lead_max_ps"] * 1e-12] * SEARCH_CYCLES
+        searches = [0, SEARCH_CYCLES]
+    else:
+        raise SystemExit(f"unknown mode {mode}: transfer or lead")
+    rises = [FIRST_EDGE_NS * 1e-9 + cycle * period for cycle in range(len(advances))]
+    return rises, advances, searches, period
 
 
-def deck(clocks, vdd, header, netlist):
-    rises, skews, period = schedule(clocks)
-    edge, lead, half = clocks["edge_ps"] * 1e-12, clocks["lead_ps"] * 1e-12, period / 2
+def reset_pwl(rises, searches, vdd):
+    """rst_n low before each search; it starts high because Icarus sees no negedge of a reset that starts low."""
+    points = [f"0 {vdd}"]
+    for start in searches:
+        low = rises[start] - FIRST_EDGE_NS * 1e-9 + 0.2e-9
+        high = rises[start] - FIRST_EDGE_NS * 1e-9 + RESET_NS * 1e-9
+        points += [f"{low:.6e} {vdd}", f"{low + 50e-12:.6e} 0", f"{high:.6e} 0", f"{high + 50e-12:.6e} {vdd}"]
+    return " ".join(points)
+
+
+def deck(clocks, vdd, header, netlist, mode):
+    rises, advances, searches, period = schedule(clocks, mode)
+    edge, half = clocks["edge_ps"] * 1e-12, period / 2
     reference = pwl([(rise, rise + half) for rise in rises], vdd, edge)
-    sampling = pwl([(rise - lead + skew, rise - lead + skew + half) for rise, skew in zip(rises, skews)], vdd, edge)
+    sampling = pwl([(rise - advance, rise - advance + half) for rise, advance in zip(rises, advances)], vdd, edge)
     stop = rises[-1] + period
     qs = " ".join(f"q{index}" for index in range(COUNTED))
     digital_q = " ".join(f"dq{index}" for index in range(COUNTED))
-    leaves = " ".join(f"v(xtop.xcore.lr{index}) v(xtop.xcore.ls{index})" for index in range(64))
+    leaves = " ".join(f"v(xtop.xcore.lr{index}) v(xtop.xcore.ls{index})" for index in range(64)) if mode == "transfer" else ""
     spice = ROOT / "spice"
     build = ROOT / "build" / "rtl"
-    return f"""hopjit transfer
+    return f"""hopjit {mode}
 .include {header}
 .include {netlist}
 .include {spice}/hopjit_htree.spice
@@ -86,8 +103,7 @@ cadc clk_adc 0 20f
 ccnt clk_cnt 0 20f
 
 * counter and trim search, one Icarus instance through d_cosim
-* Reset falls after time 0, because Icarus sees no negedge of a reset that starts low and the registers stay unknown.
-vrst rstsrc 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 {RESET_NS * 1e-9:.4e} 0 {RESET_NS * 1e-9 + 50e-12:.4e} {vdd})
+vrst rstsrc 0 pwl({reset_pwl(rises, searches, vdd)})
 {cosim.bridges(vdd)}
 abridge_in [clk_cnt rstsrc {qs}] [dclk drst {digital_q}] adc_in
 {cosim.logic_instance(build / "hopjit_logic.vvp")}
@@ -102,7 +118,7 @@ set num_threads=1
 save v(clk_ref) v(clk_in) v(clk_cnt) {" ".join(f"v(q{index})" for index in range(COUNTED))} {" ".join(f"v(code{bit})" for bit in range(6))} {" ".join(f"v(trim{bit})" for bit in range(5))} v(done) {leaves} i(vdda) i(vddc)
 tran 10p {stop:.6e} 0 200p
 set filetype=binary
-write transfer.raw
+write {mode}.raw
 rusage all
 quit
 .endc
@@ -110,9 +126,27 @@ quit
 """
 
 
-def analyse(raw, clocks, vdd):
-    """Figures from the transfer waveforms."""
-    rises, skews, period = schedule(clocks)
+def read_bus(raw, name, width, times, vdd):
+    """Integer value of a bus read on its analog nodes at the given times."""
+    bits = np.array([measure.logic_levels(measure.sample(raw["time"], raw[f"v({name}{bit})"], times), vdd) for bit in range(width)])
+    return (bits * (1 << np.arange(width))[:, None]).sum(axis=0)
+
+
+def search(trims, counts, start):
+    """Trials and result of the search that starts at cycle start; trims[k] is the trim held after capture k."""
+    if trims[start] != 16:
+        raise measure.MeasureError(f"the trim search logic holds {trims[start]} after its first capture, not 16: it never left reset")
+    trials = np.concatenate([[16], trims[start:start + SEARCH_CYCLES - 1]])
+    found = counts[start:start + SEARCH_CYCLES]
+    trim, centre_code = measure.search_result(list(trials[6:8]), list(found[6:8]))
+    if trims[start + SEARCH_CYCLES - 1] != trim:
+        raise measure.MeasureError(f"the trim search logic chose {trims[start + SEARCH_CYCLES - 1]}, the recorded counts give {trim}")
+    return int(trim), int(centre_code), [int(value) for value in trials], [int(value) for value in found]
+
+
+def analyse(raw, clocks, vdd, mode):
+    """Figures from the waveforms."""
+    rises, advances, searches, period = schedule(clocks, mode)
     time = raw["time"]
     level = vdd / 2
 
@@ -128,17 +162,18 @@ def analyse(raw, clocks, vdd):
     counts = q_at_capture.sum(axis=0)
     held = np.any(q_at_capture != q_late, axis=0)
 
-    # counter output, one cycle behind
-    code_reads = captures[1:] + 1e-9
-    code_bits = np.array([measure.logic_levels(measure.sample(time, raw[f"v(code{bit})"], code_reads), vdd) for bit in range(6)])
-    codes = (code_bits * (1 << np.arange(6))[:, None]).sum(axis=0)
+    # counter output one cycle behind, and the trim held after each capture
+    codes = read_bus(raw, "code", 6, captures[1:] + 1e-9, vdd)
     counter_errors = int(np.sum(codes != counts[:-1]))
+    trims = read_bus(raw, "trim", 5, captures + 2e-9, vdd)
+    results = [search(trims, counts, start) for start in searches]
 
-    # trim at each capture
-    trim_reads = captures + 2e-9
-    trim_bits = np.array([measure.logic_levels(measure.sample(time, raw[f"v(trim{bit})"], trim_reads), vdd) for bit in range(5)])
-    trims = (trim_bits * (1 << np.arange(5))[:, None]).sum(axis=0)
-    trial_trims = np.concatenate([[16], trims[:-1]])
+    if mode == "lead":
+        figures = {}
+        for name, (trim, centre_code, trials, found) in zip(("short", "long"), results):
+            figures |= {f"trim_{name}": trim, f"centre_code_{name}": centre_code, f"trials_{name}": list(zip(trials, found))}
+        figures["lead_failures"] = sum(measure.search_failed(trim, centre_code) for trim, centre_code, *_ in results)
+        return figures
 
     # td at the array inputs, mean over the 64 leaf pairs
     td = []
@@ -149,18 +184,14 @@ def analyse(raw, clocks, vdd):
         td.append(np.mean(pairs))
     td = np.array(td)
 
-    if trims[0] != 16:
-        raise measure.MeasureError(f"the trim search logic holds {trims[0]} after its first capture, not 16: it never left reset")
-
-    search = slice(0, SEARCH_CYCLES)
+    trim, centre_code, trials, found = results[0]
     sweep = slice(SEARCH_CYCLES, SEARCH_CYCLES + len(SKEWS_PS))
-    trim, centre_code = measure.search_result(list(trial_trims[6:8]), list(counts[6:8]))
-    if trims[SEARCH_CYCLES - 1] != trim or np.any(trial_trims[sweep] != trim):
-        raise measure.MeasureError(f"the trim search logic held {trims[SEARCH_CYCLES - 1]}, the recorded counts give {trim}")
+    if np.any(trims[SEARCH_CYCLES - 1:SEARCH_CYCLES - 1 + len(SKEWS_PS)] != trim):
+        raise measure.MeasureError(f"the trim moved during the sweep from {trim}")
     sweep_codes = counts[sweep]
     return {
-        "trim": int(trim),
-        "centre_code": int(centre_code),
+        "trim": trim,
+        "centre_code": centre_code,
         "centre_td_ps": float(td[SEARCH_CYCLES - 1] * 1e12),
         "code_span": measure.code_span(sweep_codes),
         "code_decreases": measure.code_decreases(sweep_codes) + int(held[sweep].sum()),
@@ -168,36 +199,39 @@ def analyse(raw, clocks, vdd):
         "counter_errors": counter_errors,
         "td_first_ps": float(td[sweep][0] * 1e12),
         "td_last_ps": float(td[sweep][-1] * 1e12),
-        "search_trims": [int(value) for value in trial_trims[search]],
-        "search_counts": [int(value) for value in counts[search]],
-        "sweep_td_ps": [float(value * 1e12) for value in td[sweep]],
-        "sweep_codes": [int(value) for value in sweep_codes],
+        "trials": list(zip(trials, found)),
+        "sweep": list(zip(SKEWS_PS, td[sweep] * 1e12, sweep_codes)),
     }
 
 
 def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else "transfer"
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     clocks = clock_params()
     if not (ROOT / "build" / "rtl" / "hopjit_logic.vvp").exists():
         raise SystemExit("build/rtl/hopjit_logic.vvp is missing: run make rtl")
-    print(f"transfer: corner {os.environ.get('SIGNOFF_CORNER')} seed {os.environ.get('SIGNOFF_SEED')} vdd {vdd}", file=sys.stderr)
-    (folder / "transfer.sp").write_text(deck(clocks, vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-    with open(folder / "transfer.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "transfer.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "transfer.log").read_text(errors="replace")
+    print(f"{mode}: corner {os.environ.get('SIGNOFF_CORNER')} seed {os.environ.get('SIGNOFF_SEED')} vdd {vdd}", file=sys.stderr)
+    (folder / f"{mode}.sp").write_text(deck(clocks, vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], mode))
+    print("running ngspice", file=sys.stderr)
+    with open(folder / f"{mode}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{mode}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{mode}.log").read_text(errors="replace")
     cosim.check_cosim_log(text)
     if done.returncode:
-        raise SystemExit(f"ngspice exited with {done.returncode}; see {folder}/transfer.log")
-    raw = rawfile.read(folder / "transfer.raw")
-    figures = analyse(raw, clocks, vdd)
-    for cycle, (trim, count) in enumerate(zip(figures.pop("search_trims"), figures.pop("search_counts"))):
-        print(f"search cycle {cycle}: trim {trim} count {count}", file=sys.stderr)
-    for skew, td, code in zip(SKEWS_PS, figures.pop("sweep_td_ps"), figures.pop("sweep_codes")):
+        raise SystemExit(f"ngspice exited with {done.returncode}; see {folder}/{mode}.log")
+    raw = rawfile.read(folder / f"{mode}.raw")
+    figures = analyse(raw, clocks, vdd, mode)
+
+    # report the search and the sweep, then the figures
+    for key in [key for key in figures if key.startswith("trials")]:
+        for cycle, (trim, count) in enumerate(figures.pop(key)):
+            print(f"{key} cycle {cycle}: trim {trim} count {count}", file=sys.stderr)
+    for skew, td, code in figures.pop("sweep", []):
         print(f"sweep skew {skew:+d} ps: td {td:+.2f} ps code {code}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value}")
-    if measure.search_failed(figures["trim"], figures["centre_code"]):
+    if mode == "transfer" and measure.search_failed(figures["trim"], figures["centre_code"]):
         raise SystemExit(f"trim search ended on {figures['trim']} with code {figures['centre_code']}: the delay buffer cannot centre the code")
 
 

@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+"""hopjit transfer plot"""
+# Draws code against td from the transfer bench logs of a signoff run into doc/transfer.png.
+
+import pathlib
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+SWEEP = re.compile(r"^sweep skew ([-+]\d+) ps: td ([-+\d.]+) ps code (\d+)$", re.M)
+
+
+def main():
+    runs = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/hopjit/spec/transfer")
+    output = pathlib.Path(sys.argv[2] if len(sys.argv) > 2 else "doc/transfer.png")
+    logs = sorted(runs.glob("*/command.log"))
+    if not logs:
+        raise SystemExit(f"no transfer logs under {runs}")
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    for log in logs:
+        points = SWEEP.findall(log.read_text())
+        if len(points) != 21:
+            raise SystemExit(f"{log}: {len(points)} sweep lines, 21 expected")
+        td = [float(value) for _, value, _ in points]
+        code = [int(value) for _, _, value in points]
+        axes.plot(td, code, marker=".", label=log.parent.name.replace("_sample_", " sample "))
+        print(f"plotted {log.parent.name}")
+
+    # label the axes
+    axes.set_xlabel("td at the array inputs (ps)")
+    axes.set_ylabel("code")
+    axes.set_ylim(-2, 65)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"wrote {output}")
+
+
+if __name__ == "__main__":
+    main()
