@@ -18,6 +18,18 @@ Outputs one nanosecond late
 Measures failed on a vector named like a node
    A control vector named ``done``, the same as a digital node, made its measures fail with "out of interval". Control vectors now have names that no node has.
 
+Comparator and leaf buffer
+--------------------------
+
+Leaf edge too fast
+   The first leaf buffer (0.6/0.3 um) gave a 57 ps rise, outside the 80 to 120 ps range, because it only followed the root driver's edge. A long, narrow pMOS (0.15/0.24 um) sets the rise from its own current, which stays between 101 and 117 ps over the corners and keeps the offset sigma within a factor of 1.41 between corners.
+
+Set-reset latch at mid-rail
+   The operating point alone left the NOR latch at mid-rail (q = 0.61 V). The comparator benches give q and the clock nets an initial condition, which names no internal node and so also serves an extracted netlist.
+
+History-dependent offset
+   A NAND latch placed straight on the StrongARM outputs moved the offset by 7.6 ps between a previous 0 and a previous 1 at tt. Matched inverters between the outputs and a NOR latch bring it to 0.01 ps.
+
 Delay buffer and bias
 ---------------------
 
@@ -50,6 +62,18 @@ Benches
 
 Deck parameters inside .control
    ngspice can't read deck parameters in ``.control`` ("RHS vdd/2 invalid"). The benches take the supply from a node (``v(vdda)``) or pass values in with ``.csparam``.
+
+Offset drift with the step size
+   With a 20 ps step limit and default step control, the offset that the bisection found moved by up to 0.5 ps against a 2 ps reference. The comparator benches set ``trtol=1 reltol=1e-4`` with a 50 ps limit, which stays within 0.03 ps.
+
+Thresholds fixed in volts
+   Edge thresholds of 0.12 and 1.08 V were wrong at ss_cold, whose supply is 1.08 V. Every threshold is taken from ``v(vdda)``.
+
+Measure window at the end of the run
+   ``meas find at=2.5n`` with a 2.5 ns run failed at ss_cold as out of interval. q is read at 2.4 ns.
+
+String tests in .control
+   ``if $order = r`` compared vectors, not strings, so both falling-edge orders ran the same case. The loop runs over a numeric fall delay.
 
 Vectors lost across analyses
    Vectors made before a ``tran`` disappear from the new plot, so worst-case values across analyses are carried in ``set`` variables.

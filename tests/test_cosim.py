@@ -8,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+BUGS = CASES / "bugs"
 sys.path.insert(0, str(ROOT / "tb"))
 
 from cosim import (  # noqa: E402
@@ -119,19 +120,23 @@ def test_check_cosim_log_rejects_bad_logs():
             check_cosim_log(text)
 
 
+def patched_copy(patch, files, folder):
+    """Copy the named project files into folder and apply a deliberate test bug to the copy."""
+    for name in files:
+        target = folder / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text((ROOT / name).read_text())
+    first = (BUGS / patch).read_text().splitlines()[0]
+    assert first.startswith("Deliberate test bug"), first
+    subprocess.run(["patch", "-p1", "-i", str(BUGS / patch)], cwd=folder, check=True, capture_output=True)
+    return [folder / name for name in files]
+
+
 def test_popcount_rising_edge_code_register_fails(built, tmp_path):
-    source = (ROOT / "rtl" / "hopjit_popcount.sv").read_text()
-    marker = "// Register the code\n    always_ff @(negedge clk_cnt"
-    assert marker in source
-    mutant = tmp_path / "hopjit_popcount_rising.sv"
-    mutant.write_text(
-        "// Deliberate test bug: the code register is clocked on the rising edge.\n"
-        + source.replace(marker, "// Register the code\n    always_ff @(posedge clk_cnt")
-    )
+    source, wrapper = patched_copy("popcount_rising_edge.patch", ["rtl/hopjit_popcount.sv", "tb/hopjit_cosim.sv"], tmp_path)
     vvp = tmp_path / "hopjit_popcount_rising.vvp"
     subprocess.run(
-        ["iverilog", "-g2012", "-s", "hopjit_popcount_cosim", "-o", str(vvp),
-         str(mutant), str(ROOT / "tb" / "hopjit_cosim.sv")],
+        ["iverilog", "-g2012", "-s", "hopjit_popcount_cosim", "-o", str(vvp), str(source), str(wrapper)],
         check=True,
     )
     deck = cosim_copy(POPCOUNT_DECK, tmp_path / "rising.sp", vvp)
@@ -159,17 +164,10 @@ def test_trimsearch_icarus(tmp_path):
 
 
 def test_trimsearch_testbench_catches_tie_rule(tmp_path):
-    source = (ROOT / "tb" / "hopjit_trimsearch.sv").read_text()
-    rule = "distance(count) < distance(count_a)"
-    assert rule in source
-    mutant = tmp_path / "hopjit_trimsearch_tie.sv"
-    mutant.write_text(
-        "// Deliberate test bug: a tie picks the upper trim.\n"
-        + source.replace(rule, "distance(count) <= distance(count_a)")
-    )
+    (source,) = patched_copy("trimsearch_tie.patch", ["tb/hopjit_trimsearch.sv"], tmp_path)
     vvp = tmp_path / "trimsearch_tie.vvp"
     subprocess.run(
-        ["iverilog", "-g2012", "-o", str(vvp), str(CASES / "trimsearch_tb.sv"), str(mutant)],
+        ["iverilog", "-g2012", "-o", str(vvp), str(CASES / "trimsearch_tb.sv"), str(source)],
         check=True,
     )
     result = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)

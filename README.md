@@ -18,7 +18,7 @@ td is the arrival of the sampling edge at the array minus the arrival of the ref
 | port | direction | description |
 |---|---|---|
 | clk_ref | input | clean reference clock, 100 MHz, 50% duty |
-| clk_in | input | clock from which the sampling clock is made; its rising edge must lead clk_ref by 150 ps (see below) |
+| clk_in | input | clock from which the sampling clock is made; its rising edge must lead clk_ref by 165 ps (152 to 187 ps) |
 | trim[4:0] | input | delay-buffer trim, static, binary, trim4 is the MSB |
 | rst_n | input | counter reset, active low, asserted asynchronously |
 | clk_adc | output | sampling clock for the ADC, a copy of the clock that feeds the sampling tree |
@@ -28,13 +28,60 @@ td is the arrival of the sampling edge at the array minus the arrival of the ref
 | vddd | supply | population counter (standard cells) |
 | vss | ground | common ground |
 
-The delay buffer adds 150 ps to the sampling path at trim 16 and typical conditions, so clk_in must lead clk_ref by that much for the code to sit at mid-scale. The trim then centres the code at each corner. The trim reaches from 126 ps to 309 ps of buffer delay at ss_cold and from 69 ps to 191 ps at ff_hot (trim bench, schematic), so a lead between 141 ps and 176 ps can be centred at every corner with 15 ps left for mismatch between the two clock paths. The trim must be set at each corner by a search that brings the code at zero external skew closest to 31.5.
+clk_in must lead clk_ref by 165 ps, so that the delay buffer's trim can centre the code at every corner. Any lead between 152 ps and 187 ps can still be centred at each corner with 15 ps left for mismatch between the two clock paths (lead and trim benches, schematic). The trim is static and must be set at each corner by a search that brings the code at zero external skew closest to 31.5. The transfer bench runs such a search on the whole circuit before each sweep.
 
 ## Results
 
-Every figure below comes from `signoff sim` or `signoff run` on the schematic with estimated wire loads. The core is not drawn yet, so no figure is extracted.
+All figures come from one run of `signoff run signoff/hopjit.toml` on 2026-12-19 (the configuration that CI runs), on the schematic with estimated wire loads. No block is drawn yet, so no figure is extracted, and the rows that the specification states after extraction (Skew, Decision, Power) are met only on the schematic. Mismatch rows use fixed seeds: two samples of the whole circuit, 40 of the loaded comparator.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | view |
+|---|---|---|---|---|---|
+| Code: codes spanned over td of +-30 ps | at least 45 | 63, 63 | 60, 61 | 63, 63 | schematic |
+| Code: steps at which the code falls | 0 | 0, 0 | 0, 0 | 0, 0 | schematic |
+| Step: time-offset sigma, 40 samples | 3 to 12 ps | 5.59 ps | 7.10 ps | 5.03 ps | schematic |
+| Skew: spread of the arrival difference over 63 leaves | at most 3 ps | 0.008 ps | 0.000 ps | 0.000 ps | schematic |
+| Decision: settling after the later edge at 5 ps from the offset | at most 2.5 ns | 0.35 ns | 0.69 ns | 0.24 ns | schematic |
+| Power of the four blocks at 100 MHz | at most 4 mW | 0.34 mW | | | schematic |
+| Start-up of the bias after a supply ramp | at most 5 us | 0 us | 2.48 us | 0 us | schematic |
+| Correction: SNR gain | at least 10 dB | not built | | | model |
+| Agreement: model against transistors | within 30% | not built | | | model |
+
+The project's own rows hold the cases that the design review found, and the delay buffer's trim.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| trim chosen by the search, two samples | | 19, 16 | 6, 4 | 23, 22 |
+| code at zero external skew after the search | | 30, 26 | 29, 27 | 27, 35 |
+| largest trim step | at most 8 ps | 4.83 ps | 6.54 ps | 4.50 ps |
+| smallest trim step | at least 0.5 ps | 3.35 ps | 5.39 ps | 3.49 ps |
+| reach below the typical centre, less 15 ps | at least 0 | 54.5 ps | 12.2 ps | 70.2 ps |
+| reach above the typical centre, less 15 ps | at least 0 | 43.0 ps | 140.8 ps | 21.6 ps |
+| trim at the shortest and longest lead (152 ps, 187 ps), no mismatch | not 0 or 31 | 14, 22 | 3, 9 | 18, 27 |
+| decisions lost with the leaves falling 0.5 ns apart, both orders | 0 | 0 | 0 | 0 |
+| offset after a previous 0 less after a previous 1 | at most 0.5 ps | 0.01 ps | 0.03 ps | 0.01 ps |
+| bias current after the ramp over its live operating point | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 |
+| co-simulated counter code against the count of q | 0 cycles | 0 | 0 | 0 |
+
+The plot shows the code against td at the array inputs for every corner and sample of that run (drawn by `scripts/plot_transfer.py` from the transfer logs).
+
+![code against td](doc/transfer.png)
+
+### CPU time
+
+Each ngspice run has one thread. The times below are for one run on one core of this machine, from ngspice's own statistics or `time`.
+
+| bench | what it simulates | one run |
+|---|---|---|
+| transfer | whole circuit with the counter, 8-cycle trim search and 21-step sweep (300 ns), one mismatch sample | 640 s at tt and ff_hot, 690 to 730 s at ss_cold |
+| lead | whole circuit, two trim searches (160 ns) | 320 to 360 s |
+| step | one comparator, 12-step bisection, one mismatch sample | about 5 s |
+| decision | one comparator, offset search, settling, hold and history | about 40 s |
+| skew | both trees and the array, first edge | 52 to 62 s |
+| power | whole circuit, 9 cycles | about 140 s |
+| startup | bias and delay buffer, two ramps | about 20 s |
+| trim | delay buffer, 32 codes in one transient | about 30 s |
+
+The whole sign-off run took 16 minutes on 8 cores (99 CPU minutes).
 
 ## Using the project
 
@@ -58,3 +105,9 @@ make check      # builds everything, runs the tests, runs signoff and prints the
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design notes |
 | tests/ | pytest cases; `tests/cases` holds the decks and benches they run |
+
+## Status
+
+The whole circuit works on transistors at the three corners with mismatch, on the schematic. Not built yet, and listed in `signoff/pending` with reasons: the Python model and the rows it feeds (Correction, Agreement), the comparator noise estimate, the counter's self-checking bench, reset test and OpenROAD flow, the drawn and extracted core (the Skew, Decision and Power rows are met on the schematic only), the stability of the bias loop, and the four planted faults.
+
+Two first-cut targets of the plan are missed on purpose, and `doc/design_notes.rst` gives the reasons. The delay buffer takes 151 ps at trim 16 at tt against a target of 100 ps, with one starved stage and a bias whose current rises at the cold corner rather than tracking inverter drive, because that is what keeps its reach inside the 8 ps LSB at every corner. The comparator's output latch is a NOR latch behind matched inverters rather than a NAND latch on the outputs, which removes a history-dependent offset.
