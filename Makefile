@@ -29,14 +29,18 @@ netlists:
 	    cmp -s build/netlists/$$name.spice spice/$$name.spice || { echo "spice/$$name.spice differs from its generator"; exit 1; }; \
 	done
 
+# pytest exits 5 when it collects nothing, which must not pass as a green run
+PYTEST = $(PYTHON) -m pytest -v tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; exit $$status
+
 test: all
-	$(PYTHON) -m pytest -v tests
+	@$(PYTEST)
 
 signoff: all
 	signoff run signoff/hopjit.toml
 
 check: all
-	$(PYTHON) -m pytest -v tests
+	@$(PYTEST)
 	signoff run signoff/hopjit.toml
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
