@@ -15,6 +15,9 @@ Two Icarus instances crash ngspice
 Outputs one nanosecond late
    d_cosim has an output delay of its own, which defaults to 1 ns, and dac_bridge has no delay setting. The model sets ``delay=10p``.
 
+A missing .vvp can hang ngspice
+   With a wrong path to the compiled logic, ngspice usually warns about mismatched port counts and runs on with dead outputs, but about one run in six it hangs in the co-simulator's start-up. The co-simulation helper runs ngspice with a time-out and reports a run that does not finish as a failure, and signoff's own time-out covers the whole-circuit benches.
+
 Measures failed on a vector named like a node
    A control vector named ``done``, the same as a digital node, made its measures fail with "out of interval". Control vectors now have names that no node has.
 

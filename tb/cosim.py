@@ -64,15 +64,18 @@ def read_measures(text):
     return measures
 
 
-def run_ngspice(deck, cwd, timeout=600):
+def run_ngspice(deck, cwd, timeout=120):
     """Run one deck in batch mode and return its whole log."""
-    result = subprocess.run(
-        ["ngspice", "-b", str(Path(deck))],
-        cwd=cwd,
-        capture_output=True,
-        text=True,
-        timeout=timeout,
-    )
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", str(Path(deck))],
+            cwd=cwd,
+            capture_output=True,
+            text=True,
+            timeout=timeout,
+        )
+    except subprocess.TimeoutExpired:
+        raise CosimError(f"ngspice did not finish {Path(deck).name} within {timeout} s") from None
     text = result.stdout + result.stderr
     if result.returncode != 0:
         raise CosimError(f"ngspice exited with {result.returncode}\n{text[-2000:]}")

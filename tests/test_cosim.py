@@ -100,7 +100,15 @@ def test_popcount_outputs_at_rails(popcount_run):
 def test_wrong_vvp_path_fails(built, tmp_path):
     deck = cosim_copy(POPCOUNT_DECK, tmp_path / "wrong_path.sp", "build/rtl/missing.vvp")
     print(f"running {deck.name} with a missing .vvp", flush=True)
-    text = run_ngspice(deck, ROOT)
+
+    # ngspice usually warns and runs on with dead outputs, but now and then it hangs in the
+    # co-simulator's start-up (about one run in six here), which the timeout turns into a failure.
+    try:
+        text = run_ngspice(deck, ROOT, timeout=30)
+    except CosimError as error:
+        print(f"the run failed outright: {error}")
+        assert "did not finish" in str(error) or "exited with" in str(error)
+        return
     assert "mismatched XSPICE/co-simulator input counts: 65/0" in text
     with pytest.raises(CosimError):
         check_cosim_log(text)
