@@ -126,10 +126,14 @@ quit
 """
 
 
+def read_bits(raw, name, width, times, vdd):
+    """Logic levels of nodes name0 ... name(width-1) at the given times, one row a node."""
+    return np.array([measure.logic_levels(measure.sample(raw["time"], raw[f"v({name}{bit})"], times), vdd) for bit in range(width)])
+
+
 def read_bus(raw, name, width, times, vdd):
     """Integer value of a bus read on its analog nodes at the given times."""
-    bits = np.array([measure.logic_levels(measure.sample(raw["time"], raw[f"v({name}{bit})"], times), vdd) for bit in range(width)])
-    return (bits * (1 << np.arange(width))[:, None]).sum(axis=0)
+    return (read_bits(raw, name, width, times, vdd) * (1 << np.arange(width))[:, None]).sum(axis=0)
 
 
 def search(trims, counts, start):
@@ -157,8 +161,8 @@ def analyse(raw, clocks, vdd, mode):
         raise measure.MeasureError(f"{len(captures)} captures of clk_cnt, {len(rises)} cycles expected")
     captures = captures[:len(rises)]
     late = np.array(rises[1:] + [rises[-1] + period]) - 0.3e-9
-    q_at_capture = np.array([measure.logic_levels(measure.sample(time, raw[f"v(q{index})"], captures + 20e-12), vdd) for index in range(COUNTED)])
-    q_late = np.array([measure.logic_levels(measure.sample(time, raw[f"v(q{index})"], late), vdd) for index in range(COUNTED)])
+    q_at_capture = read_bits(raw, "q", COUNTED, captures + 20e-12, vdd)
+    q_late = read_bits(raw, "q", COUNTED, late, vdd)
     counts = q_at_capture.sum(axis=0)
     held = np.any(q_at_capture != q_late, axis=0)
 
