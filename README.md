@@ -32,11 +32,12 @@ clk_in must lead clk_ref by 165 ps, so that the delay buffer's trim can centre t
 
 ## Results
 
-All figures come from one run of `signoff run signoff/hopjit.toml` on 2026-12-19 (the configuration that CI runs), on the schematic with estimated wire loads. No block is drawn yet, so no figure is extracted, and the rows that the specification states after extraction (Skew, Decision, Power) are met only on the schematic. Mismatch rows use fixed seeds: two samples of the whole circuit, 40 of the loaded comparator.
+All figures come from the `signoff run signoff/hopjit.toml` inside `.ci/run` on a fresh clone on 2026-12-19, on the schematic with estimated wire loads. No block is drawn yet, so no figure is extracted, and the rows that the specification states after extraction (Skew, Decision, Power) are met only on the schematic. Mismatch rows use fixed seeds: two samples of the whole circuit, 40 of the loaded comparator. The transfer bench steps the skew between the clock pins over +-30 ps in 3 ps steps after the trim search, and records td at the array inputs (the mean over the 64 leaf pairs) beside each code. At ss_cold that td covers about 57 ps of the 60 ps.
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| Code: codes spanned over td of +-30 ps | at least 45 | 63, 63 | 60, 61 | 63, 63 | schematic |
+| Code: codes spanned as the skew steps over +-30 ps | at least 45 | 63, 63 | 60, 61 | 63, 63 | schematic |
+| td at the array inputs over that sweep | | -30.7 to 32.5, -33.7 to 28.5 ps | -29.6 to 27.7, -33.2 to 24.1 ps | -37.3 to 35.5, -36.1 to 36.0 ps | schematic |
 | Code: steps at which the code falls | 0 | 0, 0 | 0, 0 | 0, 0 | schematic |
 | Step: time-offset sigma, 40 samples | 3 to 12 ps | 5.59 ps | 7.10 ps | 5.03 ps | schematic |
 | Skew: spread of the arrival difference over 63 leaves | at most 3 ps | 0.008 ps | 0.000 ps | 0.000 ps | schematic |
@@ -62,7 +63,7 @@ The project's own rows hold the cases that the design review found, and the dela
 | bias current after the ramp over its live operating point | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 |
 | co-simulated counter code against the count of q | 0 cycles | 0 | 0 | 0 |
 
-The plot shows the code against td at the array inputs for every corner and sample of that run (drawn by `scripts/plot_transfer.py` from the transfer logs).
+The plot shows the code against td at the array inputs for every corner and sample of a run with the same configuration and seeds, which gave the same figures (drawn by `scripts/plot_transfer.py` from the transfer logs).
 
 ![code against td](doc/transfer.png)
 
@@ -72,8 +73,8 @@ Each ngspice run has one thread. The times below are for one run on one core of 
 
 | bench | what it simulates | one run |
 |---|---|---|
-| transfer | whole circuit with the counter, 8-cycle trim search and 21-step sweep (300 ns), one mismatch sample | 640 s at tt and ff_hot, 690 to 730 s at ss_cold |
-| lead | whole circuit, two trim searches (160 ns) | 320 to 360 s |
+| transfer | whole circuit with the counter, 8-cycle trim search and 21-step sweep (300 ns), one mismatch sample | 500 to 525 s at tt and ff_hot, 560 to 575 s at ss_cold |
+| lead | whole circuit, two trim searches (160 ns) | 265 to 270 s |
 | step | one comparator, 12-step bisection, one mismatch sample | about 5 s |
 | decision | one comparator, offset search, settling, hold and history | about 40 s |
 | skew | both trees and the array, first edge | 52 to 62 s |
@@ -81,7 +82,7 @@ Each ngspice run has one thread. The times below are for one run on one core of 
 | startup | bias and delay buffer, two ramps | about 20 s |
 | trim | delay buffer, 32 codes in one transient | about 30 s |
 
-The whole sign-off run took 16 minutes on 8 cores (99 CPU minutes).
+The whole sign-off run took 13 minutes on 8 cores, and `.ci/run` about 20 minutes with its installs and tests. The transfer and lead times are ngspice's own analysis times in the CI run; the others come from single `signoff sim` runs with `time`.
 
 ## Using the project
 
