@@ -4,7 +4,6 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -20,6 +19,9 @@ SEARCH_CYCLES = 8
 SKEWS_PS = [-30 + 3 * step for step in range(21)]
 FIRST_EDGE_NS = 2.0
 RESET_NS = 1.0
+
+# Stop a hung run inside the bench's 40 minutes, so that its log tail is reported
+NGSPICE_MINUTES = 35
 
 
 def clock_params():
@@ -166,9 +168,7 @@ def analyse(raw, clocks, vdd, mode):
     counts = q_at_capture.sum(axis=0)
     held = np.any(q_at_capture != q_late, axis=0)
 
-    # counter output one cycle behind, and the trim held after each capture
-    codes = read_bus(raw, "code", 6, captures[1:] + 1e-9, vdd)
-    counter_errors = int(np.sum(codes != counts[:-1]))
+    # trim held after each capture
     trims = read_bus(raw, "trim", 5, captures + 2e-9, vdd)
     results = [search(trims, counts, start) for start in searches]
 
@@ -178,6 +178,10 @@ def analyse(raw, clocks, vdd, mode):
             figures |= {f"trim_{name}": trim, f"centre_code_{name}": centre_code, f"trials_{name}": list(zip(trials, found))}
         figures["lead_failures"] = sum(measure.search_failed(trim, centre_code) for trim, centre_code, *_ in results)
         return figures
+
+    # counter output one cycle behind; the lead bench's second reset would count as a miss, so only here
+    codes = read_bus(raw, "code", 6, captures[1:] + 1e-9, vdd)
+    counter_errors = int(np.sum(codes != counts[:-1]))
 
     # td at the array inputs, mean over the 64 leaf pairs
     td = []
@@ -218,12 +222,9 @@ def main():
     print(f"{mode}: corner {os.environ.get('SIGNOFF_CORNER')} seed {os.environ.get('SIGNOFF_SEED')} vdd {vdd}", file=sys.stderr)
     (folder / f"{mode}.sp").write_text(deck(clocks, vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], mode))
     print("running ngspice", file=sys.stderr)
-    with open(folder / f"{mode}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{mode}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{mode}.log").read_text(errors="replace")
+    text = cosim.run_ngspice(folder / f"{mode}.sp", folder, timeout=NGSPICE_MINUTES * 60)
+    (folder / f"{mode}.log").write_text(text)
     cosim.check_cosim_log(text)
-    if done.returncode:
-        raise SystemExit(f"ngspice exited with {done.returncode}; see {folder}/{mode}.log")
     raw = rawfile.read(folder / f"{mode}.raw")
     figures = analyse(raw, clocks, vdd, mode)
 
