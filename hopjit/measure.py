@@ -94,3 +94,25 @@ def search_result(trims, counts, centre=31.5):
 def search_failed(trim, centre_code, centre=31.5, tolerance=8):
     """The search ran out of reach: it ended on an end code far from the centre."""
     return trim in (0, 31) and abs(centre_code - centre) > tolerance
+
+
+def sweep_window(td, limit=30e-12, max_step=3e-12):
+    """Indices of the sweep steps whose td lies within +-limit, after checking that the sweep covers it.
+
+    The sweep must reach past both ends of the range, and every step from the last point
+    below -limit to the first point above +limit must be at most max_step.
+    """
+    td = np.asarray(td, float)
+    if td.size < 2:
+        raise MeasureError("a sweep needs two or more steps")
+    if np.any(np.diff(td) <= 0):
+        raise MeasureError("td does not rise at every sweep step")
+    if td[0] > -limit or td[-1] < limit:
+        raise MeasureError(f"the sweep covers {td[0] * 1e12:+.2f} to {td[-1] * 1e12:+.2f} ps, short of +-{limit * 1e12:g} ps")
+    first = int(np.nonzero(td >= -limit)[0][0]) - 1
+    last = int(np.nonzero(td <= limit)[0][-1]) + 1
+    largest = float(np.max(np.diff(td[first:last + 1])))
+    if largest > max_step:
+        raise MeasureError(f"a sweep step of {largest * 1e12:.2f} ps exceeds {max_step * 1e12:g} ps")
+    inside = np.nonzero(np.abs(td) <= limit)[0]
+    return inside, largest

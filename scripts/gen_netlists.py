@@ -2,6 +2,8 @@
 """hopjit netlist generator"""
 # Writes spice/hopjit_htree.spice, spice/hopjit_core.spice and spice/hopjit_top.spice,
 # whose port lists and instance arrays are too long to keep by hand.
+# With --drawn FOLDER it writes instead the drawn core's schematic for LVS, one file holding
+# the tree without its estimated wires and the core, because extraction supplies the wires.
 
 import pathlib
 import sys
@@ -41,6 +43,16 @@ def wire(name, a, b, length_um, width_um):
             f"cw{name}b {b} vss {half_cap:.4g}f"]
 
 
+def htree_drawn():
+    lines = [".subckt hopjit_htree in " + " ".join(f"leaf{i}" for i in range(LEAVES)) + " vdda vss"]
+    lines += ["* root driver", "xdrv in root vdda vss hopjit_drv", ""]
+    lines += ["* leaf buffers, one per comparator input"]
+    for index in range(LEAVES):
+        lines.append(f"xleaf{index} root leaf{index} vdda vss hopjit_leaf")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
 def htree():
     lines = [HEADER.format(title="hopjit H-tree"), ".subckt hopjit_htree in " + " ".join(f"leaf{i}" for i in range(LEAVES)) + " vdda vss"]
     lines += ["* root driver", "xdrv in root vdda vss hopjit_drv", ""]
@@ -59,7 +71,7 @@ def htree():
     return "\n".join(lines) + "\n"
 
 
-def core():
+def core(estimated=True):
     ports = "clkr clks " + " ".join(f"q{i}" for i in range(COUNTED)) + " vdda vddc vss"
     lines = [HEADER.format(title="hopjit core"), f".subckt hopjit_core {ports}"]
     lines += ["* matched trees, one per clock"]
@@ -72,6 +84,13 @@ def core():
     lines += ["", "* dummy comparator, loaded like a counted one"]
     lines.append(f"xcmp{COUNTED} lr{COUNTED} ls{COUNTED} qdummy vddc vss hopjit_tcmp")
     lines.append("xdummyload qdummy qdummyb vddc vss hopjit_qload")
+    if estimated:
+        lines += ["", "* estimated leaf-net and q-route wire (tb/loads.inc), to be replaced by extraction once drawn"]
+    for index in range(LEAVES if estimated else 0):
+        q = f"q{index}" if index < COUNTED else "qdummy"
+        lines.append(f"cwlr{index} lr{index} vss {{leaf_wire_ff*1f}}")
+        lines.append(f"cwls{index} ls{index} vss {{leaf_wire_ff*1f}}")
+        lines.append(f"cwq{index} {q} vss {{q_route_ff*1f}}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -90,6 +109,13 @@ def top():
 
 
 def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "--drawn":
+        folder = pathlib.Path(sys.argv[2])
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / "hopjit_core.spice"
+        path.write_text(HEADER.format(title="hopjit drawn core") + "\n" + htree_drawn() + "\n" + core(estimated=False).split("\n", 3)[3])
+        print(f"wrote {path}")
+        return
     folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "spice")
     folder.mkdir(parents=True, exist_ok=True)
     for name, text in (("hopjit_htree", htree()), ("hopjit_core", core()), ("hopjit_top", top())):

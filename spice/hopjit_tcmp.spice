@@ -2,9 +2,10 @@
 
 .subckt hopjit_tcmp clkr clks q vddc vss
 * split tail, one per leaf
-* Minimum area on purpose, because the tails' threshold mismatch over the leaf slope sets most of the time offset.
-xtailr tailr clkr vss vss sg13_lv_nmos w=0.15u l=0.13u
-xtails tails clks vss vss sg13_lv_nmos w=0.15u l=0.13u
+* Small on purpose, because the tails' threshold mismatch over the leaf slope sets most of the time offset.
+* At 0.15 um the sigma reached 13.8 ps at ss_cold with the leaf-net wire; 0.3 um brings it under 9.5 ps.
+xtailr tailr clkr vss vss sg13_lv_nmos w=0.3u l=0.13u
+xtails tails clks vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * cross-coupled latch
 * Latch mismatch adds little to the offset. At 0.3 um the latch settles within 0.7 ns at ss_cold.

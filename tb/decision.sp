@@ -1,6 +1,7 @@
 hopjit comparator decision time and hold
 
 .include $ROOT/tb/clocks.inc
+.include $ROOT/tb/loads.inc
 .param rise=200p edge={edge_ps*1p} period={period_ns*1n} fall={rise+period/2}
 * Tight step control, because the default lets the found offset drift by up to 0.5 ps.
 .option num_threads=1 trtol=1 reltol=1e-4
@@ -23,26 +24,33 @@ xdrvs ins roots vdda 0 hopjit_drv
 
 * estimated tree load, 260 fF of wire and the 63 other leaves
 * They are one m=63 instance because a load needs no mismatch draw of its own.
-* Each drives a comparator input of about 1.2 fF, matched on the leaf's edge and delay.
+* Each drives a comparator input of about 1.2 fF and its leaf-net wire, matched on the leaf's edge and delay.
 cwirer rootr 0 260f
 cwires roots 0 260f
 xotherr rootr otherr vdda 0 hopjit_leaf m=63
 xothers roots others vdda 0 hopjit_leaf m=63
-cotherr otherr 0 75f
-cothers others 0 75f
+cotherr otherr 0 {63*(1.2+leaf_wire_ff)*1f}
+cothers others 0 {63*(1.2+leaf_wire_ff)*1f}
 
 * leaves and comparator
 xleafr rootr clkr vdda 0 hopjit_leaf
 xleafs roots clks vdda 0 hopjit_leaf
 xcmp clkr clks q vddc 0 hopjit_tcmp
-ccapture q 0 1.55f
+
+* estimated leaf-net wire to the tail and both precharge stacks, until the comparator is drawn
+cleafr clkr 0 {leaf_wire_ff*1f}
+cleafs clks 0 {leaf_wire_ff*1f}
+
+* counter capture pin and the estimated q route to the core's edge
+ccapture q 0 {capture_ff*1f}
+cqroute q 0 {q_route_ff*1f}
 
 * settled with both clocks low and a decision of 0
 * The operating point alone leaves the set-reset latch at mid-rail, so q is given.
 .ic v(q)=0 v(clkr)=0 v(clks)=0 v(rootr)={vdd} v(roots)={vdd}
 
 .control
-save clkr clks q vdda
+save rootr roots clkr clks q vdda
 let large = 30e-12
 let offsets = vector(2)
 let flips = vector(2)
@@ -83,8 +91,8 @@ foreach previous -1 1
     alter @vclks[pwl] = moved
     tran 2p 12.8n 0 50p
     let half = v(vdda)[0] / 2
-    meas tran tr when v(clkr)=$&half rise=2
-    meas tran ts when v(clks)=$&half rise=2
+    meas tran tr when v(rootr)=$&half fall=2
+    meas tran ts when v(roots)=$&half fall=2
     meas tran qend find v(q) at=12.7n
     let td = ts - tr
     if qend > half
@@ -133,8 +141,8 @@ foreach sign 1 -1
     alter @vclkr[pwl] = edgesr
     tran 2p 12.8n 0 50p
     let half = v(vdda)[0] / 2
-    meas tran tr when v(clkr)=$&half rise=2
-    meas tran ts when v(clks)=$&half rise=2
+    meas tran tr when v(rootr)=$&half fall=2
+    meas tran ts when v(roots)=$&half fall=2
     let skew = skew + target - (ts - tr)
     destroy all
   end
@@ -151,8 +159,9 @@ foreach sign 1 -1
     let half = supply / 2
     let low = 0.1 * supply
     let high = 0.9 * supply
-    meas tran tr when v(clkr)=$&half rise=2
-    meas tran ts when v(clks)=$&half rise=2
+    * settling counts from the later edge at the tree's leaves, ahead of the leaf buffers' delay
+    meas tran tr when v(rootr)=$&half fall=2
+    meas tran ts when v(roots)=$&half fall=2
     let later = tr
     if ts > tr
       let later = ts

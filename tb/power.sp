@@ -1,5 +1,6 @@
 hopjit power at 100 MHz
 .include $ROOT/tb/clocks.inc
+.include $ROOT/tb/loads.inc
 .include $ROOT/spice/hopjit_htree.spice
 .include $ROOT/spice/hopjit_core.spice
 .include $ROOT/spice/hopjit_top.spice
@@ -37,69 +38,69 @@ xtop clk_ref clk_in trim0 trim1 trim2 trim3 trim4 clk_adc clk_cnt q0 q1 q2 q3 q4
 * loads: ADC sampler, counter clock tree, counter capture pins
 cadc clk_adc 0 20f
 ccnt clk_cnt 0 20f
-cq0 q0 0 1.55f
-cq1 q1 0 1.55f
-cq2 q2 0 1.55f
-cq3 q3 0 1.55f
-cq4 q4 0 1.55f
-cq5 q5 0 1.55f
-cq6 q6 0 1.55f
-cq7 q7 0 1.55f
-cq8 q8 0 1.55f
-cq9 q9 0 1.55f
-cq10 q10 0 1.55f
-cq11 q11 0 1.55f
-cq12 q12 0 1.55f
-cq13 q13 0 1.55f
-cq14 q14 0 1.55f
-cq15 q15 0 1.55f
-cq16 q16 0 1.55f
-cq17 q17 0 1.55f
-cq18 q18 0 1.55f
-cq19 q19 0 1.55f
-cq20 q20 0 1.55f
-cq21 q21 0 1.55f
-cq22 q22 0 1.55f
-cq23 q23 0 1.55f
-cq24 q24 0 1.55f
-cq25 q25 0 1.55f
-cq26 q26 0 1.55f
-cq27 q27 0 1.55f
-cq28 q28 0 1.55f
-cq29 q29 0 1.55f
-cq30 q30 0 1.55f
-cq31 q31 0 1.55f
-cq32 q32 0 1.55f
-cq33 q33 0 1.55f
-cq34 q34 0 1.55f
-cq35 q35 0 1.55f
-cq36 q36 0 1.55f
-cq37 q37 0 1.55f
-cq38 q38 0 1.55f
-cq39 q39 0 1.55f
-cq40 q40 0 1.55f
-cq41 q41 0 1.55f
-cq42 q42 0 1.55f
-cq43 q43 0 1.55f
-cq44 q44 0 1.55f
-cq45 q45 0 1.55f
-cq46 q46 0 1.55f
-cq47 q47 0 1.55f
-cq48 q48 0 1.55f
-cq49 q49 0 1.55f
-cq50 q50 0 1.55f
-cq51 q51 0 1.55f
-cq52 q52 0 1.55f
-cq53 q53 0 1.55f
-cq54 q54 0 1.55f
-cq55 q55 0 1.55f
-cq56 q56 0 1.55f
-cq57 q57 0 1.55f
-cq58 q58 0 1.55f
-cq59 q59 0 1.55f
-cq60 q60 0 1.55f
-cq61 q61 0 1.55f
-cq62 q62 0 1.55f
+cq0 q0 0 {capture_ff*1f}
+cq1 q1 0 {capture_ff*1f}
+cq2 q2 0 {capture_ff*1f}
+cq3 q3 0 {capture_ff*1f}
+cq4 q4 0 {capture_ff*1f}
+cq5 q5 0 {capture_ff*1f}
+cq6 q6 0 {capture_ff*1f}
+cq7 q7 0 {capture_ff*1f}
+cq8 q8 0 {capture_ff*1f}
+cq9 q9 0 {capture_ff*1f}
+cq10 q10 0 {capture_ff*1f}
+cq11 q11 0 {capture_ff*1f}
+cq12 q12 0 {capture_ff*1f}
+cq13 q13 0 {capture_ff*1f}
+cq14 q14 0 {capture_ff*1f}
+cq15 q15 0 {capture_ff*1f}
+cq16 q16 0 {capture_ff*1f}
+cq17 q17 0 {capture_ff*1f}
+cq18 q18 0 {capture_ff*1f}
+cq19 q19 0 {capture_ff*1f}
+cq20 q20 0 {capture_ff*1f}
+cq21 q21 0 {capture_ff*1f}
+cq22 q22 0 {capture_ff*1f}
+cq23 q23 0 {capture_ff*1f}
+cq24 q24 0 {capture_ff*1f}
+cq25 q25 0 {capture_ff*1f}
+cq26 q26 0 {capture_ff*1f}
+cq27 q27 0 {capture_ff*1f}
+cq28 q28 0 {capture_ff*1f}
+cq29 q29 0 {capture_ff*1f}
+cq30 q30 0 {capture_ff*1f}
+cq31 q31 0 {capture_ff*1f}
+cq32 q32 0 {capture_ff*1f}
+cq33 q33 0 {capture_ff*1f}
+cq34 q34 0 {capture_ff*1f}
+cq35 q35 0 {capture_ff*1f}
+cq36 q36 0 {capture_ff*1f}
+cq37 q37 0 {capture_ff*1f}
+cq38 q38 0 {capture_ff*1f}
+cq39 q39 0 {capture_ff*1f}
+cq40 q40 0 {capture_ff*1f}
+cq41 q41 0 {capture_ff*1f}
+cq42 q42 0 {capture_ff*1f}
+cq43 q43 0 {capture_ff*1f}
+cq44 q44 0 {capture_ff*1f}
+cq45 q45 0 {capture_ff*1f}
+cq46 q46 0 {capture_ff*1f}
+cq47 q47 0 {capture_ff*1f}
+cq48 q48 0 {capture_ff*1f}
+cq49 q49 0 {capture_ff*1f}
+cq50 q50 0 {capture_ff*1f}
+cq51 q51 0 {capture_ff*1f}
+cq52 q52 0 {capture_ff*1f}
+cq53 q53 0 {capture_ff*1f}
+cq54 q54 0 {capture_ff*1f}
+cq55 q55 0 {capture_ff*1f}
+cq56 q56 0 {capture_ff*1f}
+cq57 q57 0 {capture_ff*1f}
+cq58 q58 0 {capture_ff*1f}
+cq59 q59 0 {capture_ff*1f}
+cq60 q60 0 {capture_ff*1f}
+cq61 q61 0 {capture_ff*1f}
+cq62 q62 0 {capture_ff*1f}
 
 .option method=gear
 .control

@@ -1,6 +1,7 @@
 hopjit comparator time offset
 
 .include $ROOT/tb/clocks.inc
+.include $ROOT/tb/loads.inc
 * Tight step control, because the default lets the found offset drift by up to 0.5 ps.
 .option num_threads=1 trtol=1 reltol=1e-4
 
@@ -20,30 +21,39 @@ xdrvs ins roots vdda 0 hopjit_drv
 
 * estimated tree load, 260 fF of wire and the 63 other leaves
 * They are one m=63 instance because a load needs no mismatch draw of its own.
-* Each drives a comparator input of about 1.2 fF, matched on the leaf's edge and delay.
+* Each drives a comparator input of about 1.2 fF and its leaf-net wire, matched on the leaf's edge and delay.
 cwirer rootr 0 260f
 cwires roots 0 260f
 xotherr rootr otherr vdda 0 hopjit_leaf m=63
 xothers roots others vdda 0 hopjit_leaf m=63
-cotherr otherr 0 75f
-cothers others 0 75f
+cotherr otherr 0 {63*(1.2+leaf_wire_ff)*1f}
+cothers others 0 {63*(1.2+leaf_wire_ff)*1f}
 
 * leaves and comparator
 xleafr rootr clkr vdda 0 hopjit_leaf
 xleafs roots clks vdda 0 hopjit_leaf
 xcmp clkr clks q vddc 0 hopjit_tcmp
-ccapture q 0 1.55f
+
+* estimated leaf-net wire to the tail and both precharge stacks, until the comparator is drawn
+cleafr clkr 0 {leaf_wire_ff*1f}
+cleafs clks 0 {leaf_wire_ff*1f}
+
+* counter capture pin and the estimated q route to the core's edge
+ccapture q 0 {capture_ff*1f}
+cqroute q 0 {q_route_ff*1f}
 
 * settled with both clocks low and a decision of 0
 * The operating point alone leaves the set-reset latch at mid-rail, so q is given.
 .ic v(q)=0 v(clkr)=0 v(clks)=0 v(rootr)={vdd} v(roots)={vdd}
 
 .control
-save clkr clks q vdda
+save rootr roots clkr clks q vdda
 let lo = -60e-12
 let hi = 60e-12
 let tdlo = 0
 let tdhi = 0
+let bufferlo = 0
+let bufferhi = 0
 let movedlo = 0
 let movedhi = 0
 let trial = 0
@@ -51,6 +61,7 @@ let edges = @vclks[pwl]
 let moved = edges
 
 * bisect on the source skew
+* td is read at the tree's leaves ahead of the leaf buffers, where the comparator's kick does not reach.
 * Altering the PWL in place avoids a reset, which would reparse the deck on every trial.
 repeat 12
   let trial = trial + 1
@@ -60,17 +71,22 @@ repeat 12
   alter @vclks[pwl] = moved
   tran 2p 2.5n 0 50p
   let half = v(vdda)[0] / 2
-  meas tran tr when v(clkr)=$&half rise=1
-  meas tran ts when v(clks)=$&half rise=1
+  meas tran tr when v(rootr)=$&half fall=1
+  meas tran ts when v(roots)=$&half fall=1
+  meas tran br when v(clkr)=$&half rise=1
+  meas tran bs when v(clks)=$&half rise=1
   meas tran qend find v(q) at=2.4n
   let td = ts - tr
+  let tdbuffer = bs - br
   if qend > half
     let hi = mid
     let tdhi = td
+    let bufferhi = tdbuffer
     let movedhi = 1
   else
     let lo = mid
     let tdlo = td
+    let bufferlo = tdbuffer
     let movedlo = 1
   end
   echo "trial $&trial skew $&mid td $&td q $&qend"
@@ -85,6 +101,10 @@ end
 
 let offset_ps = (tdlo + tdhi) / 2 * 1e12
 echo "offset_ps = $&offset_ps"
+
+* the same offset at the leaf-buffer outputs, which leaves out the leaf buffers' mismatch
+let offset_buffer_ps = (bufferlo + bufferhi) / 2 * 1e12
+echo "offset_buffer_ps = $&offset_buffer_ps"
 .endc
 
 .end

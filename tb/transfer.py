@@ -16,7 +16,12 @@ from tb import cosim  # noqa: E402
 
 COUNTED = 63
 SEARCH_CYCLES = 8
-SKEWS_PS = [-30 + 3 * step for step in range(21)]
+LEAVES = 64
+
+# Pin skews reach past +-30 ps by the centre's own offset, in steps that stay under 3 ps at the array
+SKEWS_PS = [-38.5 + 2.75 * step for step in range(29)]
+TD_LIMIT = 30e-12
+TD_STEP_MAX = 3e-12
 FIRST_EDGE_NS = 2.0
 RESET_NS = 1.0
 
@@ -76,12 +81,14 @@ def deck(clocks, vdd, header, netlist, mode):
     stop = rises[-1] + period
     qs = " ".join(f"q{index}" for index in range(COUNTED))
     digital_q = " ".join(f"dq{index}" for index in range(COUNTED))
-    leaves = " ".join(f"v(xtop.xcore.lr{index}) v(xtop.xcore.ls{index})" for index in range(64)) if mode == "transfer" else ""
+    leaves = " ".join(f"v({tree_leaf('r', index)}) v({tree_leaf('s', index)}) v({buffer_out('r', index)}) v({buffer_out('s', index)})"
+                      for index in range(LEAVES)) if mode == "transfer" else ""
     spice = ROOT / "spice"
     build = ROOT / "build" / "rtl"
     return f"""hopjit {mode}
 .include {header}
 .include {netlist}
+.include {ROOT}/tb/loads.inc
 .include {spice}/hopjit_htree.spice
 .include {spice}/hopjit_core.spice
 .include {spice}/hopjit_top.spice
@@ -100,7 +107,7 @@ rin insrc clk_in {clocks["source_ohm"]}
 xtop clk_ref clk_in trim0 trim1 trim2 trim3 trim4 clk_adc clk_cnt {qs} vdda vddc 0 hopjit_top
 
 * loads: counter capture pins, ADC sampler, counter clock tree
-{chr(10).join(f"cq{index} q{index} 0 1.55f" for index in range(COUNTED))}
+{chr(10).join(f"cq{index} q{index} 0 {{capture_ff*1f}}" for index in range(COUNTED))}
 cadc clk_adc 0 20f
 ccnt clk_cnt 0 20f
 
@@ -114,7 +121,8 @@ abridge_out [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dtrim0 dtrim1 dtrim2 dtri
 {chr(10).join(f"ccode{bit} code{bit} 0 1f" for bit in range(6))}
 cdone done 0 1f
 
-.option method=gear
+* reltol 1e-4 keeps td within 0.3 ps of a tighter step control; 1e-3 was 3.7 ps off
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(clk_ref) v(clk_in) v(clk_cnt) {" ".join(f"v(q{index})" for index in range(COUNTED))} {" ".join(f"v(code{bit})" for bit in range(6))} {" ".join(f"v(trim{bit})" for bit in range(5))} v(done) {leaves} i(vdda) i(vddc)
@@ -126,6 +134,29 @@ quit
 .endc
 .end
 """
+
+
+def tree_leaf(side, index):
+    """Tree leaf ahead of a leaf buffer, where td is read because no comparator's kick reaches it."""
+    return f"xtop.xcore.xtree{side}.t{index:06b}"
+
+
+def buffer_out(side, index):
+    """Leaf-buffer output, the comparator's clock input."""
+    return f"xtop.xcore.l{side}{index}"
+
+
+def mean_arrival_difference(raw, node, level, rises, rising):
+    """Mean over the leaf pairs of the sampling arrival less the reference arrival, one value a cycle."""
+    time = raw["time"]
+    td = []
+    for rise in rises:
+        window = (rise - 1e-9, rise + 2e-9)
+        pairs = [measure.edge_in_window(time, raw[f"v({node('s', index)})"], level, *window, rising=rising)
+                 - measure.edge_in_window(time, raw[f"v({node('r', index)})"], level, *window, rising=rising)
+                 for index in range(LEAVES)]
+        td.append(np.mean(pairs))
+    return np.array(td)
 
 
 def read_bits(raw, name, width, times, vdd):
@@ -183,32 +214,37 @@ def analyse(raw, clocks, vdd, mode):
     codes = read_bus(raw, "code", 6, captures[1:] + 1e-9, vdd)
     counter_errors = int(np.sum(codes != counts[:-1]))
 
-    # td at the array inputs, mean over the 64 leaf pairs
-    td = []
-    for rise in rises:
-        window = (rise - 1e-9, rise + 2e-9)
-        pairs = [measure.edge_in_window(time, raw[f"v(xtop.xcore.ls{index})"], level, *window)
-                 - measure.edge_in_window(time, raw[f"v(xtop.xcore.lr{index})"], level, *window) for index in range(64)]
-        td.append(np.mean(pairs))
-    td = np.array(td)
+    # td at the tree's leaves (falling there, as the trees carry the inverted clock), mean over the 64 pairs
+    td = mean_arrival_difference(raw, tree_leaf, level, rises, rising=False)
+
+    # the same at the leaf-buffer outputs, which the comparators kick as they decide
+    td_buffer = mean_arrival_difference(raw, buffer_out, level, rises, rising=True)
 
     trim, centre_code, trials, found = results[0]
     sweep = slice(SEARCH_CYCLES, SEARCH_CYCLES + len(SKEWS_PS))
     if np.any(trims[SEARCH_CYCLES - 1:SEARCH_CYCLES - 1 + len(SKEWS_PS)] != trim):
         raise measure.MeasureError(f"the trim moved during the sweep from {trim}")
+
+    # judge the steps whose td lies within +-30 ps
+    inside, largest = measure.sweep_window(td[sweep], TD_LIMIT, TD_STEP_MAX)
     sweep_codes = counts[sweep]
+    judged_codes = sweep_codes[inside]
+    kick = td_buffer[sweep] - td[sweep]
     return {
         "trim": trim,
         "centre_code": centre_code,
         "centre_td_ps": float(td[SEARCH_CYCLES - 1] * 1e12),
-        "code_span": measure.code_span(sweep_codes),
-        "code_decreases": measure.code_decreases(sweep_codes) + int(held[sweep].sum()),
+        "code_span": measure.code_span(judged_codes),
+        "code_decreases": measure.code_decreases(judged_codes) + int(held[sweep][inside].sum()),
         "hold_changes": int(held.sum()),
         "counter_errors": counter_errors,
-        "td_first_ps": float(td[sweep][0] * 1e12),
-        "td_last_ps": float(td[sweep][-1] * 1e12),
+        "td_first_ps": float(td[sweep][inside[0]] * 1e12),
+        "td_last_ps": float(td[sweep][inside[-1]] * 1e12),
+        "td_step_max_ps": largest * 1e12,
+        "judged_steps": len(inside),
+        "kick_ps": float((kick[inside[-1]] - kick[inside[0]]) * 1e12),
         "trials": list(zip(trials, found)),
-        "sweep": list(zip(SKEWS_PS, td[sweep] * 1e12, sweep_codes)),
+        "sweep": list(zip(SKEWS_PS, td[sweep] * 1e12, td_buffer[sweep] * 1e12, sweep_codes)),
     }
 
 
@@ -232,8 +268,8 @@ def main():
     for key in [key for key in figures if key.startswith("trials")]:
         for cycle, (trim, count) in enumerate(figures.pop(key)):
             print(f"{key} cycle {cycle}: trim {trim} count {count}", file=sys.stderr)
-    for skew, td, code in figures.pop("sweep", []):
-        print(f"sweep skew {skew:+d} ps: td {td:+.2f} ps code {code}", file=sys.stderr)
+    for skew, td, td_buffer, code in figures.pop("sweep", []):
+        print(f"sweep skew {skew:+.2f} ps: td {td:+.2f} ps at the tree leaves, {td_buffer:+.2f} ps at the leaf-buffer outputs, code {code}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value}")
     if mode == "transfer" and measure.search_failed(figures["trim"], figures["centre_code"]):

@@ -92,6 +92,38 @@ def test_sweep_that_never_reaches_a_code_fails():
 
 
 # trim search
+def test_sweep_window_keeps_the_steps_inside_30_ps():
+    td = (np.arange(29) * 2.75 - 36.0) * 1e-12
+    inside, largest = measure.sweep_window(td)
+    print(f"judged {len(inside)} steps, td {td[inside[0]] * 1e12:+.2f} to {td[inside[-1]] * 1e12:+.2f} ps")
+    assert np.all(np.abs(td[inside]) <= 30e-12)
+    assert td[inside[0] - 1] < -30e-12 and td[inside[-1] + 1] > 30e-12
+    assert largest == pytest.approx(2.75e-12)
+
+
+def test_sweep_short_of_either_end_fails():
+    td = (np.arange(21) * 3.0 - 33.0) * 1e-12
+    with pytest.raises(measure.MeasureError, match="short"):
+        measure.sweep_window(td)
+    with pytest.raises(measure.MeasureError, match="short"):
+        measure.sweep_window(-td[::-1] - 6e-12)
+
+
+def test_sweep_with_a_wide_step_fails_wherever_it_lies():
+    for wide in (3, 20):
+        td = (np.arange(30) * 2.5 - 36.0) * 1e-12
+        td[wide:] += 0.7e-12
+        with pytest.raises(measure.MeasureError, match="exceeds"):
+            measure.sweep_window(td)
+
+
+def test_sweep_that_does_not_rise_fails():
+    td = (np.arange(30) * 2.5 - 36.0) * 1e-12
+    td[[10, 11]] = td[[11, 10]]
+    with pytest.raises(measure.MeasureError):
+        measure.sweep_window(td)
+
+
 def test_search_result_picks_the_closer_count_in_both_orders():
     assert measure.search_result([12, 13], [28, 33]) == (13, 33)
     assert measure.search_result([12, 13], [30, 36]) == (12, 30)

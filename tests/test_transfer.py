@@ -71,9 +71,17 @@ def test_schedule_advances_clk_in_by_the_lead_less_the_skew():
     assert searches == [0]
     assert len(rises) == transfer.SEARCH_CYCLES + len(transfer.SKEWS_PS) + 1
     first = transfer.SEARCH_CYCLES
-    assert advances[first] == pytest.approx((clocks["lead_ps"] + 30) * 1e-12)
-    assert advances[first + 20] == pytest.approx((clocks["lead_ps"] - 30) * 1e-12)
+    last = first + len(transfer.SKEWS_PS) - 1
+    assert advances[first] == pytest.approx((clocks["lead_ps"] - transfer.SKEWS_PS[0]) * 1e-12)
+    assert advances[last] == pytest.approx((clocks["lead_ps"] - transfer.SKEWS_PS[-1]) * 1e-12)
     assert period == pytest.approx(10e-9)
+
+
+def test_sweep_reaches_past_30_ps_in_steps_under_3_ps():
+    skews = np.array(transfer.SKEWS_PS)
+    print(f"pin skews {skews[0]} to {skews[-1]} ps in {len(skews)} steps")
+    assert skews[0] < -30 and skews[-1] > 30
+    assert np.all(np.diff(skews) < 3)
 
 
 def test_lead_schedule_searches_at_both_ends():
