@@ -33,6 +33,9 @@ Set-reset latch at mid-rail
 History-dependent offset
    A NAND latch placed straight on the StrongARM outputs moved the offset by 7.6 ps between a previous 0 and a previous 1 at tt. Matched inverters between the outputs and a NOR latch bring it to 0.01 ps.
 
+Offset sigma with leaf-net wire and leaf-buffer mismatch
+   With 0.7 fF of estimated wire on each leaf net and td read at the tree's leaves, which adds the leaf buffers' own mismatch, the 40-sample offset sigma was 13.8 ps at ss_cold. Its leaf buffers contributed about 6 ps and the comparator the rest. Leaf buffers of four and nine times the area alone made it worse (14.4 and 15.6 ps), because their drain capacitance slowed the leaf edge. Tails of 0.6 um with a 0.3/0.24 um leaf pMOS gave 7.9 ps at ss_cold but 2.8 ps at ff_hot, under the 3 ps limit. Tails of 0.3 um with a 0.6/0.48 um leaf pMOS and a 0.3/0.26 um leaf nMOS give 8.8 ps at ss_cold and 3.8 ps at ff_hot (step bench, schematic with estimated wire). The sigma changes by a factor of about 2.3 between those corners, because the leaf edge does.
+
 Delay buffer and bias
 ---------------------
 
@@ -62,6 +65,15 @@ Sparse refactored at ss_cold
 
 Benches
 -------
+
+Bias loop broken in one deck with the whole bias
+   At ss_cold with the receiver input high, the operating point failed when the broken and the unbroken bias sat in one deck. The stability bench runs them in two decks.
+
+KLU restored by reset
+   ngspice's ``reset`` applies the deck's ``.option klu`` again, so the stability bench sets ``option sparse`` after every reset for its Sparse cross-check of the ac runs.
+
+Voltage injection alone at the follower's gate
+   The follower's gate capacitance is about 6.6 times that of the sense node, so voltage injection alone levels off near 6.6 and never crosses unity. Both injections are needed (Middlebrook's double injection).
 
 Deck parameters inside .control
    ngspice can't read deck parameters in ``.control`` ("RHS vdd/2 invalid"). The benches take the supply from a node (``v(vdda)``) or pass values in with ``.csparam``.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. They worked concrete cases through it by reading and arithmetic. A second reading of the plan later added cases C1 to C4. Each row below gives the failing case, its severity, the fix that the design carries and the bench or run that covers it. Where the part is not built yet, the row names the step that will cover it, and the case stands on the pending list (``signoff/pending``).
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. They worked concrete cases through it by reading and arithmetic. A second reading of the plan later added cases C1 to C4, and a review of the first circuit, which reran the transfer deck of ss_cold sample 1 with several step controls, added D1 to D7. Each row below gives the failing case, its severity, the fix that the design carries and the bench or run that covers it. Where the part is not built yet, the row names the step that will cover it, and the case stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,38 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - serious
      - The port table gives the lead that clk_in needs over clk_ref and its range, taken from the trim's reach at all corners with 15 ps left for path mismatch.
      - lead bench, a trim search on the whole circuit at both ends of the range at every corner (``lead_failures``), and the trim bench's reach rows.
+   * - D1
+     - The whole-circuit transient ran with reltol 1e-3 and a 200 ps largest step. Against a run with reltol 1e-4, td at the array was off by up to 3.7 ps at ss_cold (reltol 3e-4 still 1.2 ps), more than the 3 ps sweep step that it judges.
+     - serious
+     - Every timing bench runs with reltol 1e-4 (step, decision and the comparator benches also with trtol 1 and a 50 ps step limit). One pair of runs per bench, the bench's own step control against a tighter one, shows the figures move by at most 0.3 ps.
+     - accuracy pairs of the transfer, lead, step, decision and skew benches, recorded in ``doc/design_notes.rst``.
+   * - D2
+     - A comparator that decides kicks its leaf-buffer outputs through the precharge and tail gates, so td averaged over the leaf-buffer outputs stretches with the code (about 3.5 ps over the sweep at ss_cold). The Step row read its offset there, which also left out the leaf buffers' own mismatch.
+     - serious
+     - td is read at the tree's leaves ahead of the leaf buffers, in the Code rows, the Step offset and the decision bench. The transfer bench prints the kick (``kick_ps``), the change of the leaf-buffer pair delay over the judged sweep.
+     - transfer bench ``kick_ps`` at every corner, step bench ``offset_ps`` (tree leaves) beside ``offset_buffer_ps`` (leaf-buffer outputs).
+   * - D3
+     - At ss_cold the sweep reached only -29.6 to +27.7 ps of td, so the top of the Code row's range was never applied.
+     - serious
+     - The pin skew steps over -38.5 to +38.5 ps in 2.75 ps steps. Only the steps whose td lies within plus and minus 30 ps are judged, and the bench fails when td does not reach past both ends or a step between them exceeds 3 ps.
+     - transfer bench ``td_first_ps``, ``td_last_ps``, ``td_step_max_ps``, and the measurement tests of the sweep window.
+   * - D4
+     - The leaf nets carried no wire, though the offset scales with their capacitance, and q carried only the capture pin. With 0.7 fF added on each leaf net and the leaf buffers' mismatch counted (D2), the offset sigma reached 13.8 ps at ss_cold.
+     - serious
+     - The schematic carries 0.7 fF of estimated wire on every leaf net and 8 fF on every q until the comparator is drawn. Tails of 0.3 um and leaf buffers of four times the area bring the sigma to 8.8 ps at ss_cold, under the 9.5 ps that leaves the 12 ps limit for another draw.
+     - step bench at every corner; Step and Decision on the drawn comparator once it is extracted.
+   * - D5
+     - The bias current rises about 1.5 times from 85 C to -40 C, and the locked corners pair temperature with process in the helpful direction only. At ff and -40 C the trim could not reach up (margin -18.1 ps), and the lead bench ended its search on trim 31 with code 0.
+     - serious
+     - The trim's reach rows hold at both ends of temperature and supply at every process corner (``at`` on the rows), and the delay buffer was mended until they do.
+     - trim bench with ``at = {temp = [-40, 85], vdd = [1.08, 1.32]}``, and the crossed-corner runs in ``doc/crossed_corners.rst``.
+   * - D6
+     - The bias holds a negative loop and a positive loop through the mirror. Broken anywhere but the follower's gate, a loop with gain above one stays closed and a Bode margin means nothing, and an L-C break strips the gate capacitance from the dominant node.
+     - serious
+     - The loop is measured at the follower's gate by double injection (Middlebrook, two ac runs) after the operating point is checked against the live current, and a kick at the operating point must not ring.
+     - stability bench ``phase_margin_deg`` (locked row bias_phase_margin), and the loop-gain tests on networks with known margins.
+   * - D7
+     - The tree's wires total about 21 ohm under a 200 ohm root driver into some 320 fF, so a slip in a tree branch moves a leaf by well under a picosecond, while a leaf net moves its comparator by 25 to 50 ps per fF.
+     - moderate
+     - Skew is taken at the leaf-buffer outputs, where the tails see the clocks, on the core extracted with its tree resistance. Every tile is the same cell, translated, and no q route or tree wire crosses a leaf net without a ground shield.
+     - skew row of the drawn core's configuration, and its planted layout fault.

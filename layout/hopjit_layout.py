@@ -184,7 +184,10 @@ MIRROR_NETS = {"clkr": "clks", "tailr": "tails", "outr": "outs", "midr": "mids",
                "qb": "q", "nb1": "nq1"}
 MIRROR_NETS.update({value: key for key, value in list(MIRROR_NETS.items())})
 # The crossing nets need a track each; set and reset stay in their own halves and share one.
-TRACK_OF = {"outr": 0, "outs": 1, "midr": 2, "mids": 3, "qb": 4, "q": 5, "set": 6, "reset": 6}
+# Each track's mirror net lies as far from the middle track on the other side, so every net has
+# its mirror's neighbours. With outr, outs, midr, mids in a row, midr coupled 2.1 fF to outs and
+# mids 0.05 fF to outr, and outs carried 1.6 fF more than outr.
+TRACK_OF = {"mids": 0, "qb": 1, "outs": 2, "set": 3, "reset": 3, "outr": 4, "q": 5, "midr": 6}
 ROW_BRIDGES = [("n", 0, 2, "tailr"), ("n", 4, 5, "qb"), ("p", 4, 5, "nb1")]
 
 

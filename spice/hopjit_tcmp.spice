@@ -3,14 +3,15 @@
 .subckt hopjit_tcmp clkr clks q vddc vss
 * split tail, one per leaf
 * Small on purpose, because the tails' threshold mismatch over the leaf slope sets most of the time offset.
-* At 0.15 um the sigma reached 13.8 ps at ss_cold with the leaf-net wire; 0.3 um brings it under 9.5 ps.
-xtailr tailr clkr vss vss sg13_lv_nmos w=0.3u l=0.13u
-xtails tails clks vss vss sg13_lv_nmos w=0.3u l=0.13u
+* Drawn, the comparator's wiring doubles the sigma of minimum tails, so they are twice the length.
+xtailr tailr clkr vss vss sg13_lv_nmos w=0.3u l=0.26u
+xtails tails clks vss vss sg13_lv_nmos w=0.3u l=0.26u
 
 * cross-coupled latch
-* Latch mismatch adds little to the offset. At 0.3 um the latch settles within 0.7 ns at ss_cold.
-xlatnr outr outs tailr vss sg13_lv_nmos w=0.3u l=0.13u
-xlatns outs outr tails vss sg13_lv_nmos w=0.3u l=0.13u
+* The drawn outputs carry about 4 fF of wire, over which the latch nMOS mismatch becomes a large
+* time offset, so they are twice the length too.
+xlatnr outr outs tailr vss sg13_lv_nmos w=0.3u l=0.26u
+xlatns outs outr tails vss sg13_lv_nmos w=0.3u l=0.26u
 xlatpr outr outs vddc vddc sg13_lv_pmos w=0.3u l=0.13u
 xlatps outs outr vddc vddc sg13_lv_pmos w=0.3u l=0.13u
 

@@ -22,24 +22,25 @@ rsrcs srcs ins {source_ohm}
 xdrvr inr rootr vdda 0 hopjit_drv
 xdrvs ins roots vdda 0 hopjit_drv
 
-* estimated tree load, 260 fF of wire and the 63 other leaves
+* tree load of the drawn core, lumped: wire, the coupling within the pair and the 63 other leaves
 * They are one m=63 instance because a load needs no mismatch draw of its own.
-* Each drives a comparator input of about 1.2 fF and its leaf-net wire, matched on the leaf's edge and delay.
-cwirer rootr 0 260f
-cwires roots 0 260f
+* Each drives a comparator input and its drawn leaf net, matched on the leaf's edge and delay.
+cwirer rootr 0 {tree_wire_ff*1f}
+cwires roots 0 {tree_wire_ff*1f}
+cpair rootr roots {tree_pair_ff*1f}
 xotherr rootr otherr vdda 0 hopjit_leaf m=63
 xothers roots others vdda 0 hopjit_leaf m=63
-cotherr otherr 0 {63*(1.2+leaf_wire_ff)*1f}
-cothers others 0 {63*(1.2+leaf_wire_ff)*1f}
+cotherr otherr 0 {63*(comparator_input_ff+leaf_wire_ff)*1f}
+cothers others 0 {63*(comparator_input_ff+leaf_wire_ff)*1f}
 
-* leaves and comparator
+* leaf buffers and comparator, each drawn
 xleafr rootr clkr vdda 0 hopjit_leaf
 xleafs roots clks vdda 0 hopjit_leaf
 xcmp clkr clks q vddc 0 hopjit_tcmp
 
-* estimated leaf-net wire to the tail and both precharge stacks, until the comparator is drawn
-cleafr clkr 0 {leaf_wire_ff*1f}
-cleafs clks 0 {leaf_wire_ff*1f}
+* the tile's own share of each leaf net (its ground shield), which neither cell holds
+cshieldr clkr 0 {tile_shield_ff*1f}
+cshields clks 0 {tile_shield_ff*1f}
 
 * counter capture pin and the estimated q route to the core's edge
 ccapture q 0 {capture_ff*1f}
@@ -89,11 +90,12 @@ foreach previous -1 1
     let skew = (lo + hi) / 2
     let moved = edgess + first * firstcycle + skew * secondrise
     alter @vclks[pwl] = moved
-    tran 2p 12.8n 0 50p
+    tran 2p 15.1n 0 50p
     let half = v(vdda)[0] / 2
     meas tran tr when v(rootr)=$&half fall=2
     meas tran ts when v(roots)=$&half fall=2
-    meas tran qend find v(q) at=12.7n
+    * q is read where the counter captures it, at the second falling edge
+    meas tran qend find v(q) at=15n
     let td = ts - tr
     if qend > half
       let hi = skew
@@ -135,11 +137,11 @@ foreach sign 1 -1
   let first = 0 - $sign * large
 
   * correct the source skew until td at the comparator matches
-  repeat 2
+  repeat 4
     let moved = edgess + first * firstcycle + skew * secondrise
     alter @vclks[pwl] = moved
     alter @vclkr[pwl] = edgesr
-    tran 2p 12.8n 0 50p
+    tran 2p 15.1n 0 50p
     let half = v(vdda)[0] / 2
     meas tran tr when v(rootr)=$&half fall=2
     meas tran ts when v(roots)=$&half fall=2
@@ -159,23 +161,29 @@ foreach sign 1 -1
     let half = supply / 2
     let low = 0.1 * supply
     let high = 0.9 * supply
-    * settling counts from the later edge at the tree's leaves, ahead of the leaf buffers' delay
     meas tran tr when v(rootr)=$&half fall=2
     meas tran ts when v(roots)=$&half fall=2
-    let later = tr
-    if ts > tr
-      let later = ts
+
+    * settling counts from the later edge at the comparator's own inputs
+    meas tran br when v(clkr)=$&half rise=2
+    meas tran bs when v(clks)=$&half rise=2
+    let later = br
+    if bs > br
+      let later = bs
     end
     if $sign > 0
       meas tran tq when v(q)=$&high rise=last td=10n
+      meas tran tfirst when v(q)=$&high rise=1 td=10n
     else
       meas tran tq when v(q)=$&low fall=last td=10n
+      meas tran tfirst when v(q)=$&low fall=1 td=10n
     end
 
-    * count a hold error when q crosses mid-rail after settling
-    meas tran qmin min v(q) from=$&tq to=20.4n
-    meas tran qmax max v(q) from=$&tq to=20.4n
-    if ($sign > 0 and qmin < half) or ($sign < 0 and qmax > half)
+    * count a hold error when q leaves the valid logic levels (the transfer bench's 20 and 80 %)
+    * after it first reached its level, which also catches a decision that sags and comes back
+    meas tran qmin min v(q) from=$&tfirst to=20.4n
+    meas tran qmax max v(q) from=$&tfirst to=20.4n
+    if ($sign > 0 and qmin < 0.8 * supply) or ($sign < 0 and qmax > 0.2 * supply)
       let holderrors = holderrors + 1
     end
     if tq - later > settle
@@ -189,7 +197,7 @@ foreach sign 1 -1
       meas tran t90 when v(clkr)=$&high rise=2
       let edge = t90 - t10
     end
-    echo "td offset $sign x 5 ps, falls delayed $fallr s (reference) and $&falls s (sampling): q settled at $&tq s, then within $&qmin to $&qmax V"
+    echo "td offset $sign x 5 ps, falls delayed $fallr s (reference) and $&falls s (sampling): q first at its level at $&tfirst s, settled at $&tq s, within $&qmin to $&qmax V after the first"
     destroy all
   end
 end

@@ -1,8 +1,15 @@
-* hopjit estimated wire loads
+* hopjit lumped loads of the drawn core
 
-* leaf net from a leaf buffer to the tail and both precharge stacks
-.param leaf_wire_ff=0.7
+* one tree's wire, and its coupling to the other tree of the pair (hopjit_core extraction)
+.param tree_wire_ff=615
+.param tree_pair_ff=156
 
-* q from a comparator to the core's edge, and the counter's capture pin
-.param q_route_ff=8
+* one leaf net's wire and the comparator's gate loads on it, and the part of that wire that
+* the tile's ground shield adds to the comparator's and leaf buffer's own extraction
+.param leaf_wire_ff=1.87
+.param comparator_input_ff=1.2
+.param tile_shield_ff=0.17
+
+* the longest q route to the core's edge, and the counter's capture pin
+.param q_route_ff=31
 .param capture_ff=1.55

@@ -1,8 +1,6 @@
 hopjit power at 100 MHz
 .include $ROOT/tb/clocks.inc
 .include $ROOT/tb/loads.inc
-.include $ROOT/spice/hopjit_htree.spice
-.include $ROOT/spice/hopjit_core.spice
 .include $ROOT/spice/hopjit_top.spice
 
 * supplies, one source a domain

@@ -1,8 +1,6 @@
 hopjit skew: leaf arrival spread of the two trees
 .include $ROOT/tb/clocks.inc
 .include $ROOT/tb/loads.inc
-.include $ROOT/spice/hopjit_htree.spice
-.include $ROOT/spice/hopjit_core.spice
 
 * supplies
 vdda vdda 0 {vdd}

@@ -19,24 +19,25 @@ rsrcs srcs ins {source_ohm}
 xdrvr inr rootr vdda 0 hopjit_drv
 xdrvs ins roots vdda 0 hopjit_drv
 
-* estimated tree load, 260 fF of wire and the 63 other leaves
+* tree load of the drawn core, lumped: wire, the coupling within the pair and the 63 other leaves
 * They are one m=63 instance because a load needs no mismatch draw of its own.
-* Each drives a comparator input of about 1.2 fF and its leaf-net wire, matched on the leaf's edge and delay.
-cwirer rootr 0 260f
-cwires roots 0 260f
+* Each drives a comparator input and its drawn leaf net, matched on the leaf's edge and delay.
+cwirer rootr 0 {tree_wire_ff*1f}
+cwires roots 0 {tree_wire_ff*1f}
+cpair rootr roots {tree_pair_ff*1f}
 xotherr rootr otherr vdda 0 hopjit_leaf m=63
 xothers roots others vdda 0 hopjit_leaf m=63
-cotherr otherr 0 {63*(1.2+leaf_wire_ff)*1f}
-cothers others 0 {63*(1.2+leaf_wire_ff)*1f}
+cotherr otherr 0 {63*(comparator_input_ff+leaf_wire_ff)*1f}
+cothers others 0 {63*(comparator_input_ff+leaf_wire_ff)*1f}
 
-* leaves and comparator
+* leaf buffers and comparator, each drawn
 xleafr rootr clkr vdda 0 hopjit_leaf
 xleafs roots clks vdda 0 hopjit_leaf
 xcmp clkr clks q vddc 0 hopjit_tcmp
 
-* estimated leaf-net wire to the tail and both precharge stacks, until the comparator is drawn
-cleafr clkr 0 {leaf_wire_ff*1f}
-cleafs clks 0 {leaf_wire_ff*1f}
+* the tile's own share of each leaf net (its ground shield), which neither cell holds
+cshieldr clkr 0 {tile_shield_ff*1f}
+cshields clks 0 {tile_shield_ff*1f}
 
 * counter capture pin and the estimated q route to the core's edge
 ccapture q 0 {capture_ff*1f}
@@ -61,6 +62,7 @@ let edges = @vclks[pwl]
 let moved = edges
 
 * bisect on the source skew
+* q is read 4.8 ns after the edge, where the counter captures it on the falling edge.
 * td is read at the tree's leaves ahead of the leaf buffers, where the comparator's kick does not reach.
 * Altering the PWL in place avoids a reset, which would reparse the deck on every trial.
 repeat 12
@@ -69,13 +71,13 @@ repeat 12
   let moved[2] = edges[2] + mid
   let moved[4] = edges[4] + mid
   alter @vclks[pwl] = moved
-  tran 2p 2.5n 0 50p
+  tran 2p 5.1n 0 50p
   let half = v(vdda)[0] / 2
   meas tran tr when v(rootr)=$&half fall=1
   meas tran ts when v(roots)=$&half fall=1
   meas tran br when v(clkr)=$&half rise=1
   meas tran bs when v(clks)=$&half rise=1
-  meas tran qend find v(q) at=2.4n
+  meas tran qend find v(q) at=5n
   let td = ts - tr
   let tdbuffer = bs - br
   if qend > half

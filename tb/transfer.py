@@ -18,8 +18,9 @@ COUNTED = 63
 SEARCH_CYCLES = 8
 LEAVES = 64
 
-# Pin skews reach past +-30 ps by the centre's own offset, in steps that stay under 3 ps at the array
-SKEWS_PS = [-38.5 + 2.75 * step for step in range(29)]
+# Pin skews reach past +-30 ps by the centre's own offset. Steps of 2.5 ps stay under 3 ps at the
+# array, where the reading of each step scatters by about 0.4 ps.
+SKEWS_PS = [-37.5 + 2.5 * step for step in range(31)]
 TD_LIMIT = 30e-12
 TD_STEP_MAX = 3e-12
 FIRST_EDGE_NS = 2.0
@@ -81,7 +82,8 @@ def deck(clocks, vdd, header, netlist, mode):
     stop = rises[-1] + period
     qs = " ".join(f"q{index}" for index in range(COUNTED))
     digital_q = " ".join(f"dq{index}" for index in range(COUNTED))
-    leaves = " ".join(f"v({tree_leaf('r', index)}) v({tree_leaf('s', index)}) v({buffer_out('r', index)}) v({buffer_out('s', index)})"
+    drawn = tree_leaf("r", 0, True).split(".")[-1] in pathlib.Path(netlist).read_text()
+    leaves = " ".join(f"v({tree_leaf('r', index, drawn)}) v({tree_leaf('s', index, drawn)}) v({buffer_out('r', index)}) v({buffer_out('s', index)})"
                       for index in range(LEAVES)) if mode == "transfer" else ""
     spice = ROOT / "spice"
     build = ROOT / "build" / "rtl"
@@ -89,8 +91,6 @@ def deck(clocks, vdd, header, netlist, mode):
 .include {header}
 .include {netlist}
 .include {ROOT}/tb/loads.inc
-.include {spice}/hopjit_htree.spice
-.include {spice}/hopjit_core.spice
 .include {spice}/hopjit_top.spice
 
 * supplies
@@ -136,9 +136,12 @@ quit
 """
 
 
-def tree_leaf(side, index):
-    """Tree leaf ahead of a leaf buffer, where td is read because no comparator's kick reaches it."""
-    return f"xtop.xcore.xtree{side}.t{index:06b}"
+def tree_leaf(side, index, drawn):
+    """Tree leaf ahead of a leaf buffer, where td is read because no comparator's kick reaches it.
+
+    The extracted core names each leaf after its label; the schematic's tree is one net.
+    """
+    return f"xtop.xcore.xtree{side}_t{index:06b}" if drawn else f"xtop.xcore.xtree{side}.root"
 
 
 def buffer_out(side, index):
@@ -215,7 +218,8 @@ def analyse(raw, clocks, vdd, mode):
     counter_errors = int(np.sum(codes != counts[:-1]))
 
     # td at the tree's leaves (falling there, as the trees carry the inverted clock), mean over the 64 pairs
-    td = mean_arrival_difference(raw, tree_leaf, level, rises, rising=False)
+    drawn = f"v({tree_leaf('r', 0, True)})" in raw
+    td = mean_arrival_difference(raw, lambda side, index: tree_leaf(side, index, drawn), level, rises, rising=False)
 
     # the same at the leaf-buffer outputs, which the comparators kick as they decide
     td_buffer = mean_arrival_difference(raw, buffer_out, level, rises, rising=True)
