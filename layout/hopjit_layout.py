@@ -66,7 +66,7 @@ LEAF_WELL = LEAF_END + 310
 # wells of vdda and vddc must be 1.8 um apart
 CMP_WELL = LEAF_WELL + 1800
 COLUMN_X = CMP_WELL + 310
-COLUMN_PITCH = 1320
+COLUMN_PITCH = 1450
 AXIS = COLUMN_X + 5 * COLUMN_PITCH + 2 * SD + 130 + 400
 TILE_W = 2 * AXIS
 JOG_CONTACT = COLUMN_X - 290
@@ -226,14 +226,21 @@ def comparator_half(cell, m, nets, vias):
         yc = YN if row == "n" else YP
         m.rect(cell, METAL1, x_left - 80, yc - 80, x_right + 80, yc + 80)
     # track nets: one vertical per pad column, shared by the n and p pads of one net
+    # Where the two devices of a column differ in length, the pMOS pad joins the nMOS pad's vertical
+    # by a short Metal1 jog, because two vias 130 nm apart would merge.
     columns = {}
-    for (row, index, side), (x, yc, net) in pads.items():
+    for (row, index, side), (x, yc, net) in sorted(pads.items()):
         if net in TRACK_OF:
-            columns.setdefault((x, net), []).append(yc)
-    for (x, net), rows in columns.items():
-        if (x, net) == (pads[("n", 5, "l")][0], nets["qb"]):
+            columns.setdefault((index, side, net), []).append((x, yc))
+    for (index, side, net), ends in columns.items():
+        if (index, side, net) == (5, "l", nets["qb"]):
             continue
+        x = ends[0][0]
+        for other_x, yc in ends[1:]:
+            if other_x != x:
+                m.rect(cell, METAL1, min(x, other_x) - 80, yc - 80, max(x, other_x) + 80, yc + 80)
         y_track = TRACKS[TRACK_OF[net]]
+        rows = [yc for _, yc in ends]
         m1_vertical(cell, m, x, min(rows + [y_track]), max(rows + [y_track]))
         via1_on_m1(cell, m, x, y_track)
         vias.setdefault(net, []).append(m.x(x))
