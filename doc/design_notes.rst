@@ -51,6 +51,33 @@ Bias lost regulation at ss_cold
 Delay at the centre code above its target
    The delay buffer takes 150 ps at trim 16 at tt, above the 100 ps target of the plan. The lead is a fixed time, so the delay at trim 0 at ss_cold (126 ps) must stay 15 ps under the typical delay at trim 16. With the starving devices fully on, trim 0 at ss_cold still took about 105 ps with this input stage, load and trim, so one starved stage and a bias whose current rises at the cold corner were kept. A bias that follows inverter drive needs a 6.3 ps LSB to reach at ff_hot, which becomes 9 ps at ss_cold, over the 8 ps limit.
 
+Layout
+------
+
+Resistance extraction lumped the trees' capacitance
+   With Magic's resistance extraction, each tree's coupling capacitance landed on a few of its nodes, one of them a leaf-buffer gate, so the two matched trees looked 17 ps apart and the skew read 19 ps. The core is extracted for capacitance only, and ``layout/tree_rc.py`` splits each tree net into its drawn segments with the kit's typical sheet and via resistance and spreads Magic's capacitance over them by wire area.
+
+Tree-leaf labels on one net
+   With no wire in the drawn schematic, the 64 labels of one tree name a single net in Magic's netlist. They become separate nodes only in the netlist that ``layout/tree_rc.py`` writes, which the benches probe.
+
+Neighbouring leaf nets coupled
+   Each lr coupled 25 aF to the left neighbour's ls, which switches with it, while the end columns faced a static dummy, so the skew spread was 1.2 to 1.7 ps. A grounded Metal1 line on every tile boundary brought it to 0.40 to 0.48 ps.
+
+q band coupled into the row above
+   Unused stretches of the q band coupled about 12 aF into the next row's leaf nets, and one track had a gap at the column 3 to 4 boundary. The stretches are filled and tied to vdda.
+
+Crossing tracks of the comparator unequal
+   With the crossing tracks in the order outr, outs, midr, mids, midr coupled 2.1 fF to outs but mids only 0.05 fF to outr, and outs carried 1.6 fF more than outr. The tracks are ordered so that each net's mirror lies as far from the middle track on the other side (mids, qb, outs, set and reset, outr, q, midr), which leaves outr and outs within 0.1 fF.
+
+Drawn comparator slower and wider in offset
+   On the drawn comparator the offset sigma was 13.3 ps at ss_cold and the decision took 2.69 ns, against 8.4 ps and 2.04 ns for the schematic with the same loads. Twelve samples rerun without the wire capacitance gave 9.6 ps, and with the kit's default junction areas 9.0 ps, against 15.1 ps, so both the crossing tracks (about 4 fF on each output) and the 0.49 um source and drain extensions count. Tails and latch nMOS of twice the length give 8.4 ps and 2.47 ns at ss_cold. Longer latch pMOS (11.1 ps) and wider inverter pMOS (11.9 ps) did not help. The column pitch grew from 1.32 to 1.45 um for the longer devices, and a column whose two devices differ in length joins its pMOS pad to the nMOS pad's via by a Metal1 jog, because two vias 130 nm apart merged.
+
+q read before the capture
+   With 31 fF of drawn q route, q was still rising 2.2 ns after the edge, so the step bench's bisection, which read q there, mistook a slow decision for a later offset, and the decision bench read a history of 12 ps. Both benches now read q where the counter captures it, at the falling edge, and the history is 0.13 ps.
+
+Hold check blind to a sagging decision
+   The hold check looked for a mid-rail crossing after the last time q reached its level, so a decision that sagged at the falling edges and came back passed. It now starts where q first reaches its level and counts any excursion out of the valid logic levels (20 and 80 % of the supply, as the transfer bench reads q).
+
 Whole circuit
 -------------
 

@@ -14,7 +14,9 @@ import hopjit_layout as layout  # noqa: E402
 SHEET_OHM = {"metal2": 0.088, "metal3": 0.088, "metal4": 0.088, "metal5": 0.088}
 VIA_OHM = 9.0
 POLY_CONTACT_OHM = 15.0
-PIECE_NM = 5000
+# One piece a segment: 5 um pieces of about 1 ohm left KLU with a singular matrix in the operating
+# point of the whole circuit at ss_cold, and a piece's own RC is far below a picosecond.
+PIECE_NM = 50000
 TREES = {"r": ("xtreer", 0), "s": ("xtrees", 1)}
 # Coupling to nets of one tile lands on that tile's leaf stub
 TILE_NET = re.compile(r"^(?:lr|ls|q|xcmp)(\d+)(?:_|$)")

@@ -18,16 +18,17 @@ COUNTED = 63
 SEARCH_CYCLES = 8
 LEAVES = 64
 
-# Pin skews reach past +-30 ps by the centre's own offset. Steps of 2.5 ps stay under 3 ps at the
-# array, where the reading of each step scatters by about 0.4 ps.
-SKEWS_PS = [-37.5 + 2.5 * step for step in range(31)]
+# The coupled tree pair passes 0.71 to 0.78 of a pin skew to the array, around a centre within a few
+# ps of zero. Pin skews of +-51.2 ps reach past +-30 ps there, and 3.2 ps steps stay under 3 ps at
+# the array, where the reading of each step scatters by about 0.4 ps.
+SKEWS_PS = [-51.2 + 3.2 * step for step in range(33)]
 TD_LIMIT = 30e-12
 TD_STEP_MAX = 3e-12
 FIRST_EDGE_NS = 2.0
 RESET_NS = 1.0
 
-# Stop a hung run inside the bench's 40 minutes, so that its log tail is reported
-NGSPICE_MINUTES = 35
+# Stop a hung run inside the bench's 110 minutes, so that its log tail is reported
+NGSPICE_MINUTES = 100
 
 
 def clock_params():

@@ -77,11 +77,12 @@ def test_schedule_advances_clk_in_by_the_lead_less_the_skew():
     assert period == pytest.approx(10e-9)
 
 
-def test_sweep_reaches_past_30_ps_in_steps_under_3_ps():
+def test_sweep_reaches_past_30_ps_at_the_array_in_steps_under_3_ps():
+    # pin-to-array gain 0.71 to 0.78, centre within 6 ps, 0.45 ps scatter of each reading (transfer runs)
     skews = np.array(transfer.SKEWS_PS)
     print(f"pin skews {skews[0]} to {skews[-1]} ps in {len(skews)} steps")
-    assert skews[0] < -30 and skews[-1] > 30
-    assert np.all(np.diff(skews) < 3)
+    assert 0.71 * skews[0] + 6 <= -30 and 0.71 * skews[-1] - 6 >= 30
+    assert np.all(0.78 * np.diff(skews) + 0.45 <= 3)
 
 
 def test_lead_schedule_searches_at_both_ends():
