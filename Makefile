@@ -100,7 +100,7 @@ for bench in benches:
             if not found:
                 sys.exit(f"{spec}: row {name} has no value at {corner}")
             worst = min(found, key=margin)
-            cells.append(f"{worst:.3g}" + (" (missed)" if margin(worst) < 0 else ""))
+            cells.append(f"{worst:.4g}" + (" (missed)" if margin(worst) < 0 else ""))
         rows.append([bench, name, f"{limit} {unit}".strip(), *cells, status])
 
 # write the page

@@ -61,6 +61,8 @@ def top():
               "xvdb rs smp trim0 trim1 trim2 trim3 trim4 vbn vbp vdda vss hopjit_vdb", ""]
     lines += ["* output drivers, one on each path to keep the loads equal",
               "xdrvcnt rr clk_cnt vdda vss hopjit_outbuf", "xdrvadc smp clk_adc vdda vss hopjit_outbuf", ""]
+    lines += ["* estimated wire from each clock's last stage to its tree's root driver (tb/loads.inc)",
+              "cwrr rr vss {clock_wire_ff*1f}", "cwsmp smp vss {clock_wire_ff*1f}", ""]
     lines += ["* array", f"xcore rr smp {qs} vdda vddc vss hopjit_core", ".ends"]
     return "\n".join(lines) + "\n"
 

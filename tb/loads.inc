@@ -1,5 +1,8 @@
 * hopjit lumped loads of the drawn core
 
+* estimated wire from the receiver and the delay buffer to the core's root drivers
+.param clock_wire_ff=15
+
 * one tree's wire, and its coupling to the other tree of the pair (hopjit_core extraction)
 .param tree_wire_ff=615
 .param tree_pair_ff=156

@@ -25,6 +25,9 @@ rtrim4 vdda trim4 1k
 xbias vbn vbp vddbias 0 hopjit_bias
 xvdb in out trim0 trim1 trim2 trim3 trim4 vbn vbp vdda 0 hopjit_vdb
 
+* estimated wire from the buffer's output to the root driver and the clk_adc buffer
+csmp out 0 15f
+
 * sampling tree root with its estimated load, and the clk_adc buffer
 xdrv out root vdda 0 hopjit_drv
 cwire root 0 260f

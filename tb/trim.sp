@@ -30,6 +30,9 @@ rtrim4 code4 trim4 1k
 xbias vbn vbp vdda 0 hopjit_bias
 xvdb in out trim0 trim1 trim2 trim3 trim4 vbn vbp vdda 0 hopjit_vdb
 
+* estimated wire from the buffer's output to the root driver and the clk_adc buffer
+csmp out 0 15f
+
 * sampling tree root with 260 fF of estimated wire and 64 leaf inputs
 xdrv out root vdda 0 hopjit_drv
 cwire root 0 260f
@@ -38,6 +41,9 @@ xleaves root leafout vdda 0 hopjit_leaf m=64
 * clk_adc buffer with an estimated pin and route load
 xadc out clk_adc vdda 0 hopjit_outbuf
 cadc clk_adc 0 50f
+
+* The default reltol put about 1 ps of noise on single trim steps.
+.option reltol=1e-4
 
 .control
 set num_threads=1
