@@ -285,6 +285,17 @@ def comparator(name, labelled):
     return cell
 
 
+def leaf_well_tap(cell, m, source_p, width_p):
+    """Well tap above a leaf pMOS, clear of its pSD and of the vddc rail, and its source to vdda."""
+    rect(cell, ACTIV, LEAF_X, 5330, LEAF_X + 600, 5630)
+    rect(cell, CONT, source_p - 80, 5400, source_p + 80, 5560)
+    rect(cell, METAL1, LEAF_X, 5350, LEAF_X + 600, 5610)
+    m1_vertical(cell, m, source_p, YP, 5480)
+    rect(cell, VIA1, source_p - 95, 5385, source_p + 95, 5575)
+    rect(cell, METAL2, source_p - 200, 5330, source_p + 200, TOP_RAIL[1])
+    rect(cell, NWELL, 0, YP - max(width_p, 300) // 2 - 310, LEAF_WELL, 5870)
+
+
 def leaf(name, labelled):
     """Leaf buffer of the R side; the S side is its mirror image."""
     cell = gdstk.Cell(name)
@@ -301,14 +312,7 @@ def leaf(name, labelled):
     rect(cell, METAL1, drain_n - 80, JOG_Y - 80, JOG_CONTACT, JOG_Y + 80)
     # sources
     m1_vertical(cell, m, source_n, VSS_RAIL[0] + 100, YN)
-    # well tap above the pMOS, clear of its pSD and of the vddc rail
-    rect(cell, ACTIV, LEAF_X, 5330, LEAF_X + 600, 5630)
-    rect(cell, CONT, source_p - 80, 5400, source_p + 80, 5560)
-    rect(cell, METAL1, LEAF_X, 5350, LEAF_X + 600, 5610)
-    m1_vertical(cell, m, source_p, YP, 5480)
-    rect(cell, VIA1, source_p - 95, 5385, source_p + 95, 5575)
-    rect(cell, METAL2, source_p - 200, 5330, source_p + 200, TOP_RAIL[1])
-    rect(cell, NWELL, 0, YP - max(width_p, 300) // 2 - 310, LEAF_WELL, 5870)
+    leaf_well_tap(cell, m, source_p, width_p)
     substrate_rail(cell, 0, 2500)
     rect(cell, METAL2, 0, TOP_RAIL[0], 2500, TOP_RAIL[1])
     if labelled:
@@ -340,13 +344,7 @@ def edge_dummy(name):
     m1_vertical(cell, m, drain_p, 3800, 5170)
     rect(cell, METAL1, gate_p, 3720, drain_p + 80, 3880)
     rect(cell, METAL1, source_p, 5010, drain_p + 80, 5170)
-    rect(cell, ACTIV, LEAF_X, 5330, LEAF_X + 600, 5630)
-    rect(cell, CONT, source_p - 80, 5400, source_p + 80, 5560)
-    rect(cell, METAL1, LEAF_X, 5350, LEAF_X + 600, 5610)
-    m1_vertical(cell, m, source_p, YP, 5480)
-    rect(cell, VIA1, source_p - 95, 5385, source_p + 95, 5575)
-    rect(cell, METAL2, source_p - 200, 5330, source_p + 200, TOP_RAIL[1])
-    rect(cell, NWELL, 0, YP - max(width_p, 300) // 2 - 310, LEAF_WELL, 5870)
+    leaf_well_tap(cell, m, source_p, width_p)
     # substrate tap that joins the tile's at the array edge
     rect(cell, METAL1, 0, VSS_RAIL[0], 2500, VSS_RAIL[1])
     rect(cell, ACTIV, 0, 90, 2500, 390)
