@@ -78,6 +78,12 @@ q read before the capture
 Hold check blind to a sagging decision
    The hold check looked for a mid-rail crossing after the last time q reached its level, so a decision that sagged at the falling edges and came back passed. It now starts where q first reaches its level and counts any excursion out of the valid logic levels (20 and 80 % of the supply, as the transfer bench reads q).
 
+Reach lost at ff, -40 C and 1.32 V
+   At ff and -40 C trim 31 reached 151 ps where 169 ps was needed, and at ss and 85 C the margin down was 7.6 ps. The 1.1 um input nMOS, not the starving device, set the falling ramp's current at ss and 1.08 V, so the delay changed 1.6 times over the supply range. A 4.4 um input nMOS, trim loads 1.8 times larger and a 6/2 um restoring inverter leave at least 9.1 ps each way at every corner, temperature and supply. The receiver then drives 3.3 um more gate than the reference side, an offset of about 1 ps that the lead absorbs.
+
+Resistor crossing sets the top of the lead range
+   With best-case resistors the bias current at ss is the highest of all, so ss, -40 C and 1.32 V with bcs resistors is the fastest case at trim 31. The lead range that every crossing can centre is 149 to 171 ps, against 183 ps at the top without the resistor crossings.
+
 Whole circuit
 -------------
 

@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A tree of plain wire under its root driver becomes one node in a capacitance-only extraction, so the Skew row reads 0 ps for any layout. Ideal wire R and C in the core's schematic would also fail LVS.
      - serious
      - Each tree ends in 64 leaf buffers, so the drawn load of each leaf reaches the figure. Estimated wire R and C leave the schematic once the core is drawn, and the 128 leaf nets are labelled in the top cell.
-     - skew bench on the schematic now. The drawn core, its LVS and the planted layout fault are pending.
+     - skew row of the drawn core's configuration (``signoff/hopjit_core.toml``) on the extracted core, its LVS, and the planted layout fault ``leaf_net_jog``.
    * - R3
      - A 4 ps LSB with 120 ps of range left a 3% window over corners, and a beta-multiplier bias runs out of trim at -40 C while the search stops silently on an end code.
      - serious
@@ -60,8 +60,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - C3
      - With a capacitance-only extraction the tree wires above the leaf buffers are single nodes, so a branch with 20 ohm more than its partner (about 4 ps late) passes the Skew row.
      - serious
-     - The Skew row stays pending until the extraction carries wire resistance. Where Magic's resistance extraction fails, the drawn segments' resistance is added from the layout geometry.
-     - not built yet (drawn core).
+     - Magic's resistance extraction lumped each tree's coupling capacitance on a few nodes, so the core is extracted for capacitance and ``layout/tree_rc.py`` adds each drawn tree segment's resistance from the layout geometry.
+     - skew row of the drawn core's configuration, with the tree resistance in the extracted netlist.
    * - C4
      - The code centres only because the bench leads clk_in by the typical delay of the delay buffer, which no port description tells the user. With aligned edges the code sits at 63 for every trim.
      - serious
@@ -80,17 +80,17 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - D3
      - At ss_cold the sweep reached only -29.6 to +27.7 ps of td, so the top of the Code row's range was never applied.
      - serious
-     - The pin skew steps over -38.5 to +38.5 ps in 2.75 ps steps. Only the steps whose td lies within plus and minus 30 ps are judged, and the bench fails when td does not reach past both ends or a step between them exceeds 3 ps.
+     - The drawn tree pair passes only 0.71 to 0.78 of a pin skew to the array, so the pin skew steps over -51.2 to +51.2 ps in 3.2 ps steps. Only the steps whose td lies within plus and minus 30 ps are judged, and the bench fails when td does not reach past both ends or a step between them exceeds 3 ps.
      - transfer bench ``td_first_ps``, ``td_last_ps``, ``td_step_max_ps``, and the measurement tests of the sweep window.
    * - D4
      - The leaf nets carried no wire, though the offset scales with their capacitance, and q carried only the capture pin. With 0.7 fF added on each leaf net and the leaf buffers' mismatch counted (D2), the offset sigma reached 13.8 ps at ss_cold.
      - serious
-     - The schematic carries 0.7 fF of estimated wire on every leaf net and 8 fF on every q until the comparator is drawn. Tails of 0.3 um and leaf buffers of four times the area bring the sigma to 8.8 ps at ss_cold, under the 9.5 ps that leaves the 12 ps limit for another draw.
-     - step bench at every corner; Step and Decision on the drawn comparator once it is extracted.
+     - Step and Decision are simulated on the drawn comparator and leaf buffers, with the drawn tree, leaf-net shield and longest q route (31 fF) as lumped loads. Leaf buffers of four times the area, and tails and latch nMOS of 0.3/0.26 um, bring the sigma to 8.4 ps at ss_cold, under the 9.5 ps that leaves the 12 ps limit for another draw.
+     - step and decision benches at every corner on the extracted comparator.
    * - D5
      - The bias current rises about 1.5 times from 85 C to -40 C, and the locked corners pair temperature with process in the helpful direction only. At ff and -40 C the trim could not reach up (margin -18.1 ps), and the lead bench ended its search on trim 31 with code 0.
      - serious
-     - The trim's reach rows hold at both ends of temperature and supply at every process corner (``at`` on the rows), and the delay buffer was mended until they do.
+     - The trim's reach rows hold at both ends of temperature and supply at every process corner (``at`` on the rows). The 1.1 um input nMOS of the delay buffer, not its starving device, set the ramp at ss and 1.08 V. A 4.4 um input, trim loads 1.8 times larger and a 6/2 um restoring inverter leave at least 9.1 ps each way. The lead is now 160 ps, and its range 149 to 171 ps, which the resistor crossings narrow.
      - trim bench with ``at = {temp = [-40, 85], vdd = [1.08, 1.32]}``, and the crossed-corner runs in ``doc/crossed_corners.rst``.
    * - D6
      - The bias holds a negative loop and a positive loop through the mirror. Broken anywhere but the follower's gate, a loop with gain above one stays closed and a Bode margin means nothing, and an L-C break strips the gate capacitance from the dominant node.
