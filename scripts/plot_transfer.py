@@ -8,10 +8,14 @@ import sys
 
 import matplotlib
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from tb import transfer  # noqa: E402
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-SWEEP = re.compile(r"^sweep skew ([-+]\d+) ps: td ([-+\d.]+) ps code (\d+)$", re.M)
+SWEEP = re.compile(r"^sweep skew ([-+\d.]+) ps: td ([-+\d.]+) ps at the tree leaves, [-+\d.]+ ps at the leaf-buffer outputs, code (\d+)$", re.M)
 
 
 def main():
@@ -23,15 +27,16 @@ def main():
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
     for log in logs:
         points = SWEEP.findall(log.read_text())
-        if len(points) != 21:
-            raise SystemExit(f"{log}: {len(points)} sweep lines, 21 expected")
+        if len(points) != len(transfer.SKEWS_PS):
+            raise SystemExit(f"{log}: {len(points)} sweep lines, {len(transfer.SKEWS_PS)} expected")
         td = [float(value) for _, value, _ in points]
         code = [int(value) for _, _, value in points]
         axes.plot(td, code, marker=".", label=log.parent.name.replace("_sample_", " sample "))
         print(f"plotted {log.parent.name}")
 
     # label the axes
-    axes.set_xlabel("td at the array inputs (ps)")
+    axes.axvspan(-30, 30, color="0.9", zorder=0)
+    axes.set_xlabel("td at the tree leaves ahead of the leaf buffers (ps)")
     axes.set_ylabel("code")
     axes.set_ylim(-2, 65)
     axes.grid(True, alpha=0.3)

@@ -100,11 +100,12 @@ cq60 q60 0 {capture_ff*1f}
 cq61 q61 0 {capture_ff*1f}
 cq62 q62 0 {capture_ff*1f}
 
-.option method=gear
+* reltol 1e-4 as in the transfer bench, because the default stopped on a too small step at trim4
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save i(vdda) i(vddc) v(vdda) v(clk_ref)
-tran 10p 92n 0 500p
+tran 10p 92n 0 200p
 
 * average over eight whole cycles after the first
 meas tran ia avg i(vdda) from=12n to=92n

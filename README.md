@@ -18,7 +18,7 @@ td is the arrival of the sampling edge at the array minus the arrival of the ref
 | port | direction | description |
 |---|---|---|
 | clk_ref | input | clean reference clock, 100 MHz, 50% duty |
-| clk_in | input | clock from which the sampling clock is made; its rising edge must lead clk_ref by 165 ps (152 to 187 ps) |
+| clk_in | input | clock from which the sampling clock is made; its rising edge must lead clk_ref by 160 ps (149 to 171 ps) |
 | trim[4:0] | input | delay-buffer trim, static, binary, trim4 is the MSB |
 | rst_n | input | counter reset, active low, asserted asynchronously |
 | clk_adc | output | sampling clock for the ADC, a copy of the clock that feeds the sampling tree |
@@ -28,7 +28,7 @@ td is the arrival of the sampling edge at the array minus the arrival of the ref
 | vddd | supply | population counter (standard cells) |
 | vss | ground | common ground |
 
-clk_in must lead clk_ref by 165 ps, so that the delay buffer's trim can centre the code at every corner. Any lead between 152 ps and 187 ps can still be centred at each corner with 15 ps left for mismatch between the two clock paths (lead and trim benches, schematic). The trim is static and must be set at each corner by a search that brings the code at zero external skew closest to 31.5. The transfer bench runs such a search on the whole circuit before each sweep.
+clk_in must lead clk_ref by 160 ps, so that the delay buffer's trim can centre the code at every corner. Any lead between 149 ps and 171 ps can still be centred at each process corner, temperature and supply, and at the crossed resistor corners, with 15 ps left for mismatch between the two clock paths (lead and trim benches, and the crossed-corner runs, on the schematic of the clock path). The trim is static and must be set at each corner by a search that brings the code at zero external skew closest to 31.5. The transfer bench runs such a search on the whole circuit before each sweep.
 
 ## Results
 
