@@ -59,7 +59,7 @@ Magic's resistance extraction lumped each tree's coupling capacitance on a few o
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 8bf130b on 2026-12-20 (40 min wall on 8 cores, 235 CPU minutes), except Power, which that run could not measure and which comes from `signoff sim signoff/hopjit.toml power --corner tt` on commit 69bc925. Fixed seeds throughout. The view column says what was simulated: *extracted* is the drawn comparator, leaf buffers and core, with Magic's capacitance and the trees' drawn resistance; *core extracted* is the whole circuit with the extracted core and the clock path (receivers, bias, delay buffer, output buffers) on its schematic, because the clock path is not drawn; *schematic* is the clock path alone. The Code rows draw two instances of the whole circuit at each corner.
+The figures below come from `.ci/run` on a fresh clone of commit 8bf130b on 2026-12-20 (40 min wall on 8 cores, 235 CPU minutes), except Power, which that run could not measure and which comes from the `.ci/run` of commit 69bc925 on the same day, whose other figures are the same. Fixed seeds throughout. The view column says what was simulated: *extracted* is the drawn comparator, leaf buffers and core, with Magic's capacitance and the trees' drawn resistance; *core extracted* is the whole circuit with the extracted core and the clock path (receivers, bias, delay buffer, output buffers) on its schematic, because the clock path is not drawn; *schematic* is the clock path alone. The Code rows draw two instances of the whole circuit at each corner.
 
 td is read at the tree leaves ahead of the leaf buffers, where no comparator's kick reaches, and averaged over the 64 leaf pairs. The transfer bench sweeps the pin skew from -51.2 to +51.2 ps in 3.2 ps steps after the trim search, because the coupled tree pair passes only 0.71 to 0.78 of a pin skew to the array. It judges the steps whose td lies within plus and minus 30 ps, and fails when td does not reach past both ends or a step between them exceeds 3 ps.
 
@@ -138,7 +138,7 @@ Each ngspice run has one thread. The times are for one run on one core of this m
 |---|---|---|
 | transfer | whole circuit with the extracted core and the counter, 8-cycle trim search and 33-step sweep (420 ns), one sample | 1830 to 1940 s |
 | lead | whole circuit, two trim searches (160 ns) | 640 to 650 s |
-| power | whole circuit, 9 cycles | about 420 s |
+| power | whole circuit, 9 cycles | about 210 s |
 | step | drawn comparator and leaf buffers, 12-step bisection, one sample | 4 to 14 s |
 | decision | drawn comparator, offset searches, settling, hold and history | 47 to 56 s |
 | skew | extracted core, first edge | 52 to 78 s |
