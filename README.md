@@ -147,7 +147,7 @@ Each ngspice run has one thread. The times are for one run on one core of this m
 | stability | bias, operating point, four ac runs and a kick | 15 to 16 s |
 | make layout | GDS, Magic's extraction of the core and its tree resistance | about 8 s |
 
-The whole-circuit benches dominate. CI took 40 minutes on 8 cores and 235 CPU minutes, over the 200 CPU minutes that keep a 2-core machine within CI's 120 minutes. The step control that D1 asks for (about 1.5 to 2 times the CPU of reltol 1e-3), the wider sweep and the extracted core each added to it, and no cycle of the transfer bench judges nothing.
+The whole-circuit benches dominate. The `.ci/run` of 69bc925 took 42 minutes on 8 cores and 257 CPU minutes (the run of 8bf130b, without a finished power run, 40 minutes and 235 CPU minutes), over the 200 CPU minutes that keep a 2-core machine within CI's 120 minutes. The step control that D1 asks for (about 1.5 to 2 times the CPU of reltol 1e-3), the wider sweep and the extracted core each added to it, and no cycle of the transfer bench judges nothing.
 
 ## Using the project
 
@@ -179,6 +179,6 @@ make crossed    # the crossed corners, outside CI, and doc/crossed_corners.rst
 
 The whole circuit works on transistors at the three corners with mismatch, with the comparator array and its trees drawn and extracted, and the drawn core signs off. Not built yet, and listed in `signoff/pending` with reasons: the Python model and the rows it feeds (Correction, Agreement), the comparator noise estimate, the counter's self-checking bench, reset test and OpenROAD flow, and the two planted faults that come with the model and the counter.
 
-The CI run exceeds the CPU budget that keeps a 2-core machine within CI's two hours (235 against 200 CPU minutes), because the whole-circuit benches need reltol 1e-4, a wider sweep and the extracted core. The receivers, bias and delay buffer are not drawn, so Power and the Code rows come from the extracted core with the clock path on its schematic.
+The CI run exceeds the CPU budget that keeps a 2-core machine within CI's two hours (257 against 200 CPU minutes), because the whole-circuit benches need reltol 1e-4, a wider sweep and the extracted core. The receivers, bias and delay buffer are not drawn, so Power and the Code rows come from the extracted core with the clock path on its schematic.
 
 Two first-cut targets of the plan are missed on purpose, and `doc/design_notes.rst` gives the reasons. The delay buffer takes about 150 ps at the centre trim at tt against a target of 100 ps, with one starved stage and a bias whose current rises at the cold corner rather than tracking inverter drive, because that is what keeps its reach inside the 8 ps LSB at every corner. The comparator's output latch is a NOR latch behind matched inverters rather than a NAND latch on the outputs, which removes a history-dependent offset. The leaf edge is slower than the plan's 80 to 120 ps (about 230 ps 10 to 90 % at tt), because the leaf buffers' pMOS is long and large to keep their own mismatch out of the offset.
