@@ -54,7 +54,9 @@ def schedule(clocks, mode):
     period = clocks["period_ns"] * 1e-9
     lead = clocks["lead_ps"] * 1e-12
     if mode == "transfer":
-        advances = [lead] * SEARCH_CYCLES + [lead - skew * 1e-12 for skew in SKEWS_PS] + [lead]
+        # The run ends on the last sweep step: a cycle after it would only show the counter's
+        # output for that step, which the captures of the other steps check already.
+        advances = [lead] * SEARCH_CYCLES + [lead - skew * 1e-12 for skew in SKEWS_PS]
         searches = [0]
     elif mode == "lead":
         advances = [clocks["lead_min_ps"] * 1e-12] * SEARCH_CYCLES + [clocks["lead_max_ps"] * 1e-12] * SEARCH_CYCLES
@@ -122,8 +124,10 @@ abridge_out [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dtrim0 dtrim1 dtrim2 dtri
 {chr(10).join(f"ccode{bit} code{bit} 0 1f" for bit in range(6))}
 cdone done 0 1f
 
-* reltol 1e-4 keeps td within 0.3 ps of a tighter step control; 1e-3 was 3.7 ps off
-.option method=gear reltol=1e-4
+* reltol 1e-4 and trtol 1 keep td within 0.3 ps of a tighter step control; reltol 1e-3 was 3.7 ps
+* off. ngspice lowers trtol to 1 by itself in a deck with XSPICE devices; it is written here so that
+* the step control does not rest on that rule. trtol 7 moved td by up to 2.8 ps, and trap by 0.56 ps.
+.option method=gear reltol=1e-4 trtol=1
 .control
 set num_threads=1
 save v(clk_ref) v(clk_in) v(clk_cnt) {" ".join(f"v(q{index})" for index in range(COUNTED))} {" ".join(f"v(code{bit})" for bit in range(6))} {" ".join(f"v(trim{bit})" for bit in range(5))} v(done) {leaves} i(vdda) i(vddc)

@@ -69,7 +69,8 @@ def test_schedule_advances_clk_in_by_the_lead_less_the_skew():
     clocks = transfer.clock_params()
     rises, advances, searches, period = transfer.schedule(clocks, "transfer")
     assert searches == [0]
-    assert len(rises) == transfer.SEARCH_CYCLES + len(transfer.SKEWS_PS) + 1
+    # the run ends on the last sweep step
+    assert len(rises) == transfer.SEARCH_CYCLES + len(transfer.SKEWS_PS)
     first = transfer.SEARCH_CYCLES
     last = first + len(transfer.SKEWS_PS) - 1
     assert advances[first] == pytest.approx((clocks["lead_ps"] - transfer.SKEWS_PS[0]) * 1e-12)
