@@ -59,7 +59,7 @@ Magic's resistance extraction lumped each tree's coupling capacitance on a few o
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 8bf130b on 2026-12-20 (40 min wall on 8 cores, 235 CPU minutes), except Power, which that run could not measure and which comes from the `.ci/run` of commit 69bc925 on the same day, whose other figures are the same. Fixed seeds throughout. The view column says what was simulated: *extracted* is the drawn comparator, leaf buffers and core, with Magic's capacitance and the trees' drawn resistance; *core extracted* is the whole circuit with the extracted core and the clock path (receivers, bias, delay buffer, output buffers) on its schematic, because the clock path is not drawn; *schematic* is the clock path alone. The Code rows draw two instances of the whole circuit at each corner.
+The figures below come from `.ci/run` on a fresh clone of commit 049d594 on 2026-12-20 (27.5 min wall on 8 cores, 169 CPU minutes). Fixed seeds throughout. The view column says what was simulated: *extracted* is the drawn comparator, leaf buffers and core, with Magic's capacitance and the trees' drawn resistance; *core extracted* is the whole circuit with the extracted core and the clock path (receivers, bias, delay buffer, output buffers) on its schematic, because the clock path is not drawn; *schematic* is the clock path alone. The Code rows draw two instances of the whole circuit at each corner.
 
 td is read at the tree leaves ahead of the leaf buffers, where no comparator's kick reaches, and averaged over the 64 leaf pairs. The transfer bench sweeps the pin skew from -51.2 to +51.2 ps in 3.2 ps steps after the trim search, because the coupled tree pair passes only 0.71 to 0.78 of a pin skew to the array. It judges the steps whose td lies within plus and minus 30 ps, and fails when td does not reach past both ends or a step between them exceeds 3 ps.
 
@@ -70,7 +70,7 @@ td is read at the tree leaves ahead of the leaf buffers, where no comparator's k
 | largest td step within +-30 ps | at most 3 ps | 2.56, 2.62 ps | 2.62, 2.74 ps | 2.60, 2.61 ps | core extracted |
 | Code: steps at which the code falls | 0 | 0, 0 | 0, 0 | 0, 0 | core extracted |
 | Step: time-offset sigma, 40 samples | 3 to 12 ps | 5.71 ps | 8.45 ps | 4.66 ps | extracted |
-| Skew: spread of the arrival difference over 63 leaves (drawn core's configuration) | at most 3 ps | 0.445 ps | 0.423 ps | 0.270 ps | extracted |
+| Skew: spread of the arrival difference over 63 leaves | at most 3 ps | 0.318 ps | 0.425 ps | 0.270 ps | extracted |
 | Decision: settling after the later edge at 5 ps from the offset | at most 2.5 ns | 1.43 ns | 2.47 ns | 0.99 ns | extracted |
 | Power of the four blocks at 100 MHz | at most 4 mW | 0.61 mW | | | core extracted |
 | Start-up of the bias after a supply ramp | at most 5 us | 0 us | 2.48 us | 0 us | schematic |
@@ -78,7 +78,7 @@ td is read at the tree leaves ahead of the leaf buffers, where no comparator's k
 | Correction: SNR gain | at least 10 dB | not built | | | model |
 | Agreement: model against transistors | within 30% | not built | | | model |
 
-Skew in the models configuration ran the receivers in front of the core in that run (0.445, 0.423 and 1.341 ps). It now runs the drawn core's own deck, which gave 0.318 ps at tt.
+Both configurations run the drawn core's own Skew deck, and they gave the same figures.
 
 The project's own rows hold the cases of the design review and the delay buffer's trim. The trim rows are judged at both ends of temperature (-40 and 85 C) and supply (1.08 and 1.32 V) at each process corner, and the cell gives the worst of the four.
 
@@ -105,7 +105,7 @@ The plot shows the code against td at the tree leaves for every corner and sampl
 
 ### Step control
 
-Every timing bench runs with reltol 1e-4, and the comparator benches also with trtol 1 and a 50 ps step limit. One pair of runs for each bench, the bench's own step control against a tighter one at ss_cold, shows how far its figure moves.
+Every timing bench runs with reltol 1e-4. The transfer and lead decks add trtol 1 and a 200 ps step limit (ngspice would lower trtol to 1 by itself in these decks, because they hold XSPICE devices; they write it so as not to rest on that rule), the comparator benches trtol 1 and a 50 ps limit, and the skew deck a 2 ps limit. One pair of runs for each bench, the bench's own step control against a tighter one at ss_cold, shows how far its figure moves. Looser controls that would have saved CPU time moved td too far: trtol 7 by up to 2.8 ps and trap integration by 0.56 ps (`doc/design_notes.rst`).
 
 | bench | tighter control | figure | largest move |
 |---|---|---|---|
@@ -132,22 +132,22 @@ Every row holds at every crossing. The tightest are the decision at ss, 1.08 V a
 
 ### CPU time
 
-Each ngspice run has one thread. The times are for one run on one core of this machine, from ngspice's own statistics or the run folders' times, in the CI run named above with all 8 cores busy.
+Each ngspice run has one thread, and signoff runs at most 8 at a time on the 8 cores. The times are for one run on one core, from the run folders' file times in the CI run named above.
 
 | bench | what it simulates | one run |
 |---|---|---|
-| transfer | whole circuit with the extracted core and the counter, 8-cycle trim search and 33-step sweep (420 ns), one sample | 1830 to 1940 s |
-| lead | whole circuit, two trim searches (160 ns) | 640 to 650 s |
-| power | whole circuit, 9 cycles | about 210 s |
-| step | drawn comparator and leaf buffers, 12-step bisection, one sample | 4 to 14 s |
-| decision | drawn comparator, offset searches, settling, hold and history | 47 to 56 s |
-| skew | extracted core, first edge | 52 to 78 s |
-| startup | bias and delay buffer, two ramps | 17 to 20 s |
-| trim | delay buffer, 32 codes in one transient, one temperature and supply | 26 to 49 s |
-| stability | bias, operating point, four ac runs and a kick | 15 to 16 s |
-| make layout | GDS, Magic's extraction of the core and its tree resistance | about 8 s |
+| transfer | whole circuit with the extracted core and the counter, 8-cycle trim search and 33-step sweep (412 ns), one sample | 1176 to 1245 s |
+| lead | whole circuit, two trim searches (162 ns) | 450 to 494 s |
+| power | whole circuit, 9 cycles | 160 s |
+| step | drawn comparator and leaf buffers, 12-step bisection, one sample | 2.2 to 4.9 s |
+| decision | drawn comparator, offset searches, settling, hold and history | 27 to 31 s |
+| skew | extracted core, first edge | 44 to 51 s |
+| startup | bias and delay buffer, two ramps | 10 to 11 s |
+| trim | delay buffer, 32 codes in one transient, one temperature and supply | 17 to 21 s |
+| stability | bias, operating point, four ac runs and a kick | 9 to 11 s |
+| make layout | GDS, Magic's extraction of the core and its tree resistance | about 5 s |
 
-The whole-circuit benches dominate. The `.ci/run` of 69bc925 took 42 minutes on 8 cores and 257 CPU minutes (the run of 8bf130b, without a finished power run, 40 minutes and 235 CPU minutes), over the 200 CPU minutes that keep a 2-core machine within CI's 120 minutes. The step control that D1 asks for (about 1.5 to 2 times the CPU of reltol 1e-3), the wider sweep and the extracted core each added to it, and no cycle of the transfer bench judges nothing.
+The whole run took 27.5 minutes on 8 cores and 169 CPU minutes, within the 40 minutes and the 200 CPU minutes that keep a 2-core machine inside CI's 120 minutes. The transfer samples take 120 of those minutes and the lead runs 24. The drawn core's sign-off took 2.2 minutes, 1.0 of them for its planted fault, and the comparator fault of the whole circuit 0.6. Two earlier CI runs of nearly the same decks (one cycle more in each transfer sample) took 40 and 42 minutes and 235 and 257 CPU minutes, with 1830 to 1940 s for each transfer sample; this run took 1176 to 1245 s. Whether another load shared the machine in those runs was not recorded, so the margin of 31 CPU minutes holds for a machine as fast as this one.
 
 ## Using the project
 
@@ -179,6 +179,6 @@ make crossed    # the crossed corners, outside CI, and doc/crossed_corners.rst
 
 The whole circuit works on transistors at the three corners with mismatch, with the comparator array and its trees drawn and extracted, and the drawn core signs off. Not built yet, and listed in `signoff/pending` with reasons: the Python model and the rows it feeds (Correction, Agreement), the comparator noise estimate, the counter's self-checking bench, reset test and OpenROAD flow, and the two planted faults that come with the model and the counter.
 
-The CI run exceeds the CPU budget that keeps a 2-core machine within CI's two hours (257 against 200 CPU minutes), because the whole-circuit benches need reltol 1e-4, a wider sweep and the extracted core. The receivers, bias and delay buffer are not drawn, so Power and the Code rows come from the extracted core with the clock path on its schematic.
+The receivers, bias and delay buffer are not drawn, so Power and the Code rows come from the extracted core with the clock path on its schematic.
 
 Two first-cut targets of the plan are missed on purpose, and `doc/design_notes.rst` gives the reasons. The delay buffer takes about 150 ps at the centre trim at tt against a target of 100 ps, with one starved stage and a bias whose current rises at the cold corner rather than tracking inverter drive, because that is what keeps its reach inside the 8 ps LSB at every corner. The comparator's output latch is a NOR latch behind matched inverters rather than a NAND latch on the outputs, which removes a history-dependent offset. The leaf edge is slower than the plan's 80 to 120 ps (about 230 ps 10 to 90 % at tt), because the leaf buffers' pMOS is long and large to keep their own mismatch out of the offset.
