@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 RTL_BUILD := build/rtl
 
-.PHONY: all rtl netlists layout check test signoff transfer crossed clean
+.PHONY: all rtl netlists layout check test signoff transfer model counter plots crossed clean
 
 all: netlists rtl layout
 
@@ -57,6 +57,19 @@ check: all
 
 transfer: all
 	signoff sim signoff/hopjit.toml transfer --corner tt
+
+model: all
+	signoff sim signoff/hopjit.toml model --corner tt
+
+# Counter bench, reset test and OpenROAD flow, each at its one corner
+counter:
+	@status=0; for bench in counter reset flow; do signoff sim signoff/hopjit.toml $$bench --corner tt || status=1; done; exit $$status
+
+# Redraw the datasheet's plots from the last sign-off run's folders
+PLOT_RUNS ?= build/signoff/hopjit/spec
+plots:
+	$(PYTHON) scripts/plot_transfer.py $(PLOT_RUNS)/transfer doc/transfer.png
+	$(PYTHON) scripts/plot_model.py $(PLOT_RUNS)/model doc
 
 # Crossed corners, outside CI: each process corner with the other temperature, supply or passive corner
 CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ff_cold,ss_hot,ss_cold_bcs,ff_hot_wcs

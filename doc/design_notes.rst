@@ -21,6 +21,12 @@ A missing .vvp can hang ngspice
 Measures failed on a vector named like a node
    A control vector named ``done``, the same as a digital node, made its measures fail with "out of interval". Control vectors now have names that no node has.
 
+Icarus error lines voided the counter bench
+   Icarus prints ``$error`` as a line that starts with ``ERROR:``, and signoff treats such a line as a failed run, so a bench that caught a slip would have reported a crash rather than a count. ``tb/counter.py`` echoes the bench's output indented and prints the figures itself.
+
+Dummy clock loads unannotated
+   The flow's dummy clock-tree loads drive no net, so OpenSTA lists them as drivers without parasitics. The flow's timing script accepts an unannotated driver only when its output has no net, and fails on any other.
+
 Comparator and leaf buffer
 --------------------------
 
@@ -95,6 +101,24 @@ Lead taken from the delay buffer alone
 
 Sparse refactored at ss_cold
    Every whole-circuit bench ran about ten times slower at ss_cold than at tt with the same number of iterations. The Sparse solver spent 90% of the run refactoring the matrix, because the nodes that only off devices touch have almost no conductance at -40 C. The benches now use KLU, which gave the same figures in a tenth of the time. KLU is kept out of .noise runs, which it breaks.
+
+Model
+-----
+
+Plain reconstruction coefficients
+   With the truncated coefficients of the stochastic-TDC jitter-compensation paper (section III, equation 28), the model at sigma 6 ps, noise 0.3 ps and seed 1 gained 14.5 dB, against 19.8 dB with the same taps under a Kaiser window (beta 8). The plain filter ripples by -1.93% at fi/fs = 0.38 and leaves that error in the table; the windowed one ripples by -0.014%.
+
+Slow convergence of the outer codes
+   The table does not settle within 2 M samples, as the plan assumed. Codes at large td are hit rarely, and at sigma 6 ps the 4.5% of samples with td beyond 6 ps carried 75% of the error left at 8 M samples. The step stays at 2^-13 and the table starts from zeros, so the figures are taken at 8 M samples, and the gain at 2 and 4 M samples is printed beside them.
+
+Noise referred to the tail gates at threshold
+   Referred to the tail gates at the instant the tails reach threshold, the comparator's noise read about 10 ps, because the tails barely conduct then. Referred through the leaf slope halfway through the decision window, it read 15 ps at ss_cold, where the leaf edge has nearly settled (0.54 mV/ps). The estimate now takes the charge noise on the outputs over the window, from the tail threshold until the latch pMOS turn on, and converts it with the outputs' split per fC and per ps of skew, both measured in transient.
+
+Window start at ff_hot
+   At ff_hot the outputs' mean fell a pMOS threshold before the series precharge had turned off, because the tails overpower it there. The noise window opens at the tail threshold, not at the end of precharge.
+
+Correction does not see the comparator's sizing
+   A planted circuit fault had to move the SNR gain under 10 dB. The model gains at least 10 dB for any offset sigma from 1 to 72 ps, and with comparator noise up to about 4 ps, because the table calibrates whatever steps the offsets give. Three leaf-buffer slips were run through the model bench at ss_cold on a copy of the project: a 0.9/0.48 um pMOS (a faster edge) moved the Step sigma by only 8% at tt and ff_hot, a 0.6/1.2 um pMOS gave sigma 11.2 to 13.2 ps, noise 1.29 ps and a gain of 12.2 to 13.3 dB, and a 0.3/1.2 um pMOS gave sigma 14.6 to 16.4 ps, noise 1.9 ps and 10.7 to 11.6 dB. A 0.3/1.6 um pMOS put an offset beyond the step deck's bisection range of plus and minus 60 ps, so the bench failed before the gain fell. A fault aimed at the Agreement row instead would rerun two whole-circuit transfer samples at tt, about 45 CPU minutes, which the CI budget does not hold, so that fault is not planted and stands on the pending list.
 
 Benches
 -------

@@ -31,17 +31,17 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A capture on the falling edge with the code register on the rising edge left 5 ns for the 63-input adder tree, which needs 4.8 to 6.3 ns at the slow corner with the derate.
      - serious
      - Every counter register is clocked on the falling edge of clk_cnt, which gives the adder tree a whole cycle.
-     - counter co-simulation test (one-cycle latency). The OpenROAD slack rows are pending.
+     - counter co-simulation test and the counter's self-checking bench (one-cycle latency), and the OpenROAD flow's slack rows at the slow and fast Liberty corners with a 5% derate.
    * - R5
      - Comparing the transistors' 63 offsets with one independent random draw missed 30% in 12 to 15% of seed sets with no design fault, and a 3 ps grid only gave spans of 6, 9 or 12 ps.
      - serious
      - The model's span comes from its expected transfer curve (1.324 sigma), and the transistor span is interpolated between sweep points.
-     - measurement test with offsets spaced exactly 1 ps (span of 31 ps). The agreement row is pending with the model.
+     - agreement row at tt on both samples (the transfer bench makes its own 40-sample comparator run), and a model test where offsets spaced exactly 1 ps give a span of 31 ps.
    * - R6
      - The paper's table update divides by a filter output that crosses zero twice a period, so the calibrated SNR was 26 to 60 dB worse than without calibration. The plain reconstruction filter ripples by 1.9% at 0.38.
      - serious
      - Normalized LMS update of the table without the division, 8 M samples, and windowed reconstruction coefficients.
-     - pending with the model.
+     - model bench, gain at 2, 4 and 8 M samples at every corner; model tests of the block update against the per-sample form, and of a uniform 1 ps TDC that gains at least 10 dB after 8 M samples.
    * - R7
      - The CPU budget assumed too few Newton iterations per simulated ns and too few planted faults.
      - minor

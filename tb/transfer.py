@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from hopjit import measure, rawfile  # noqa: E402
-from tb import cosim  # noqa: E402
+from tb import comparators, cosim  # noqa: E402
 
 COUNTED = 63
 SEARCH_CYCLES = 8
@@ -29,6 +29,9 @@ RESET_NS = 1.0
 
 # Stop a hung run inside the bench's 110 minutes, so that its log tail is reported
 NGSPICE_MINUTES = 100
+
+# The model and the transistors are compared at typical only, as the agreement row is.
+AGREEMENT_CORNER = "tt"
 
 
 def clock_params():
@@ -254,7 +257,32 @@ def analyse(raw, clocks, vdd, mode):
         "kick_ps": float((kick[inside[-1]] - kick[inside[0]]) * 1e12),
         "trials": list(zip(trials, found)),
         "sweep": list(zip(SKEWS_PS, td[sweep] * 1e12, td_buffer[sweep] * 1e12, sweep_codes)),
+        "judged": (td[sweep][inside] * 1e12, judged_codes),
     }
+
+
+def agreement(judged_td_ps, judged_codes, sigma_ps):
+    """Model span on its expected curve against the transistors' span, interpolated on the judged steps."""
+    from hopjit.model import tdc
+
+    model_span = tdc.expected_span_ps(sigma_ps)
+    transistor_span = measure.td_span(judged_td_ps, judged_codes)
+    return {
+        "model_span_ps": model_span,
+        "transistor_span_ps": transistor_span,
+        "agreement_pct": comparators.agreement_pct(model_span, transistor_span),
+    }
+
+
+def compare_with_model(folder, judged, corner):
+    """The 40-sample comparator run of this sample's seed, and the agreement figures."""
+    sample = comparators.sample_seed()
+    print(f"comparator run for the model, sample seed {sample}", file=sys.stderr, flush=True)
+    title = f"hopjit comparator offsets, transfer bench, corner {corner}, sample {sample}"
+    _, offsets = comparators.measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], sample, title)
+    mean, sigma = comparators.spread(offsets)
+    print(f"comparator offsets: mean {mean:+.3f} ps, sigma {sigma:.3f} ps over {len(offsets)} seeds", file=sys.stderr, flush=True)
+    return {"offset_sigma_ps": sigma, **agreement(*judged, sigma)}
 
 
 def main():
@@ -279,6 +307,13 @@ def main():
             print(f"{key} cycle {cycle}: trim {trim} count {count}", file=sys.stderr)
     for skew, td, td_buffer, code in figures.pop("sweep", []):
         print(f"sweep skew {skew:+.2f} ps: td {td:+.2f} ps at the tree leaves, {td_buffer:+.2f} ps at the leaf-buffer outputs, code {code}", file=sys.stderr)
+    judged = figures.pop("judged", None)
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if mode == "transfer" and corner == AGREEMENT_CORNER:
+        try:
+            figures |= compare_with_model(folder, judged, corner)
+        except (comparators.ComparatorError, ValueError) as error:
+            raise SystemExit(f"transfer bench failed on the agreement figure: {error}") from None
     for name, value in figures.items():
         print(f"{name} = {value}")
     if mode == "transfer" and measure.search_failed(figures["trim"], figures["centre_code"]):

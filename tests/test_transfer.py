@@ -109,3 +109,36 @@ def test_reset_falls_after_time_zero_before_each_search():
 def test_unknown_mode_fails():
     with pytest.raises(SystemExit):
         transfer.schedule(transfer.clock_params(), "sweep")
+
+
+def linear_sweep(codes_per_ps):
+    """Judged steps of a sweep whose code rises linearly with td about 31.5."""
+    td = np.arange(-30, 30.01, 2.5)
+    return td, np.clip(np.round(31.5 + codes_per_ps * td), 0, 63).astype(int)
+
+
+@pytest.mark.parametrize("codes_per_ps, sigma_ps", [(4.0, 5.0), (4.0, 7.0), (2.0, 12.0)])
+def test_agreement_of_the_expected_curve_with_the_sweep(codes_per_ps, sigma_ps):
+    td, codes = linear_sweep(codes_per_ps)
+    figures = transfer.agreement(td, codes, sigma_ps)
+    print(figures)
+    assert figures["model_span_ps"] == pytest.approx(1.3243 * sigma_ps, rel=1e-3)
+    transistors = figures["transistor_span_ps"]
+    assert transistors == pytest.approx(31 / codes_per_ps, rel=0.05)
+    expected = 100 * abs(figures["model_span_ps"] - transistors) / transistors
+    assert figures["agreement_pct"] == pytest.approx(expected)
+
+
+def test_agreement_with_the_model_span_above_and_below():
+    td, codes = linear_sweep(4.0)
+    below = transfer.agreement(td, codes, 5.0)
+    above = transfer.agreement(td, codes, 7.0)
+    assert below["model_span_ps"] < below["transistor_span_ps"] < above["model_span_ps"]
+    assert below["agreement_pct"] == pytest.approx(100 * (1 - 6.6216 / below["transistor_span_ps"]), rel=1e-3)
+    assert above["agreement_pct"] == pytest.approx(100 * (9.2702 / above["transistor_span_ps"] - 1), rel=1e-3)
+
+
+def test_agreement_fails_when_the_sweep_misses_a_code():
+    td, codes = linear_sweep(4.0)
+    with pytest.raises(measure.MeasureError):
+        transfer.agreement(td, np.minimum(codes, 40), 6.0)

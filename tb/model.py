@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+"""hopjit model bench"""
+
+import pathlib
+import resource
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tb import comparators, noise  # noqa: E402
+
+GAIN_NAMES = {2**21: "gain_2m_db", 2**22: "gain_4m_db", 2**23: "gain_8m_db"}
+
+
+def figures(result, mean, sigma, estimate):
+    """The printed figures, in the order they are printed."""
+    gains = dict(result.gains_db)
+    missing = [samples for samples in GAIN_NAMES if samples not in gains]
+    if missing:
+        raise comparators.ComparatorError(f"the model reports no gain at {missing} samples")
+    values = {
+        "snr_gain_db": result.snr_gain_db,
+        "snr_before_db": result.snr_before_db,
+        "snr_after_db": result.snr_after_db,
+        **{name: gains[samples] for samples, name in GAIN_NAMES.items()},
+        "offset_mean_ps": mean,
+        "offset_sigma_ps": sigma,
+        **estimate,
+    }
+    bad = [name for name, value in values.items() if not np.isfinite(value)]
+    if bad:
+        raise comparators.ComparatorError(f"the model bench made non-finite figures: {', '.join(bad)}")
+    return values
+
+
+def save(path, result, seeds, offsets, values):
+    """The model's arrays and the comparator run, for the datasheet's plots."""
+    np.savez(
+        path,
+        offsets_ps=np.asarray(result.offsets_ps, float),
+        comparator_seeds=np.asarray(seeds, int),
+        comparator_offsets_ps=np.asarray(offsets, float),
+        gain_samples=np.array([samples for samples, _ in result.gains_db], int),
+        gain_db=np.array([gain for _, gain in result.gains_db], float),
+        frequency=np.asarray(result.frequency, float),
+        spectrum_before_db=np.asarray(result.spectrum_before_db, float),
+        spectrum_after_db=np.asarray(result.spectrum_after_db, float),
+        table_ps=np.asarray(result.table, float),
+        noise_method=np.array(noise.METHOD),
+        **{name: np.float64(value) for name, value in values.items()},
+    )
+
+
+def main():
+    from hopjit import model
+
+    folder = pathlib.Path(comparators.setting("SIGNOFF_DIR"))
+    header, netlist = comparators.setting("SIGNOFF_HEADER"), comparators.setting("SIGNOFF_NETLIST")
+    corner = comparators.setting("SIGNOFF_CORNER")
+    sample = comparators.sample_seed()
+    print(f"model: corner {corner} sample seed {sample}", file=sys.stderr, flush=True)
+
+    # offsets of 40 seeded comparators
+    seeds, offsets = comparators.measure(folder, header, netlist, sample, f"hopjit comparator offsets, corner {corner}, sample {sample}")
+    mean, sigma = comparators.spread(offsets)
+    print(f"comparator offsets: mean {mean:+.3f} ps, sigma {sigma:.3f} ps over {len(offsets)} seeds", file=sys.stderr, flush=True)
+
+    # comparator noise from .noise
+    estimate = noise.estimate(folder, header, netlist)
+
+    # model over 8 M samples, drawn with the sample's seed
+    print(f"running the model with seed {sample}", file=sys.stderr, flush=True)
+    start = time.process_time()
+    result = model.simulate(mean, sigma, estimate["noise_estimate_ps"], sample)
+    for samples, gain in result.gains_db:
+        print(f"model gain after {samples} samples: {gain:.2f} dB", file=sys.stderr)
+    print(f"model took {time.process_time() - start:.0f} CPU s", file=sys.stderr, flush=True)
+
+    values = figures(result, mean, sigma, estimate)
+    save(folder / "model.npz", result, seeds, offsets, values)
+    print(f"noise_estimate_ps: {noise.METHOD}", file=sys.stderr)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    print(f"model bench took {used:.0f} CPU s in all", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (comparators.ComparatorError, noise.NoiseError, ValueError, OSError) as error:
+        raise SystemExit(f"model bench failed: {error}") from None
