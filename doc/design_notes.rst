@@ -9,6 +9,9 @@ Counter and co-simulation
 Wide ports read as unknown
    The code read 31.5 with every output bit unknown. ngspice's Icarus shim moves each port as one 32-bit word, so the 63-bit decision port never arrived. The co-simulation top splits q into two ports (``tb/hopjit_cosim.sv``), and the netlist order of the nodes is unchanged.
 
+A capital letter in the project's path
+   In a clone whose folder name held a capital letter, the transfer and lead benches ran their whole transient with the counter dead and then failed on ngspice's warning of mismatched co-simulator port counts. ngspice lowercases the d_cosim path, so the absolute path to the compiled logic named a folder that does not exist. The benches copy the compiled logic into their run folder and name it by a lowercase relative path, and the co-simulation helper refuses a path with a capital.
+
 Two Icarus instances crash ngspice
    A deck with one d_cosim instance for the counter and one for the trim search stopped with a segmentation fault. Icarus runs once per ngspice process, so both modules sit in one top (``hopjit_logic_cosim``).
 

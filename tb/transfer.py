@@ -4,6 +4,7 @@
 import os
 import pathlib
 import re
+import shutil
 import sys
 
 import numpy as np
@@ -26,6 +27,8 @@ TD_LIMIT = 30e-12
 TD_STEP_MAX = 3e-12
 FIRST_EDGE_NS = 2.0
 RESET_NS = 1.0
+
+LOGIC = ROOT / "build" / "rtl" / "hopjit_logic.vvp"
 
 # Stop a hung run inside the bench's 110 minutes, so that its log tail is reported
 NGSPICE_MINUTES = 100
@@ -92,7 +95,6 @@ def deck(clocks, vdd, header, netlist, mode):
     leaves = " ".join(f"v({tree_leaf('r', index, drawn)}) v({tree_leaf('s', index, drawn)}) v({buffer_out('r', index)}) v({buffer_out('s', index)})"
                       for index in range(LEAVES)) if mode == "transfer" else ""
     spice = ROOT / "spice"
-    build = ROOT / "build" / "rtl"
     return f"""hopjit {mode}
 .include {header}
 .include {netlist}
@@ -121,7 +123,7 @@ ccnt clk_cnt 0 20f
 vrst rstsrc 0 pwl({reset_pwl(rises, searches, vdd)})
 {cosim.bridges(vdd)}
 abridge_in [clk_cnt rstsrc {qs}] [dclk drst {digital_q}] adc_in
-{cosim.logic_instance(build / "hopjit_logic.vvp")}
+{cosim.logic_instance(LOGIC.name)}
 abridge_out [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 ddone] [code0 code1 code2 code3 code4 code5 trimsrc0 trimsrc1 trimsrc2 trimsrc3 trimsrc4 done] dac_out
 {chr(10).join(f"rtrim{bit} trimsrc{bit} trim{bit} 1k" for bit in range(5))}
 {chr(10).join(f"ccode{bit} code{bit} 0 1f" for bit in range(6))}
@@ -290,8 +292,12 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     clocks = clock_params()
-    if not (ROOT / "build" / "rtl" / "hopjit_logic.vvp").exists():
+    if not LOGIC.exists():
         raise SystemExit("build/rtl/hopjit_logic.vvp is missing: run make rtl")
+
+    # copy the logic beside the deck
+    # ngspice lowercases the d_cosim path, so an absolute path with a capital in it loads nothing.
+    shutil.copy(LOGIC, folder / LOGIC.name)
     print(f"{mode}: corner {os.environ.get('SIGNOFF_CORNER')} seed {os.environ.get('SIGNOFF_SEED')} vdd {vdd}", file=sys.stderr)
     (folder / f"{mode}.sp").write_text(deck(clocks, vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], mode))
     print("running ngspice", file=sys.stderr)

@@ -228,3 +228,10 @@ def test_bridges_set_thresholds_and_delays():
     assert "in_low=0.54 in_high=0.54" in text
     assert "rise_delay=10p fall_delay=10p" in text
     assert "out_high=1.08" in text and "t_rise=20p t_fall=20p" in text
+
+
+def test_logic_instance_refuses_a_capital_in_its_path():
+    print("d_cosim path with a capital letter", flush=True)
+    with pytest.raises(CosimError, match="lowercases"):
+        logic_instance("/tmp/ci.maH1/build/rtl/hopjit_logic.vvp")
+    assert "hopjit_logic.vvp" in logic_instance("hopjit_logic.vvp")
