@@ -42,30 +42,45 @@ module hopjit_popcount_tb;
     int vectors = 0;
     int seed = SEED;
 
-    task automatic fail(input string message);
-        failures++;
-        if (failures <= PRINTED_FAILURES)
+    int reports = 0;
+
+    task automatic report(input string message);
+        reports++;
+        if (reports <= PRINTED_FAILURES)
             $error("%s", message);
-        else if (failures == PRINTED_FAILURES + 1)
+        else if (reports == PRINTED_FAILURES + 1)
             $display("further failures are counted but not printed");
     endtask
 
-    task automatic check_code(input string when);
-        if ($isunknown(code))
-            fail($sformatf("%s at %0.1f ns: code %b has unknown bits", when, $realtime, code));
-        else if (code != expected)
-            fail($sformatf("%s at %0.1f ns: code %0d, expected %0d", when, $realtime, code, expected));
+    task automatic fail(input string message);
+        failures++;
+        report(message);
+    endtask
+
+    task automatic check_code(input string when, inout bit wrong);
+        if ($isunknown(code)) begin
+            report($sformatf("%s at %0.1f ns: code %b has unknown bits", when, $realtime, code));
+            wrong = 1'b1;
+        end else if (code != expected) begin
+            report($sformatf("%s at %0.1f ns: code %0d, expected %0d", when, $realtime, code, expected));
+            wrong = 1'b1;
+        end
     endtask
 
     // Sample mid-phase, 2.5 ns from every edge
+    // Each code is checked twice, and a code wrong at either check counts as one failure.
     initial begin
+        bit wrong;
         #(PERIOD / 2 + PERIOD / 4);
         forever begin
-            check_code("after the falling edge");
+            wrong = 1'b0;
+            check_code("after the falling edge", wrong);
             if (expected_valid && !$isunknown(code))
                 vectors++;
             #(PERIOD / 2);
-            check_code("after the rising edge");
+            check_code("after the rising edge", wrong);
+            if (wrong)
+                failures++;
             #(PERIOD / 2);
         end
     end
