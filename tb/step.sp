@@ -65,7 +65,8 @@ let moved = edges
 * q is read 4.8 ns after the edge, where the counter captures it on the falling edge.
 * td is read at the tree's leaves ahead of the leaf buffers, where the comparator's kick does not reach.
 * Altering the PWL in place avoids a reset, which would reparse the deck on every trial.
-repeat 12
+* Ten trials leave a 0.12 ps bracket. Twelve moved the 40-sample sigma by at most 0.004 ps.
+repeat 10
   let trial = trial + 1
   let mid = (lo + hi) / 2
   let moved[2] = edges[2] + mid
