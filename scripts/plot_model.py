@@ -40,6 +40,7 @@ def plot_offsets(results, output):
     # label the axes
     axes.set_xlabel("time offset of one loaded comparator (ps)")
     axes.set_ylabel("samples of 40")
+    axes.set_title("extracted comparator and leaf buffers, sample 1 of each corner", fontsize=8)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

@@ -1,0 +1,225 @@
+# hopjit datasheet
+
+hopjit is a stochastic time-to-digital converter for the clock path of a 16-bit, 100 MS/s ADC, in the low-voltage MOS devices of IHP SG13G2. Once every 10 ns cycle it digitizes the skew td between a clean reference clock and the ADC's sampling clock. Your back end turns the code into a jitter estimate through a table that it calibrates in the background, and cancels the sampling error that the jitter causes. The quantizer is the random time offset of 63 StrongARM timing comparators with split tails, so the steps near the centre are well under a picosecond with no delay line and no precision element.
+
+![transfer](transfer.png)
+
+## Operation
+
+clk_in is buffered and delayed by a trimmable delay buffer into the sampling clock, which leaves the block as clk_adc and also feeds one of two matched H-trees. clk_ref is buffered into the other. Each tree ends in 64 leaf buffers, and each leaf pair drives one comparator, whose tail R is started by the reference leaf and tail S by the sampling leaf. The side whose edge arrives first wins the latch. td is the arrival of the sampling edge at the array less the arrival of the reference edge, read at the tree leaves ahead of the leaf buffers. A comparator gives 1 when the reference edge wins, so the code rises with td. The 64th leaf carries a dummy comparator, loaded like the others but not counted.
+
+The events of one cycle, timed from the reference edge at the leaves, are these.
+
+| Time | Event |
+|---|---|
+| 0 | the reference leaf rises, precharge is released, tail R starts |
+| td | tail S starts |
+| max(0, td) + 2.5 ns at most | the set-reset latch holds the decision |
+| 5 ns | falling edge of clk_cnt: the counter captures q[62:0] and registers the code of the cycle before |
+| once both leaves are low | both sides are precharged, and the latch keeps the decision until the next evaluation |
+
+The decision is held through the falling edges whatever their order, so the duty cycle of clk_in may differ from that of clk_ref.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| clk_ref | input | clean reference clock, 100 MHz, 50% duty, 50 ps edges through 100 ohm as characterized |
+| clk_in | input | clock from which the sampling clock is made. Its rising edge must lead clk_ref by 160 ps, and any lead from 149 to 171 ps can be centred by the trim. |
+| trim[4:0] | input | delay-buffer trim, static, binary, trim4 is the MSB |
+| rst_n | input | counter reset, active low, asserted asynchronously, released 3 ns at most after a rising edge of clk_cnt |
+| clk_adc | output | sampling clock for the ADC, a copy of the clock that feeds the sampling tree, characterized into 20 fF |
+| code[5:0] | output | number of comparators that saw the reference first, registered on the falling edge of clk_cnt one cycle after the capture |
+| vdda | supply | receivers, bias, delay buffer, tree drivers and leaf buffers |
+| vddc | supply | comparator array |
+| vddd | supply | population counter (standard cells) |
+| vss | ground | common ground |
+
+The comparators draw their current in spikes, so vddc must be decoupled and routed apart from vdda, although both sit at the same voltage. code[5:0] changes after a falling edge of clk_cnt and settles at least 3 ns before the next one, which is the output budget that the counter's flow closes. q and the release of rst_n are budgeted 3 ns after the rising edge.
+
+## Operating conditions
+
+| Quantity | Range | Note |
+|---|---|---|
+| supply, vdda = vddc = vddd | 1.08 to 1.32 V |  |
+| temperature | -40 to 85 C |  |
+| clock frequency | 100 MHz | the counter closes at 10 ns with 5% derate |
+| lead of clk_in over clk_ref | 149 to 171 ps | 160 ps nominal |
+| td range judged | -30 to +30 ps | at the tree leaves, after trim |
+
+## Trim procedure
+
+The trim absorbs the delay of the sampling path and the systematic part of the comparators' offset, and it must be set at power-up at each operating point. With clk_in applied at its nominal lead and no external skew, you search the trim for the code nearest 31.5:
+
+1. Hold rst_n low for at least one cycle, then release it, and discard the first code.
+2. Find the trim bit by bit from the MSB, starting at 16. Set the bit under test, run one cycle at that trim, and read its code one cycle later. Keep the bit when the code is below 32, because a higher trim delays the sampling clock and raises the code.
+3. Read the code at the trim that the five steps leave and at that trim plus one, and keep whichever lies closer to 31.5.
+
+A search that ends on trim 0 or 31 more than 8 codes from the centre has run out of reach, and the lead of clk_in must be corrected. The transfer bench runs the same search on the whole circuit before every sweep, reading the decisions at each capture (`tb/hopjit_trimsearch.sv`), and the lead bench runs it at 149 and 171 ps.
+
+## Back-end calibration
+
+The code is not a linear measure of td, because each comparator's offset is random. Your back end keeps a jitter mapping table of 64 entries addressed by the code, and calibrates it in the background from the ADC's own output, following scenario 1 (clean external clock) of the stochastic-TDC jitter-compensation paper, section V. The Python model in `hopjit/model` holds the reference implementation:
+
+- a 15-tap jitter compensation filter forms Du[k] from the ADC samples around k (equations 16 to 18 of that paper, M = 7),
+- a signal reconstruction filter with N = 210 taps a side and band edge 4 pi/5 forms Dr[k] (equation 23), with Kaiser-windowed coefficients (beta 8) so that it ripples by 0.014% at fi/fs = 0.38 against 1.9% for the plain coefficients of equation 28,
+- the table entry of the current code moves by normalized LMS with step 2^-13 toward the value that makes Dc[k] equal Dr[k]. The update is normalized by a running power estimate of Du, never by Du itself, because Du crosses zero twice a period and a division by it is unbounded,
+- the corrected sample is Dc[k] = Di[k] + T(code[k]) Du[k] / eps_u (equation 16).
+
+The table starts from zeros. It converges within a few million samples near the centre codes, and the rarely hit codes at large td settle last, so allow 8 M samples (84 ms at 100 MS/s) before you rely on the full gain. The table also absorbs the conversion gain of equation 36, about 1.12 at fi/fs = 0.38.
+
+## Performance
+
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 6d859a7 (2026-12-20), with fixed seeds throughout. The view column says what was simulated:
+
+- *extracted* is the drawn comparator, leaf buffers and core, with Magic's capacitance and the trees' drawn resistance,
+- *core extracted* is the whole circuit with the extracted core and the clock path (receivers, bias, delay buffer, output buffers) on its schematic, because the clock path is not drawn,
+- *schematic* is the clock path alone,
+- *model* is the Python model, built from a 40-sample run of the extracted comparator at the same corner and from its noise estimate,
+- *RTL* and *routed* are the counter's logic simulation and its placed and routed standard cells.
+
+td is read at the tree leaves ahead of the leaf buffers, where no comparator's kick reaches, and averaged over the 64 leaf pairs. The transfer bench sweeps the pin skew from -51.2 to +51.2 ps in 3.2 ps steps after the trim search, because the coupled tree pair passes only 0.71 to 0.78 of a pin skew to the array. It judges the steps whose td lies within plus and minus 30 ps, and fails when td does not reach past both ends or a step between them exceeds 3 ps. Two numbers in a cell are the two mismatch samples.
+
+| Row | Limit | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|---|
+| Code: codes spanned over td of +-30 ps | at least 45 | 63, 63 | 63, 63 | 63, 63 | core extracted |
+| td judged, first to last step within +-30 ps | | -29.1 to 27.6, -29.6 to 29.4 ps | -27.7 to 29.6, -29.2 to 28.9 ps | -29.9 to 28.8, -29.3 to 29.4 ps | core extracted |
+| largest td step within +-30 ps | at most 3 ps | 2.56, 2.62 ps | 2.62, 2.74 ps | 2.60, 2.61 ps | core extracted |
+| Code: steps at which the code falls | 0 | 0, 0 | 0, 0 | 0, 0 | core extracted |
+| Step: time-offset sigma, 40 samples | 3 to 12 ps | 5.71 ps | 8.44 ps | 4.65 ps | extracted |
+| Skew: spread of the arrival difference over 63 leaves | at most 3 ps | 0.318 ps | 0.425 ps | 0.270 ps | extracted |
+| Decision: settling after the later edge at 5 ps from the offset | at most 2.5 ns | 1.43 ns | 2.47 ns | 0.99 ns | extracted |
+| Power of the four blocks at 100 MHz | at most 4 mW | 0.61 mW | | | core extracted |
+| Start-up of the bias after a supply ramp | at most 5 us | 0 us | 2.48 us | 0 us | schematic |
+| Bias loop phase margin at the follower's gate | at least 45 degrees | 85.9 | 82.7 | 95.3 | schematic |
+| Correction: SNR gain after 8 M samples | at least 10 dB (16 dB stretch) | 17.92, 16.40 dB | 15.34, 13.57 dB | 18.17, 16.68 dB | model |
+| Agreement: model span between codes 16 and 47 against the transistors' | within 30%, mean of two samples | 9.67% (9.18, 10.15) | | | model against core extracted |
+| Counter: codes that differ from the reference count | 0 | 0 | | | RTL |
+| Counter: vectors compared | at least 10,000 | 10,645 | | | RTL |
+| Counter: output bits unknown after reset | 0 | 0 | | | RTL |
+| Counter: clock period closed, with derate | at most 10 ns, at least 5% | 10 ns, 5% | | | routed |
+| Counter: setup and hold slack, slow Liberty corner | not negative | 1.158, 0.582 ns | | | routed |
+| Counter: setup and hold slack, fast Liberty corner | not negative | 1.659, 0.207 ns | | | routed |
+| Counter: detailed-routing violations | 0 | 0 | | | routed |
+
+The Correction stretch of 16 dB is met at tt and ff_hot and missed at ss_cold, where the wider offsets leave the outer codes of the table unsettled at 8 M samples. The stretch row gates nothing. The model's other figures are these.
+
+| Figure | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|
+| SNR before correction | 62.89, 62.88 dB | 62.89, 62.88 dB | 62.89, 62.88 dB | model |
+| SNR after correction | 80.82, 79.28 dB | 78.23, 76.45 dB | 81.06, 79.56 dB | model |
+| SNR gain after 2 M samples | 12.61, 10.13 dB | 9.58, 9.41 dB | 13.85, 11.12 dB | model |
+| SNR gain after 4 M samples | 16.68, 14.64 dB | 12.83, 11.81 dB | 16.83, 14.26 dB | model |
+| offset mean of the 40-sample run | 0.27, -0.57 ps | 0.94, -0.35 ps | 0.09, -0.56 ps | extracted |
+| offset sigma of the 40-sample run | 5.41, 6.32 ps | 8.14, 9.67 ps | 4.32, 5.00 ps | extracted |
+| comparator noise, estimate from .noise | 0.703, 0.691 ps | 0.845, 0.835 ps | 0.583, 0.572 ps | extracted |
+
+The model bench draws its 40 comparator seeds from the row's sample seed (1001 to 1040 for sample 1, 2001 to 2040 for sample 2), so its offset sigma differs from the Step row's, which uses seeds 1 to 40.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator noise is an estimate from .noise. One edge of the step bench's circuit at zero skew is simulated, and .noise is run at bias points taken from that edge. Each leaf's drain-current noise is integrated up to 1/(2T), T being the tail threshold over the leaf's slope, and divided by the leaf's current, and this part is counted once for each leaf. The noise of the tail and the latch nMOS above it is integrated from the tail threshold until the latch pMOS turn on, as charge on the outputs, and converted into time with the outputs' split per fC and per ps of skew, both measured in transient. Noise is integrated from one over the model's record (2^23 cycles). The bench also checks a kit poly resistor against 4kTR, which read 1.000 at every corner. The estimate takes the tail at its midpoint bias for the whole window, which errs high.
+
+The model gains at least 10 dB for any offset sigma from 1 to 72 ps and with comparator noise up to about 4 ps, because the table calibrates whatever steps the offsets give. The gain is therefore set by the noise and by how fast the outer codes settle, more than by the comparator's sizing.
+
+The project's own rows hold the cases of the design review and the delay buffer's trim. The trim rows are judged at both ends of temperature (-40 and 85 C) and supply (1.08 and 1.32 V) at each process corner, and the cell gives the worst of the four.
+
+| Row | Limit | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|---|
+| trim chosen by the search | | 13, 16 | 8, 13 | 11, 13 | core extracted |
+| code at zero external skew after the search | | 29, 29 | 32, 32 | 36, 32 | core extracted |
+| kick: change of the leaf-buffer pair delay over the judged sweep | | 6.4, 6.8 ps | 5.5, 5.9 ps | 9.6, 9.5 ps | core extracted |
+| largest trim step | at most 8 ps | 5.73 ps | 5.80 ps | 5.82 ps | schematic |
+| smallest trim step | at least 0.5 ps | 3.60 ps | 3.55 ps | 3.71 ps | schematic |
+| reach below the typical centre, less 15 ps | at least 0 | 21.5 ps | 9.1 ps | 28.1 ps | schematic |
+| reach above the typical centre, less 15 ps | at least 0 | 25.8 ps | 30.4 ps | 22.2 ps | schematic |
+| trim at the shortest and longest lead (149 ps, 171 ps), no mismatch | not 0 or 31 | 10, 15 | 6, 11 | 8, 12 | core extracted |
+| decisions lost while the leaves fall 0.5 ns apart, both orders | 0 | 0 | 0 | 0 | extracted |
+| offset after a previous 0 less after a previous 1 | at most 0.5 ps | 0.13 ps | 0.05 ps | 0.12 ps | extracted |
+| bias current after the ramp over its live operating point | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic |
+| co-simulated counter code against the count of q | 0 cycles | 0 | 0 | 0 | core extracted |
+
+## Plots
+
+Each plot is drawn by a committed script from the run folders of the run named above: `scripts/plot_transfer.py` draws the transfer curve at the top of this page from the transfer logs, and `scripts/plot_model.py` draws the three plots below from the model bench's `model.npz` files (`make plots`).
+
+The histogram gives the 40 offsets of one loaded comparator (sample 1 of each corner), from which the model draws its 63 comparators.
+
+![offsets](offsets.png)
+
+The SNR gain after 2, 4 and 8 M samples shows the background calibration converging from a table of zeros.
+
+![convergence](convergence.png)
+
+The spectra are those of the last 2^20 samples of tt sample 1, before and after correction, a coherent tone near fi/fs = 0.38 sampled by an ideal 16-bit ADC with 3 ps rms jitter.
+
+![spectra](spectra.png)
+
+## Layout
+
+The comparator array and its two H-trees are drawn by one script, `layout/hopjit_layout.py`, which writes GDS to `build/gds/` with gdstk. Device sizes are read from the block netlists, so a resized device moves the layout with it. `signoff/hopjit_core.toml` checks the drawn cells and the core with KLayout's DRC deck, Magic's extraction and netgen's LVS, and simulates the Skew row on the extracted core.
+
+| cell | size | contents |
+|---|---|---|
+| hopjit_tcmp | 153.7 um2 | comparator, 22 devices in two mirrored halves |
+| hopjit_leaf | 26.3 um2 | leaf buffer |
+| hopjit_tile | 26.48 x 8.50 um | one comparator, its two leaf buffers and their leaf nets under grounded Metal3 shields |
+| hopjit_drv | 147.3 um2 | tree root driver |
+| hopjit_qload | 15.1 um2 | the dummy comparator's capture-pin load |
+| hopjit_core | 17 787 um2 | 8 x 8 tiles, both trees, both root drivers, q routes to the edges |
+
+![core](core.png)
+
+![tile](tile.png)
+
+These measures keep the two clocks matched:
+
+- Every tile is the same cell, placed by translation only, so each comparator has the same neighbours on the same sides.
+- Within a tile the S half of the comparator and its leaf net are the mirror image of the R half. The tracks that cross the comparator's axis are ordered so that each net's mirror net lies as far from the middle track on the other side.
+- The two trees are drawn as a pair on Metal4 (horizontal) and Metal5 (vertical), the S tree being the R tree moved by 0.9 um in x and y, with grounded shields outside the pair.
+- A grounded Metal3 plate covers each leaf net, so no tree wire or q route couples to a leaf net, and a grounded Metal1 line on every tile boundary keeps a leaf net from coupling to its neighbour's.
+- Dummy leaf-buffer devices stand at both ends of every row, and the q routes run in a band above each row's rails, away from the leaf nets.
+
+Magic's resistance extraction lumped each tree's coupling capacitance on a few of its nodes, which made the matched trees look 17 ps apart. The core is therefore extracted for capacitance, and `layout/tree_rc.py` splits each tree net into its drawn segments with the kit's typical sheet and via resistance. `make layout` builds the GDS and that netlist, which both configurations simulate.
+
+## Step control
+
+Every timing bench runs with reltol 1e-4. The transfer and lead decks add trtol 1 and a 200 ps step limit (ngspice would lower trtol to 1 by itself in these decks, because they hold XSPICE devices; they write it so as not to rest on that rule), the comparator benches trtol 1 and a 50 ps limit, and the skew deck a 2 ps limit. One pair of runs for each bench, the bench's own step control against a tighter one at ss_cold, shows how far its figure moves. The pairs come from runs made while the comparator and core were designed, and they were not rerun on the commit named above. The model bench's 40 comparator runs use the step bench's deck and its step control. Looser controls that would have saved CPU time moved td too far: trtol 7 by up to 2.8 ps and trap integration by 0.56 ps (`doc/design_notes.rst`).
+
+| bench | tighter control | figure | largest move |
+|---|---|---|---|
+| transfer | reltol 3e-5, trtol 1, 50 ps limit; sample 1, search and six sweep steps, extracted core | td at the tree leaves, every cycle | 0.24 ps (0.60 ps at the leaf-buffer outputs), same code in every cycle |
+| lead | the same | every search trial | same trim and count in every cycle |
+| step | reltol 1e-5, 10 ps limit; 40 samples, schematic | offset | 0.14 ps |
+| decision | the same | offset, settling | 0.00 ps, 1 ps |
+| skew (drawn core) | 1 ps step limit against 2 ps | spread | 0.05 ps |
+
+## Crossed corners
+
+Each block's shortest bench and the lead bench were run once with `make crossed`, outside CI, on the circuits and layout of commit 1e48993, which have not changed since, at the crossings that the specification's supply and temperature ranges allow, and at each MOS corner against the opposite resistor and capacitor corner. `doc/crossed_corners.rst` holds the whole table.
+
+| bench | row | ss, 1.32 V, -40 C | ff, 1.08 V, 85 C | ff, 1.32 V, -40 C | ss, 1.08 V, 85 C | ss with bcs | ff with wcs |
+|---|---|---|---|---|---|---|---|
+| trim | reach down / up, ps | 9.1 / 30.5 | 28.1 / 22.2 | 28.1 / 22.2 | 9.1 / 30.5 | 17.0 / 10.5 | 13.5 / 50.4 |
+| trim | largest step, ps | 5.65 | 5.79 | 5.79 | 5.65 | 4.98 | 7.00 |
+| startup | settling, us | 0 | 0 | 0 | 0 | 4.88 | 0 |
+| step | sigma, ps (extracted) | 4.61 | 7.01 | 3.55 | 9.83 | 8.45 | 4.66 |
+| decision | settling, ns (extracted) | 1.39 | 1.38 | 0.87 | 2.50 | 2.47 | 0.99 |
+| lead | failures | 0 | 0 | 0 | 0 | 0 | 0 |
+
+Every row holds at every crossing. The tightest are the decision at ss, 1.08 V and 85 C (2.496 ns against 2.5 ns) and the start-up with best-case resistors at ss (4.88 us against 5 us). Before the delay buffer was mended, the trim could not reach up at ff and -40 C (margin -18.1 ps), and before the comparator was lengthened the drawn comparator's sigma was 14.9 ps at ss and 85 C.
+
+
+## Verification
+
+`make check` signs off the drawn core (`signoff/hopjit_core.toml`, kind analog: KLayout's DRC, Magic's extraction, netgen's LVS and the Skew row on the extracted core) and then the whole IP (`signoff/hopjit.toml`, kind models: every row above). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list in `signoff/pending`.
+
+Three planted faults, each a patch applied to a copy of the project, must make their row fail:
+
+| Fault | Slip | Row that catches it | Figure under the fault |
+|---|---|---|---|
+| leaf_net_jog | a 3 um jog on one tile's sampling leaf net | Skew, drawn core | 12.3 to 17.6 ps over the corners |
+| precharge_own_leaf | each comparator side precharged through its own leaf only | hold errors of the decision bench | 2 lost decisions at ff_hot |
+| popcount_dropped_leaf | one decision dropped from the counter's adder tree | Counter bench failures | 5348 of 10,645 codes wrong |
+
+Both configurations ended with SIGNOFF PASS in the run named above, each fault caught by its row.
+
+The fourth fault, a circuit slip that moves a figure of the model, is not planted. No leaf-buffer slip that the step bench can still measure takes the SNR gain under 10 dB, and an Agreement fault would rerun two whole-circuit samples. It stands on the pending list with the case of a jittery external clock (scenario 2 of the stochastic-TDC jitter-compensation paper, section VI), which is later work.
