@@ -224,17 +224,17 @@ echo "vtplatch = $vtplatch"
 """
 
 
-def tail_circuit(name, edges, sizes, noisy):
+def tail_circuit(name, edges, sizes):
     """A tail under its latch nMOS with the edge run's gate voltages, its drain held by a sensed source."""
-    lines = [
-        f"v{name}gate {name}gate 0 dc {edges[name + 'gate']:.6e}" + (" ac 1" if noisy else ""),
+    return "\n".join([
+        f"v{name}gate {name}gate 0 dc {edges[name + 'gate']:.6e} ac 1",
         f"v{name}cross {name}cross 0 dc {edges[name + 'cross']:.6e}",
         instance(f"x{name}", f"{name}source {name}gate 0 0", "sg13_lv_nmos", sizes["tail"]),
         instance(f"x{name}cascode", f"{name}drain {name}cross {name}source 0", "sg13_lv_nmos", sizes["cascode"]),
         f"v{name}sense {name}drain {name}hold 0",
         f"v{name}hold {name}hold 0 {edges[name + 'drain']:.6e}",
-    ]
-    return "\n".join(lines + [f"h{name} {name}noise 0 v{name}sense 1"] * noisy)
+        f"h{name} {name}noise 0 v{name}sense 1",
+    ])
 
 
 def bias_deck(header, netlist_path, sizes, edges, low_hz):
@@ -253,7 +253,7 @@ vleafhold leafhold 0 {edges["leafout"]:.6e}
 hleaf leafnoise 0 vleafsense 1
 
 * tail under its latch nMOS halfway through the integration, its drain held by a sensed source
-{tail_circuit("tailmid", edges, sizes, True)}
+{tail_circuit("tailmid", edges, sizes)}
 
 * kit resistor fed by a noiseless current
 vresistor resistorin 0 dc 0 ac 1

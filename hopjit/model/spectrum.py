@@ -22,15 +22,19 @@ def spectrum_dbfs(record):
     return frequency, level
 
 
+def _largest_tone(power):
+    return int(np.argmax(power[1:])) + 1
+
+
 def tone_bin(record):
     """Bin of the largest tone above DC."""
-    return int(np.argmax(_bin_power(record)[1:])) + 1
+    return _largest_tone(_bin_power(record))
 
 
 def snr_db(record):
     """Power of the largest tone over that of every other bin except DC (eq. 4)."""
     power = _bin_power(record)
-    signal = int(np.argmax(power[1:])) + 1
+    signal = _largest_tone(power)
     noise = power[1:].sum() - power[signal]
     if noise <= 0:
         raise ValueError("the record holds no noise to measure")
