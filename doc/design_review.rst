@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. They worked concrete cases through it by reading and arithmetic. A second reading of the plan later added cases C1 to C4, and a review of the first circuit, which reran the transfer deck of ss_cold sample 1 with several step controls, added D1 to D7. Each row below gives the failing case, its severity, the fix that the design carries and the bench or run that covers it. Where the part is not built yet, the row names the step that will cover it, and the case stands on the pending list (``signoff/pending``).
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. They worked concrete cases through it by reading and arithmetic. A second reading of the plan later added cases C1 to C4, a review of the first circuit, which reran the transfer deck of ss_cold sample 1 with several step controls, added D1 to D7, and a review of the model and logic step, with other fixed-seed draws of the whole circuit, the comparator and the model, added E1 to E10. Each row below gives the failing case, its severity, the fix that the design carries and the bench or run that covers it. Where the part is not built yet, the row names the step that will cover it, and the case stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,53 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - moderate
      - Skew is taken at the leaf-buffer outputs, where the tails see the clocks, on the core extracted with its tree resistance. Every tile is the same cell, translated, and no q route or tree wire crosses a leaf net without a ground shield.
      - skew row of the drawn core's configuration, and its planted layout fault.
+   * - E1
+     - With a fixed step of 2^-13 from a table of zeros, a rarely hit entry settles only after about 2^13 of its own updates. The gain at 2, 4 and 8 M samples rose 12.6, 16.7 and 17.9 dB at tt and 9.6, 12.8 and 15.3 dB at ss_cold, and on other offset sets kept rising by 1 to 3 dB per doubling up to 32 M samples, so Correction was read before convergence.
+     - serious
+     - Each table entry starts as the running least-squares estimate of its own updates and becomes the normalized LMS of step 2^-13 once that weight falls below it. The model bench fails when the last doubling of the record moves the gain by more than 0.5 dB.
+     - model bench ``gain_last_doubling_db`` at every corner, the model tests of the block form against the per-sample form, and ``make convergence``, which runs the plain step over a long record beside the gear start.
+   * - E2
+     - At ss_cold the offsets and the noise estimate leave about 0.44 ps rms even with a table of exact conditional means, a ceiling near 16.7 dB, so the noise and not the table decides the 16 dB stretch there.
+     - serious
+     - The model bench prints the ceiling of a table of exact conditional means beside the gain, and the comparator's noise is lowered where that ceiling needs it.
+     - model bench ``ceiling_db`` beside ``snr_gain_db`` at every corner.
+   * - E3
+     - The decision took 2.47 ns at ss_cold and 2.496 ns at ss, 1.08 V, 85 C against the 2.5 ns limit, while the four blocks drew 0.61 mW of the 4 mW allowed.
+     - serious
+     - Power is spent on the latch, the leaf edge and the q drive until the decision takes at most 2.0 ns at every corner and crossing.
+     - decision bench at the three corners and the six crossings of ``make crossed``, on the drawn comparator.
+   * - E4
+     - A 200-sample run at ss_cold gave an offset sigma of 9.17 ps, and two draws of 40 gave 8.44 and 10.97 ps. The crossings spanned 3.55 ps (ff, 1.32 V, -40 C) to 9.83 ps (ss, 1.08 V, 85 C), so another 40-sample draw could leave the 3 to 12 ps of the Step row.
+     - serious
+     - The 200-sample sigma is held within 3.6 to 10 ps at every corner and at those two crossings, and the leaf edge's spread over process, supply and temperature is narrowed.
+     - ``make montecarlo`` (``doc/montecarlo.rst``), and the step bench at every corner and crossing.
+   * - E5
+     - The sweep was fixed at plus and minus 51.2 ps of pin skew. In another draw at ss_cold the code's centre sat at -7.5 ps at the array, the sweep ended at +29.2 ps, and the bench stopped short of +30 ps, so the Code rows could not be judged.
+     - serious
+     - The sweep follows the td that the trim search leaves, so it covers plus and minus 30 ps at the array around any centre.
+     - transfer bench at ss_cold on the sign-off samples and on other sample seeds, recorded in the datasheet.
+   * - E6
+     - The counter's constraints budgeted q 3.0 ns after the rising edge of clk_cnt, but at ss_cold the leaves switch about 0.7 ns after that edge and the decision took 2.47 ns after them.
+     - minor
+     - q is budgeted from the Decision limit of 2.5 ns plus the slowest insertion delay from clk_cnt to the comparator inputs.
+     - the flow's slack rows at the slow and fast Liberty corners with the new budget.
+   * - E7
+     - The sign-off used 193.5 of the 200 CPU minutes that keep a 2-core machine inside CI's 120 minutes, and a model fault on the Correction row, coarse trim cycles and a second scenario would add about 25 CPU minutes.
+     - serious
+     - Every addition is paid for before it lands. The model fault reruns one short row at ss_cold, and the transfer sweep that follows the centre needs fewer steps.
+     - CPU time of every bench on one core, recorded in the README from the CI run.
+   * - E8
+     - In the second scenario a delay line of one period less the lead puts td near +320 ps and the code at 63 in every cycle, and with a 22 ps lead window the line must be exact to about 0.1%.
+     - serious
+     - One period plus the lead, and a coarse trim that widens the lead window to at least 100 ps.
+     - the step that builds the jittery external clock (lead bench at both ends of the window, the datasheet's delay-line tolerance). Not built yet, and on the pending list.
+   * - E9
+     - A trim search that reads one cycle per trial sees 3 ps (first scenario) or 4.24 ps (second scenario) of jitter against trim steps of 3.6 to 5.8 ps, and misses the centre by more than 3.5 ps in about one start-up in three.
+     - serious
+     - Every trial of the trim procedure counts codes over many cycles (256 bring the jitter to 0.27 ps), and the model starts from the centre that such a search leaves.
+     - the step that builds the jittery external clock (model runs of both searches). Not built yet, and on the pending list.
+   * - E10
+     - Power is a row on the four analog blocks extracted, but the receivers, bias, delay buffer and output buffers are still schematics.
+     - serious
+     - The clock path is drawn and the whole circuit is simulated from extracted netlists.
+     - the step that draws the clock path (Power row with every block's layout key). Not built yet, and on the pending list.
