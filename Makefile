@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 RTL_BUILD := build/rtl
 
-.PHONY: all rtl netlists layout check test signoff transfer model counter plots crossed clean
+.PHONY: all rtl netlists layout check test signoff transfer model counter plots convergence crossed clean
 
 all: netlists rtl layout
 
@@ -70,6 +70,12 @@ PLOT_RUNS ?= build/signoff/hopjit/spec
 plots:
 	$(PYTHON) scripts/plot_transfer.py $(PLOT_RUNS)/transfer doc/transfer.png
 	$(PYTHON) scripts/plot_model.py $(PLOT_RUNS)/model doc
+
+# Fixed step against gear start on one long model record, outside CI, at the tt and ss_cold offsets unless
+# CONVERGENCE_ARGS gives --mean, --sigma and --noise; writes doc/convergence.rst and doc/convergence.png
+CONVERGENCE_ARGS ?=
+convergence:
+	$(PYTHON) scripts/convergence.py $(CONVERGENCE_ARGS)
 
 # Crossed corners, outside CI: each process corner with the other temperature, supply or passive corner
 CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ff_cold,ss_hot,ss_cold_bcs,ff_hot_wcs

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """hopjit model plots"""
-# Draws the comparator offsets, the convergence of the SNR gain and the spectra before and after
-# correction from the model bench's run folders of a signoff run.
+# Draws the comparator offsets and the spectra before and after correction from the model bench's
+# run folders of a signoff run. scripts/convergence.py draws the convergence plot.
 
 import pathlib
 import sys
@@ -48,24 +48,6 @@ def plot_offsets(results, output):
     print(f"wrote {output}")
 
 
-def plot_convergence(results, output):
-    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=110)
-    for name, data in results.items():
-        axes.plot(data["gain_samples"] / 2**20, data["gain_db"], marker="o", label=name.replace("_sample_", " sample "))
-
-    # mark the limits
-    axes.axhline(10, color="0.3", linestyle="--", linewidth=1)
-    axes.axhline(16, color="0.6", linestyle=":", linewidth=1)
-    axes.set_xlabel("samples since the table was cleared (M = 2^20)")
-    axes.set_ylabel("SNR gain (dB)")
-    axes.set_title(f"model, {NOISE_LABEL}", fontsize=8)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"wrote {output}")
-
-
 def plot_spectra(results, name, output):
     if name not in results:
         raise SystemExit(f"no model run named {name}")
@@ -92,7 +74,6 @@ def main():
     results = load(runs)
     print(f"read {', '.join(results)}")
     plot_offsets(results, folder / "offsets.png")
-    plot_convergence(results, folder / "convergence.png")
     plot_spectra(results, "tt_sample_1", folder / "spectra.png")
 
 

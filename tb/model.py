@@ -15,6 +15,13 @@ from tb import comparators, noise  # noqa: E402
 
 GAIN_NAMES = {2**21: "gain_2m_db", 2**22: "gain_4m_db", 2**23: "gain_8m_db"}
 
+# The gain has converged when the record's last doubling moved it by no more than this
+SETTLED_DB = 0.5
+
+
+class SettlingError(RuntimeError):
+    pass
+
 
 def figures(result, mean, sigma, estimate):
     """The printed figures, in the order they are printed."""
@@ -27,6 +34,8 @@ def figures(result, mean, sigma, estimate):
         "snr_before_db": result.snr_before_db,
         "snr_after_db": result.snr_after_db,
         **{name: gains[samples] for samples, name in GAIN_NAMES.items()},
+        "gain_last_doubling_db": gains[2**23] - gains[2**22],
+        "ceiling_db": result.ceiling_db,
         "offset_mean_ps": mean,
         "offset_sigma_ps": sigma,
         **estimate,
@@ -35,6 +44,14 @@ def figures(result, mean, sigma, estimate):
     if bad:
         raise comparators.ComparatorError(f"the model bench made non-finite figures: {', '.join(bad)}")
     return values
+
+
+def check_settled(values):
+    """Refuse a gain that the record's last doubling still moved by more than SETTLED_DB."""
+    moved = values["gain_last_doubling_db"]
+    if not abs(moved) <= SETTLED_DB:
+        raise SettlingError(f"the gain moved {moved:+.2f} dB from 4 M to 8 M samples,"
+                            f" more than {SETTLED_DB} dB, so the table has not converged")
 
 
 def save(path, result, seeds, offsets, values):
@@ -50,6 +67,7 @@ def save(path, result, seeds, offsets, values):
         spectrum_before_db=np.asarray(result.spectrum_before_db, float),
         spectrum_after_db=np.asarray(result.spectrum_after_db, float),
         table_ps=np.asarray(result.table, float),
+        ceiling_table_ps=np.asarray(result.ceiling_table, float),
         noise_method=np.array(noise.METHOD),
         **{name: np.float64(value) for name, value in values.items()},
     )
@@ -78,6 +96,7 @@ def main():
     result = model.simulate(mean, sigma, estimate["noise_estimate_ps"], sample)
     for samples, gain in result.gains_db:
         print(f"model gain after {samples} samples: {gain:.2f} dB", file=sys.stderr)
+    print(f"ceiling of a table of conditional means: {result.ceiling_db:.2f} dB", file=sys.stderr)
     print(f"model took {time.process_time() - start:.0f} CPU s", file=sys.stderr, flush=True)
 
     values = figures(result, mean, sigma, estimate)
@@ -88,9 +107,12 @@ def main():
     used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
     print(f"model bench took {used:.0f} CPU s in all", file=sys.stderr)
 
+    # fail after printing when the table had not settled
+    check_settled(values)
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (comparators.ComparatorError, noise.NoiseError, ValueError, OSError) as error:
+    except (comparators.ComparatorError, noise.NoiseError, SettlingError, ValueError, OSError) as error:
         raise SystemExit(f"model bench failed: {error}") from None

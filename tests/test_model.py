@@ -1,5 +1,6 @@
 """Jitter compensation model"""
 
+import itertools
 import math
 from statistics import NormalDist
 
@@ -192,23 +193,99 @@ def test_reconstruction_by_fft_matches_eq_23():
 
 
 # table update
-def test_block_update_matches_per_sample():
-    rng = np.random.default_rng(9)
-    count = 40_000
+def calibration_record(count=40_000, seed=9):
+    """Codes hit often, rarely and once, a tone for g and an error that a table can fit."""
+    rng = np.random.default_rng(seed)
     codes = np.clip(np.rint(rng.normal(31.5, 6, count)), 0, 63).astype(np.int64)
+    codes[rng.random(count) < 0.3] = 31
+    codes[codes == 5] = 6
+    codes[count // 2] = 5
     g = 2.3 * np.cos(2 * np.pi * 0.38 * np.arange(count) + 0.4)
     target = (np.arange(64) - 31.5) * 2.5e-5
     error = target[codes] * g + rng.normal(0, 2e-4, count)
-    start = rng.normal(0, 1e-5, 64)
+    return codes, error, g
 
-    for step in (calibration.STEP, 2.0**-6):
-        slow_read, slow_table = calibration.update_per_sample(codes, error, g, start, step)
-        fast_read, fast_table = calibration.update(codes, error, g, start, step, block=4096)
-        difference = max(np.max(np.abs(fast_read - slow_read)), np.max(np.abs(fast_table - slow_table)))
-        moved = np.max(np.abs(slow_table - start))
-        print(f"{count} samples, step 2^{math.log2(step):.0f}, blocks of 4096: largest difference {difference:.2e}, table moved {moved:.2e}")
-        assert difference < 1e-12 * np.max(np.abs(slow_table))
+
+def test_block_update_matches_per_sample():
+    codes, error, g = calibration_record()
+    hits = np.bincount(codes, minlength=64)
+    print(f"{codes.size} samples: code 31 hit {hits[31]} times, code 5 once, {np.sum((hits > 1) & (hits < 20))} codes 2 to 19 times")
+    table = np.random.default_rng(10).normal(0, 1e-5, 64)
+
+    # The block form keeps its products of alpha well above underflow only with blocks of at most
+    # about 1 / step samples, so the large step is solved in blocks of 256.
+    cases = [(False, calibration.PRIOR), (True, calibration.PRIOR), (True, 0.0)]
+    for (gear, prior), (step, block) in itertools.product(cases, ((calibration.STEP, 4096), (2.0**-6, 256))):
+        start = calibration.State(table, np.full(64, prior))
+        slow_read, slow = calibration.update_per_sample(codes, error, g, start, step, gear)
+        fast_read, fast = calibration.update(codes, error, g, start, step, gear, block=block)
+        scale = np.maximum(np.abs(slow_read), np.max(np.abs(slow.table)))
+        difference = max(np.max(np.abs(fast_read - slow_read) / scale), np.max(np.abs(fast.table - slow.table)) / np.max(np.abs(slow.table)))
+        moved = np.max(np.abs(slow.table - start.table))
+        print(f"{'gear start' if gear else 'fixed step'}, prior {prior}, step 2^{math.log2(step):.0f}, blocks of {block}: largest relative difference {difference:.2e},"
+              f" table moved {moved:.2e}, power {fast.power:.4f} against {slow.power:.4f}")
+        assert difference < 1e-9
         assert moved > 1e-6
+        assert fast.power == pytest.approx(slow.power, rel=1e-12)
+        assert np.allclose(fast.energy, slow.energy, rtol=1e-12, atol=0)
+        assert fast.samples == slow.samples == codes.size
+        if gear:
+            handed = np.flatnonzero(slow.energy > slow.power / step)
+            print(f"  entries past the handover: {', '.join(str(entry) for entry in handed)}")
+            assert 31 in handed
+
+
+def test_gear_start_of_an_entry_hit_once():
+    codes, error, g = calibration_record()
+    once = codes.size // 2
+    for prior in (0.0, calibration.PRIOR):
+        read, state = calibration.update(codes, error, g, calibration.State(np.zeros(64), np.full(64, prior)), gear=True)
+        expected = error[once] * g[once] / (prior + g[once] ** 2)
+        print(f"prior {prior}, code 5 hit once at sample {once}, g {g[once]:.4f}: table {state.table[5]:.6e}, expected {expected:.6e}")
+        assert state.table[5] == pytest.approx(expected, rel=1e-12)
+        assert state.energy[5] == pytest.approx(prior + g[once] ** 2, rel=1e-12)
+        assert np.all(state.table[np.bincount(codes, minlength=64) == 0] == 0)
+        assert read[once] == 0
+
+
+def test_prior_bounds_a_first_update_near_a_zero_of_g():
+    codes = np.array([7, 7, 7])
+    g = np.array([1e-4, 2.0, -1.5])
+    error = 1e-3 * g + np.array([2e-4, -1e-4, 1e-4])
+    for prior in (0.0, calibration.PRIOR):
+        read, _ = calibration.update(codes, error, g, calibration.State(np.zeros(64), np.full(64, prior)), gear=True)
+        print(f"prior {prior}: entry fitted to 1e-3 first hit at g = 1e-4, reads {read[1]:.3e} at its second hit")
+        if prior:
+            assert abs(read[1]) < 1e-3
+        else:
+            assert read[1] == pytest.approx(error[0] / g[0])
+
+
+def test_gear_start_of_a_rare_entry_is_its_least_squares_fit():
+    codes, error, g = calibration_record()
+    _, state = calibration.update(codes, error, g, calibration.cleared(), gear=True)
+    hits = np.bincount(codes, minlength=64)
+    for code in (np.flatnonzero(hits == 3)[0], np.flatnonzero(hits == 9)[0], 25):
+        hits = codes == code
+        fit = np.sum(error[hits] * g[hits]) / (calibration.PRIOR + np.sum(g[hits] ** 2))
+        print(f"code {code}, hit {np.sum(hits)} times: table {state.table[code]:.6e}, least-squares fit {fit:.6e}")
+        assert state.table[code] == pytest.approx(fit, rel=1e-9)
+
+
+def test_update_in_pieces_matches_one_pass():
+    codes, error, g = calibration_record()
+    for gear in (False, True):
+        whole_read, whole = calibration.update(codes, error, g, calibration.cleared(), 2.0**-6, gear, block=256)
+        reads, state = [], calibration.cleared()
+        for piece in np.array_split(np.arange(codes.size), [1000, 3000, 25_000]):
+            read, state = calibration.update(codes[piece], error[piece], g[piece], state, 2.0**-6, gear, block=256)
+            reads.append(read)
+        difference = max(np.max(np.abs(np.concatenate(reads) - whole_read)), np.max(np.abs(state.table - whole.table)))
+        print(f"{'gear start' if gear else 'fixed step'}, step 2^-6, four pieces against one pass: largest difference {difference:.2e}")
+        assert difference < 1e-9 * np.max(np.abs(whole.table))
+        assert state.samples == codes.size
+        assert state.power == pytest.approx(whole.power, rel=1e-12)
+        assert np.allclose(state.energy, whole.energy, rtol=1e-12, atol=0)
 
 
 # chain
@@ -227,6 +304,57 @@ def test_background_calibration_of_a_uniform_tdc():
           f" after {result.snr_after_db:.2f} dB, gain {steps}")
     assert result.gains_db[-1][0] == 2**23
     assert result.snr_gain_db >= 10
+
+
+def test_ceiling_of_a_uniform_tdc_is_its_quantization_error():
+    result = model.run(UNIFORM, 0.0, 1, samples=2**21, checkpoints=(2**21,))
+    gain = model.conversion_gain()
+    assert gain == pytest.approx(1.116, abs=0.001)
+
+    # compare codes 22 to 41 with the mean of a normal td over each 1 ps step
+    jitter = NormalDist(0, model.JITTER_PS)
+    codes = np.arange(22, 42)
+    low, high = codes - 32.0, codes - 31.0
+    expected = np.array([model.JITTER_PS**2 * (jitter.pdf(a) - jitter.pdf(b)) / (jitter.cdf(b) - jitter.cdf(a)) for a, b in zip(low, high)])
+    found = result.ceiling_table[codes] / gain
+    print(f"1 ps TDC, no noise, 2 M samples: conversion gain {gain:.4f}, conditional means of codes 22 to 41 within"
+          f" {np.max(np.abs(found - expected)):.4f} ps of a normal td's")
+    assert np.max(np.abs(found - expected)) < 0.02
+
+    # predict the gain from eq. 22 with 1/sqrt(12) ps of measurement error
+    omega = 2 * np.pi * model.FREQUENCY
+    quantization = 2 / 3 * 2.0**-32
+    predicted = 10 * math.log10((quantization + (omega * model.JITTER_PS / model.PERIOD_PS) ** 2)
+                                / (quantization + (omega / math.sqrt(12) / model.PERIOD_PS) ** 2))
+    print(f"  ceiling {result.ceiling_db:.2f} dB, eq. 22 gives {predicted:.2f} dB; gear-start gain {result.snr_gain_db:.2f} dB")
+    assert result.ceiling_db == pytest.approx(predicted, abs=0.5)
+    assert result.snr_gain_db <= result.ceiling_db + 0.2
+
+
+def test_ceiling_bounds_the_calibrated_gain():
+    result = model.simulate(0.27, 5.41, 0.703, 1, samples=2**21, checkpoints=(2**20, 2**21))
+    print(f"tt offsets and noise, 2 M samples: gain {result.snr_gain_db:.2f} dB, ceiling {result.ceiling_db:.2f} dB")
+    assert result.snr_gain_db <= result.ceiling_db + 0.2
+    assert result.ceiling_db - result.snr_gain_db < 1.0
+
+
+def test_record_does_not_depend_on_the_chunk():
+    results = [model.run(UNIFORM, 0.0, 3, samples=2**21, checkpoints=(2**20, 2**21), chunk=chunk) for chunk in (2**20, 2**21)]
+    for result, chunk in zip(results, ("1 M", "2 M")):
+        print(f"1 ps TDC, chunks of {chunk}: gains {[round(gain, 6) for _, gain in result.gains_db]} dB, ceiling {result.ceiling_db:.6f} dB")
+    assert np.allclose([gain for _, gain in results[0].gains_db], [gain for _, gain in results[1].gains_db], rtol=0, atol=1e-6)
+    assert results[0].ceiling_db == pytest.approx(results[1].ceiling_db, abs=1e-9)
+    assert np.allclose(results[0].table, results[1].table, rtol=1e-9, atol=1e-12)
+
+
+def test_both_updates_run_side_by_side_on_one_record():
+    both = model.compare(UNIFORM, 0.2, 4, samples=2**21, checkpoints=(2**21,))
+    alone = model.run(UNIFORM, 0.2, 4, samples=2**21, checkpoints=(2**21,), gear=False)
+    print(f"1 ps TDC, noise 0.2 ps, 2 M samples: fixed step {both['fixed'].snr_gain_db:.4f} dB (alone {alone.snr_gain_db:.4f} dB),"
+          f" gear start {both['gear'].snr_gain_db:.4f} dB, ceiling {both['gear'].ceiling_db:.4f} dB")
+    assert both["fixed"].snr_gain_db == pytest.approx(alone.snr_gain_db, abs=1e-9)
+    assert both["gear"].ceiling_db == both["fixed"].ceiling_db == pytest.approx(alone.ceiling_db, abs=1e-9)
+    assert both["gear"].snr_gain_db > both["fixed"].snr_gain_db
 
 
 @pytest.mark.parametrize("arguments, keywords", [

@@ -13,6 +13,7 @@ CASES = ROOT / "tests" / "cases" / "model_bench"
 sys.path.insert(0, str(ROOT))
 
 from tb import comparators, noise  # noqa: E402
+from tb import model as bench  # noqa: E402
 
 
 def case(name):
@@ -260,3 +261,39 @@ def test_lowest_frequency_is_one_over_the_model_record():
     assert noise.record_hz(".param period_ns=10\n") == pytest.approx(1 / (2**23 * 10e-9))
     with pytest.raises(noise.NoiseError):
         noise.record_hz(".param lead_ps=160\n")
+
+
+# convergence
+class Finished:
+    def __init__(self, gains, ceiling=18.0):
+        self.gains_db = list(zip((2**21, 2**22, 2**23), gains))
+        self.snr_before_db, self.snr_after_db = 62.9, 62.9 + gains[-1]
+        self.snr_gain_db = gains[-1]
+        self.ceiling_db = ceiling
+
+
+@pytest.mark.parametrize("gains, settled", [
+    ((18.0, 18.1, 18.3), True),
+    ((17.0, 17.5, 18.0), True),
+    ((12.6, 16.7, 17.9), False),
+    ((18.0, 18.4, 17.8), False),
+])
+def test_bench_refuses_a_gain_still_moving(gains, settled):
+    values = bench.figures(Finished(gains), 0.3, 5.4, {"noise_estimate_ps": 0.7})
+    print(f"gains {gains} dB: last doubling {values['gain_last_doubling_db']:+.2f} dB, ceiling {values['ceiling_db']} dB")
+    assert values["gain_last_doubling_db"] == pytest.approx(gains[2] - gains[1])
+    assert values["ceiling_db"] == 18.0
+    assert list(values)[:8] == ["snr_gain_db", "snr_before_db", "snr_after_db", "gain_2m_db", "gain_4m_db", "gain_8m_db",
+                                "gain_last_doubling_db", "ceiling_db"]
+    if settled:
+        bench.check_settled(values)
+    else:
+        with pytest.raises(bench.SettlingError):
+            bench.check_settled(values)
+
+
+def test_bench_refuses_a_missing_gain():
+    result = Finished((18.0, 18.1, 18.3))
+    result.gains_db = result.gains_db[1:]
+    with pytest.raises(comparators.ComparatorError):
+        bench.figures(result, 0.3, 5.4, {"noise_estimate_ps": 0.7})

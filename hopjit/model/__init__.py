@@ -1,10 +1,10 @@
 """Python model of hopjit's jitter compensation"""
 
 from . import adc, calibration, compensation, reconstruction, spectrum, tdc
-from .chain import CHECKPOINTS, FREQUENCY, JITTER_PS, PERIOD_PS, SAMPLES, WINDOW, Result, run, simulate
+from .chain import CHECKPOINTS, CHUNK, FREQUENCY, JITTER_PS, PERIOD_PS, SAMPLES, WINDOW, Result, compare, conversion_gain, run, simulate
 
 __all__ = [
     "adc", "calibration", "compensation", "reconstruction", "spectrum", "tdc",
-    "CHECKPOINTS", "FREQUENCY", "JITTER_PS", "PERIOD_PS", "SAMPLES", "WINDOW",
-    "Result", "run", "simulate",
+    "CHECKPOINTS", "CHUNK", "FREQUENCY", "JITTER_PS", "PERIOD_PS", "SAMPLES", "WINDOW",
+    "Result", "compare", "conversion_gain", "run", "simulate",
 ]
