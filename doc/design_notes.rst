@@ -112,7 +112,10 @@ Plain reconstruction coefficients
    With the truncated coefficients of the stochastic-TDC jitter-compensation paper (section III, equation 28), the model at sigma 6 ps, noise 0.3 ps and seed 1 gained 14.5 dB, against 19.8 dB with the same taps under a Kaiser window (beta 8). The plain filter ripples by -1.93% at fi/fs = 0.38 and leaves that error in the table; the windowed one ripples by -0.014%.
 
 Slow convergence of the outer codes
-   The table does not settle within 2 M samples, as the plan assumed. Codes at large td are hit rarely, and at sigma 6 ps the 4.5% of samples with td beyond 6 ps carried 75% of the error left at 8 M samples. The step stays at 2^-13 and the table starts from zeros, so the figures are taken at 8 M samples, and the gain at 2 and 4 M samples is printed beside them.
+   With a fixed step of 2^-13 from a table of zeros, an entry settles only after about 2^13 of its own updates, and the codes at large td are hit once in hundreds of cycles. In the CI run of 6d859a7 the model bench's gain at 2, 4 and 8 M samples rose 12.6, 16.7 and 17.9 dB at tt and 9.6, 12.8 and 15.3 dB at ss_cold, so Correction was read before the table had converged. Each entry now starts as the least-squares fit of its own updates, with weight 1/S(m), S(m) being the sum of g^2 over them, and takes the fixed step once a/P is the larger weight (the gear start, see the datasheet's back-end calibration). In ``signoff sim signoff/hopjit.toml model --corner tt,ss_cold,ff_hot -j 2`` on 5eac48b, which is the model, the gain moved by at most 0.03 dB from 2 to 8 M samples at every corner and sample. The bench now fails when the gain moves by more than 0.5 dB from 4 to 8 M samples, and ``make convergence`` runs both updates on one record of 128 M samples (doc/convergence.rst). Its run on 5eac48b, also the model, found the fixed step within 0.1 dB of the gear start only after 64 M samples at the ss_cold offsets and 128 M at the tt offsets.
+
+Least-squares start at a zero crossing of Du
+   The first gear start reset an entry at its first update to (Dr - Di) / g. When that update fell near a zero crossing of Du, the entry read far off until its next update. On a 1 ps TDC with no noise, seed 1, code 17 read 134 ps against a conditional mean of -16 ps at 2 M samples, and that one sample carried 92% of the window's residual error, so the gain was 19.07 dB against 20.11 dB. S(m) now starts at 1 rather than 0, about half the g^2 of one update with a full-scale tone (the power of g is about 2.3 at fi/fs = 0.38).
 
 Noise referred to the tail gates at threshold
    Referred to the tail gates at the instant the tails reach threshold, the comparator's noise read about 10 ps, because the tails barely conduct then. Referred through the leaf slope halfway through the decision window, it read 15 ps at ss_cold, where the leaf edge has nearly settled (0.54 mV/ps). The estimate now takes the charge noise on the outputs over the window, from the tail threshold until the latch pMOS turn on, and converts it with the outputs' split per fC and per ps of skew, both measured in transient.
@@ -121,7 +124,7 @@ Window start at ff_hot
    At ff_hot the outputs' mean fell a pMOS threshold before the series precharge had turned off, because the tails overpower it there. The noise window opens at the tail threshold, not at the end of precharge.
 
 Correction does not see the comparator's sizing
-   A planted circuit fault had to move the SNR gain under 10 dB. The model gains at least 10 dB for any offset sigma from 1 to 72 ps, and with comparator noise up to about 4 ps, because the table calibrates whatever steps the offsets give. Three leaf-buffer slips were run through the model bench at ss_cold on a copy of the project: a 0.9/0.48 um pMOS (a faster edge) moved the Step sigma by only 8% at tt and ff_hot, a 0.6/1.2 um pMOS gave sigma 11.2 to 13.2 ps, noise 1.29 ps and a gain of 12.2 to 13.3 dB, and a 0.3/1.2 um pMOS gave sigma 14.6 to 16.4 ps, noise 1.9 ps and 10.7 to 11.6 dB. A 0.3/1.6 um pMOS put an offset beyond the step deck's bisection range of plus and minus 60 ps, so the bench failed before the gain fell. A fault aimed at the Agreement row instead would rerun two whole-circuit transfer samples at tt, about 45 CPU minutes, which the CI budget does not hold, so that fault is not planted and stands on the pending list.
+   A planted circuit fault had to move the SNR gain under 10 dB. The model gains at least 10 dB for any offset sigma from 1 to 72 ps, and with comparator noise up to about 4 ps, because the table calibrates whatever steps the offsets give. Three leaf-buffer slips were run through the model bench at ss_cold on a copy of the project: a 0.9/0.48 um pMOS (a faster edge) moved the Step sigma by only 8% at tt and ff_hot, a 0.6/1.2 um pMOS gave sigma 11.2 to 13.2 ps, noise 1.29 ps and a gain of 12.2 to 13.3 dB, and a 0.3/1.2 um pMOS gave sigma 14.6 to 16.4 ps, noise 1.9 ps and 10.7 to 11.6 dB. A 0.3/1.6 um pMOS put an offset beyond the step deck's bisection range of plus and minus 60 ps, so the bench failed before the gain fell. These gains were read with the fixed step at 8 M samples, before the gear start, and have not been rerun with it. A fault aimed at the Agreement row instead would rerun two whole-circuit transfer samples at tt, about 45 CPU minutes, which the CI budget does not hold, so that fault is not planted and stands on the pending list.
 
 Benches
 -------

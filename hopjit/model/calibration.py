@@ -1,6 +1,6 @@
 """Background calibration of the jitter mapping table"""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -15,7 +15,7 @@ WARMUP = 2**12
 
 # Each entry's sum of g^2 starts at this value rather than zero, so a first update with g near
 # zero cannot set the entry to (Dr - Di) / g. Without it, one such entry at 2 M samples read 134 ps
-# against 16 ps and carried 92% of a window's residual error. The power of g of a full-scale tone
+# against -16 ps and carried 92% of a window's residual error. The power of g of a full-scale tone
 # near fi/fs = 0.38 is about 2.3, so the prior weighs about half of one update.
 PRIOR = 1.0
 

@@ -63,10 +63,36 @@ The code is not a linear measure of td, because each comparator's offset is rand
 
 - a 15-tap jitter compensation filter forms Du[k] from the ADC samples around k (equations 16 to 18 of that paper, M = 7),
 - a signal reconstruction filter with N = 210 taps a side and band edge 4 pi/5 forms Dr[k] (equation 23), with Kaiser-windowed coefficients (beta 8) so that it ripples by 0.014% at fi/fs = 0.38 against 1.9% for the plain coefficients of equation 28,
-- the table entry of the current code moves by normalized LMS with step 2^-13 toward the value that makes Dc[k] equal Dr[k]. The update is normalized by a running power estimate of Du, never by Du itself, because Du crosses zero twice a period and a division by it is unbounded,
+- the table entry of the current code moves toward the value that makes Dc[k] equal Dr[k], with the weight given below. The update is normalized by a running power estimate of Du, never by Du itself, because Du crosses zero twice a period and a division by it is unbounded,
 - the corrected sample is Dc[k] = Di[k] + T(code[k]) Du[k] / eps_u (equation 16).
 
-The table starts from zeros. It converges within a few million samples near the centre codes, and the rarely hit codes at large td settle last, so allow 8 M samples (84 ms at 100 MS/s) before you rely on the full gain. The table also absorbs the conversion gain of equation 36, about 1.12 at fi/fs = 0.38.
+With e = Dr[k] - Di[k] and g = Du[k] / eps_u, each sample updates the entry m of its code by T(m) += w (e - T(m) g) g. The weight w is the larger of 1/S(m) and a/P, with a = 2^-13 the step of the paper's equation 33. S(m) sums g^2 over the entry's own updates, including the current one, and P is a running mean of g^2 over every sample. While 1/S(m) is the larger weight, T(m) is the least-squares fit of all the entry's samples so far, so even a code hit a few times holds a useful value. After about 2^13 of its own updates the entry hands over to the normalized LMS of step a, which then tracks drift as in the paper (the gear start). The comparison needs no division, because 1/S(m) is the larger weight exactly when S(m) is at most P/a.
+
+| State | One per | Value after reset | Update |
+|---|---|---|---|
+| T(m) | table entry | 0 | T(m) + w (e - T(m) g) g, when the code is m |
+| S(m) | table entry | 1 | S(m) + g^2, when the code is m |
+| P | table | 0 | P + 2^-10 (g^2 - P), every sample |
+
+The gear start thus costs one accumulator and one reciprocal per entry beyond the fixed step. S(m) starts at 1, about half the g^2 of one update with a full-scale tone near fi/fs = 0.38, so that an entry whose first update falls near a zero crossing of Du is not set to e/g. The fixed step is held for the first 4096 samples while P settles from zero, but the least-squares start needs no P and runs from the first sample.
+
+The table starts from zeros. With the gear start the model's gain after 2 M samples (21 ms at 100 MS/s) was within 0.03 dB of its gain after 8 M samples at every corner and sample of the run below, so you can rely on the full gain after 2 M samples. The fixed step alone from zeros settles the rarely hit codes at large td far later. On one record at the offsets of sample 1 it lay 1.43 dB (tt) and 2.66 dB (ss_cold) below the gear start after 8 M samples, and came within 0.1 dB of it only after 128 M (tt) and 64 M samples (ss_cold), where both updates reach the same gain (doc/convergence.rst, made by `make convergence` on commit 5eac48b, which is the model). The table also absorbs the conversion gain of equation 36, about 1.12 at fi/fs = 0.38.
+
+The model bench prints the gain after 2, 4 and 8 M samples, the change over the last doubling, and the ceiling, which is the gain of a table holding the conditional mean of td for each code over the same record, times the conversion gain, on the same last window. It fails when the gain moved by more than 0.5 dB from 4 to 8 M samples. These figures come from the model, in `signoff sim signoff/hopjit.toml model --corner tt,ss_cold,ff_hot -j 2` on commit 5eac48b, two samples a corner, on the offsets and noise estimates of the extracted comparator.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SNR gain after 2 M samples | 19.33, 18.79 dB | 18.02, 16.40 dB | 19.60, 20.00 dB |
+| SNR gain after 4 M samples | 19.36, 18.77 dB | 18.04, 16.37 dB | 19.61, 20.00 dB |
+| SNR gain after 8 M samples (Correction) | 19.35, 18.79 dB | 18.03, 16.39 dB | 19.60, 19.99 dB |
+| change over the last doubling | -0.01, +0.02 dB | -0.01, +0.01 dB | -0.01, -0.01 dB |
+| ceiling of a table of conditional means | 19.44, 18.86 dB | 18.09, 16.43 dB | 19.68, 20.09 dB |
+| SNR before correction | 62.89, 62.89 dB | 62.89, 62.89 dB | 62.89, 62.89 dB |
+| SNR after correction | 82.24, 81.68 dB | 80.92, 79.28 dB | 82.49, 82.88 dB |
+| offset sigma of the 40-sample run | 5.41, 6.32 ps | 8.14, 9.67 ps | 4.32, 5.00 ps |
+| comparator noise, estimate from .noise | 0.703, 0.691 ps | 0.845, 0.835 ps | 0.583, 0.572 ps |
+
+The gain reaches within 0.11 dB of the ceiling everywhere, so the table has converged and the offsets and the comparator noise set what is left. The lowest gain, 16.39 dB at ss_cold sample 2, has the widest offsets (sigma 9.67 ps) and a ceiling of only 16.43 dB, so more margin on the 16 dB stretch there needs less comparator noise or narrower offsets, not a better table.
 
 ## Performance
 
@@ -102,7 +128,7 @@ td is read at the tree leaves ahead of the leaf buffers, where no comparator's k
 | Counter: setup and hold slack, fast Liberty corner | not negative | 1.659, 0.207 ns | | | routed |
 | Counter: detailed-routing violations | 0 | 0 | | | routed |
 
-The Correction stretch of 16 dB is met at tt and ff_hot and missed at ss_cold, where the wider offsets leave the outer codes of the table unsettled at 8 M samples. The stretch row gates nothing. The model's other figures are these.
+The Correction stretch of 16 dB is met at tt and ff_hot and missed at ss_cold in this run, where the wider offsets left the outer codes of the table unsettled at 8 M samples. The model of this run used the fixed step from zeros. With the gear start the model meets the stretch at every corner (see Back-end calibration for its figures and run). The stretch row gates nothing. The model's other figures are these.
 
 | Figure | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|
@@ -118,7 +144,7 @@ The model bench draws its 40 comparator seeds from the row's sample seed (1001 t
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator noise is an estimate from .noise. One edge of the step bench's circuit at zero skew is simulated, and .noise is run at bias points taken from that edge. Each leaf's drain-current noise is integrated up to 1/(2T), T being the tail threshold over the leaf's slope, and divided by the leaf's current, and this part is counted once for each leaf. The noise of the tail and the latch nMOS above it is integrated from the tail threshold until the latch pMOS turn on, as charge on the outputs, and converted into time with the outputs' split per fC and per ps of skew, both measured in transient. Noise is integrated from one over the model's record (2^23 cycles). The bench also checks a kit poly resistor against 4kTR, which read 1.000 at every corner. The estimate takes the tail at its midpoint bias for the whole window, which errs high.
 
-The model gains at least 10 dB for any offset sigma from 1 to 72 ps and with comparator noise up to about 4 ps, because the table calibrates whatever steps the offsets give. The gain is therefore set by the noise and by how fast the outer codes settle, more than by the comparator's sizing.
+The model gained at least 10 dB for any offset sigma from 1 to 72 ps and with comparator noise up to about 4 ps with the fixed step, because the table calibrates whatever steps the offsets give. With the gear start the gain is set by the noise and the spread of the offsets, which the ceiling measures, more than by the comparator's sizing.
 
 The project's own rows hold the cases of the design review and the delay buffer's trim. The trim rows are judged at both ends of temperature (-40 and 85 C) and supply (1.08 and 1.32 V) at each process corner, and the cell gives the worst of the four.
 
@@ -139,13 +165,13 @@ The project's own rows hold the cases of the design review and the delay buffer'
 
 ## Plots
 
-Each plot is drawn by a committed script from the run folders of the run named above: `scripts/plot_transfer.py` draws the transfer curve at the top of this page from the transfer logs, and `scripts/plot_model.py` draws the three plots below from the model bench's `model.npz` files (`make plots`).
+Each plot is drawn by a committed script from the run folders of the run named above: `scripts/plot_transfer.py` draws the transfer curve at the top of this page from the transfer logs, and `scripts/plot_model.py` draws the offsets and the spectra below from the model bench's `model.npz` files (`make plots`). The convergence plot is drawn by `scripts/convergence.py` from its own model run (`make convergence`).
 
 The histogram gives the 40 offsets of one loaded comparator (sample 1 of each corner), from which the model draws its 63 comparators.
 
 ![offsets](offsets.png)
 
-The SNR gain after 2, 4 and 8 M samples shows the background calibration converging from a table of zeros.
+The convergence plot gives the model's SNR gain against the samples since the table was cleared, for the fixed step and the gear start on one record at the tt and ss_cold offsets of sample 1, with the ceiling of each as a thin line (doc/convergence.rst).
 
 ![convergence](convergence.png)
 
