@@ -8,13 +8,10 @@ import sys
 
 import matplotlib
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-from tb import transfer  # noqa: E402
-
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+PLAN = re.compile(r"^sweep: trim \d+ held, .* in (\d+) steps$", re.M)
 SWEEP = re.compile(r"^sweep skew ([-+\d.]+) ps: td ([-+\d.]+) ps at the tree leaves, [-+\d.]+ ps at the leaf-buffer outputs, code (\d+)$", re.M)
 
 
@@ -26,9 +23,11 @@ def main():
         raise SystemExit(f"no transfer logs under {runs}")
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
     for log in logs:
-        points = SWEEP.findall(log.read_text())
-        if len(points) != len(transfer.SKEWS_PS):
-            raise SystemExit(f"{log}: {len(points)} sweep lines, {len(transfer.SKEWS_PS)} expected")
+        text = log.read_text()
+        points = SWEEP.findall(text)
+        steps = PLAN.search(text)
+        if not steps or len(points) != int(steps.group(1)):
+            raise SystemExit(f"{log}: {len(points)} sweep lines, {steps.group(1) if steps else 'no'} sweep steps planned")
         td = [float(value) for _, value, _ in points]
         code = [int(value) for _, _, value in points]
         axes.plot(td, code, marker=".", label=log.parent.name.replace("_sample_", " sample "))

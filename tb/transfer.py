@@ -4,8 +4,10 @@
 import os
 import pathlib
 import re
+import resource
 import shutil
 import sys
+import time
 
 import numpy as np
 
@@ -19,14 +21,23 @@ COUNTED = 63
 SEARCH_CYCLES = 8
 LEAVES = 64
 
-# The coupled tree pair passes 0.71 to 0.78 of a pin skew to the array, around a centre within a few
-# ps of zero. Pin skews of +-51.2 ps reach past +-30 ps there, and 3.2 ps steps stay under 3 ps at
-# the array, where the reading of each step scatters by about 0.4 ps.
-SKEWS_PS = [-51.2 + 3.2 * step for step in range(33)]
+# The coupled tree pair passes 0.71 to 0.78 of a pin skew to the array. The sweep is placed from
+# the td that the search left at zero pin skew, so that the lower gain still carries td 1.5 ps past
+# both ends of +-30 ps, which covers the 0.45 ps scatter of each reading. Steps of 3.2 ps stay under
+# 3 ps at the array at the higher gain.
+GAIN_MIN = 0.71
+GAIN_MAX = 0.78
+READING_SCATTER_PS = 0.45
+REACH_MARGIN_PS = 1.5
+PIN_STEP_PS = 3.2
 TD_LIMIT = 30e-12
 TD_STEP_MAX = 3e-12
 FIRST_EDGE_NS = 2.0
 RESET_NS = 1.0
+
+# Refuse a sweep longer than the fixed one it replaced (33 steps), which only a centre far outside
+# the judged range would need.
+SWEEP_STEPS_MAX = 33
 
 LOGIC = ROOT / "build" / "rtl" / "hopjit_logic.vvp"
 
@@ -55,36 +66,91 @@ def pwl(edges, vdd, edge):
     return " ".join(points)
 
 
-def schedule(clocks, mode):
-    """Rising edge of clk_ref, advance of clk_in and search starts, cycle by cycle."""
+def sweep_skews(centre_td_ps, gains=(GAIN_MIN, GAIN_MAX), margin_ps=REACH_MARGIN_PS, step_ps=PIN_STEP_PS):
+    """Pin skews whose td passes both ends of the judged range by margin_ps at either gain.
+
+    centre_td_ps is the td that the search left at zero pin skew. Each end is placed for the
+    gain that reaches least far there, and the steps are spread evenly about the middle.
+    """
+    try:
+        centre = float(centre_td_ps)
+    except (TypeError, ValueError):
+        raise measure.MeasureError(f"the search gave no td at zero pin skew to place the sweep from: {centre_td_ps!r}") from None
+    if not np.isfinite(centre):
+        raise measure.MeasureError(f"the search gave no td at zero pin skew to place the sweep from: {centre}")
+    low_target = -TD_LIMIT * 1e12 - margin_ps - centre
+    high_target = TD_LIMIT * 1e12 + margin_ps - centre
+    low = min(low_target / gain for gain in gains)
+    high = max(high_target / gain for gain in gains)
+
+    # Round the middle to 0.1 ps so that the pin skews read plainly
+    middle = round((low + high) / 2, 1)
+    intervals = int(np.ceil(2 * max(high - middle, middle - low) / step_ps - 1e-9))
+    if intervals + 1 > SWEEP_STEPS_MAX:
+        raise measure.MeasureError(f"td of {centre:+.2f} ps at zero pin skew needs {intervals + 1} sweep steps, more than {SWEEP_STEPS_MAX}")
+    first = middle - intervals * step_ps / 2
+    return [round(first + step * step_ps, 2) for step in range(intervals + 1)]
+
+
+def sweep_plan(result):
+    """Trim and pin skews of the sweep from the search's figures; a missing or garbled figure is an error."""
+    if not isinstance(result, dict):
+        raise measure.MeasureError(f"the search gave no result to place the sweep from: {result!r}")
+    missing = [name for name in ("trim", "centre_code", "centre_td_ps") if name not in result]
+    if missing:
+        raise measure.MeasureError(f"the search result lacks {', '.join(missing)}")
+    trim = result["trim"]
+    if isinstance(trim, bool) or not isinstance(trim, (int, np.integer)) or not 0 <= trim <= 31:
+        raise measure.MeasureError(f"the search result holds trim {trim!r}, not a code from 0 to 31")
+    return int(trim), sweep_skews(result["centre_td_ps"])
+
+
+def schedule(clocks, mode, skews_ps=()):
+    """Rising edge of clk_ref, advance of clk_in and reset releases, cycle by cycle."""
     period = clocks["period_ns"] * 1e-9
     lead = clocks["lead_ps"] * 1e-12
-    if mode == "transfer":
+    if mode == "search":
+        advances = [lead] * SEARCH_CYCLES
+        resets = [0]
+    elif mode == "sweep":
         # The run ends on the last sweep step: a cycle after it would only show the counter's
         # output for that step, which the captures of the other steps check already.
-        advances = [lead] * SEARCH_CYCLES + [lead - skew * 1e-12 for skew in SKEWS_PS]
-        searches = [0]
+        if len(skews_ps) < 2:
+            raise measure.MeasureError("a sweep needs two or more pin skews")
+        advances = [lead - skew * 1e-12 for skew in skews_ps]
+        resets = [0]
     elif mode == "lead":
         advances = [clocks["lead_min_ps"] * 1e-12] * SEARCH_CYCLES + [clocks["lead_max_ps"] * 1e-12] * SEARCH_CYCLES
-        searches = [0, SEARCH_CYCLES]
+        resets = [0, SEARCH_CYCLES]
     else:
-        raise SystemExit(f"unknown mode {mode}: transfer or lead")
+        raise SystemExit(f"unknown mode {mode}: search, sweep or lead")
     rises = [FIRST_EDGE_NS * 1e-9 + cycle * period for cycle in range(len(advances))]
-    return rises, advances, searches, period
+    return rises, advances, resets, period
 
 
-def reset_pwl(rises, searches, vdd):
+def reset_pwl(rises, resets, vdd):
     """rst_n low before each search; it starts high because Icarus sees no negedge of a reset that starts low."""
     points = [f"0 {vdd}"]
-    for start in searches:
+    for start in resets:
         low = rises[start] - FIRST_EDGE_NS * 1e-9 + 0.2e-9
         high = rises[start] - FIRST_EDGE_NS * 1e-9 + RESET_NS * 1e-9
         points += [f"{low:.6e} {vdd}", f"{low + 50e-12:.6e} 0", f"{high:.6e} 0", f"{high + 50e-12:.6e} {vdd}"]
     return " ".join(points)
 
 
-def deck(clocks, vdd, header, netlist, mode):
-    rises, advances, searches, period = schedule(clocks, mode)
+def trim_drive(vdd, trim=None):
+    """Trim pins from the search logic, or held at a fixed code with the logic's outputs left on dummy loads."""
+    if trim is None:
+        return "\n".join(f"rtrim{bit} trimsrc{bit} trim{bit} 1k" for bit in range(5))
+    lines = []
+    for bit in range(5):
+        level = vdd if (trim >> bit) & 1 else 0
+        lines += [f"vtrim{bit} trimset{bit} 0 {level}", f"rtrim{bit} trimset{bit} trim{bit} 1k", f"ctrimsrc{bit} trimsrc{bit} 0 1f"]
+    return "\n".join(lines)
+
+
+def deck(clocks, vdd, header, netlist, mode, skews_ps=(), trim=None):
+    rises, advances, resets, period = schedule(clocks, mode, skews_ps)
     edge, half = clocks["edge_ps"] * 1e-12, period / 2
     reference = pwl([(rise, rise + half) for rise in rises], vdd, edge)
     sampling = pwl([(rise - advance, rise - advance + half) for rise, advance in zip(rises, advances)], vdd, edge)
@@ -92,8 +158,13 @@ def deck(clocks, vdd, header, netlist, mode):
     qs = " ".join(f"q{index}" for index in range(COUNTED))
     digital_q = " ".join(f"dq{index}" for index in range(COUNTED))
     drawn = tree_leaf("r", 0, True).split(".")[-1] in pathlib.Path(netlist).read_text()
-    leaves = " ".join(f"v({tree_leaf('r', index, drawn)}) v({tree_leaf('s', index, drawn)}) v({buffer_out('r', index)}) v({buffer_out('s', index)})"
-                      for index in range(LEAVES)) if mode == "transfer" else ""
+    leaves = ""
+    if mode in ("search", "sweep"):
+        leaves = " ".join(f"v({tree_leaf('r', index, drawn)}) v({tree_leaf('s', index, drawn)})" for index in range(LEAVES))
+    if mode == "sweep":
+        leaves += " v(xtop.rr) " + " ".join(f"v({buffer_out('r', index)}) v({buffer_out('s', index)})" for index in range(LEAVES))
+    if (mode == "sweep") != (trim is not None):
+        raise SystemExit("the sweep, and only the sweep, holds the trim at the search's result")
     spice = ROOT / "spice"
     return f"""hopjit {mode}
 .include {header}
@@ -120,12 +191,12 @@ cadc clk_adc 0 20f
 ccnt clk_cnt 0 20f
 
 * counter and trim search, one Icarus instance through d_cosim
-vrst rstsrc 0 pwl({reset_pwl(rises, searches, vdd)})
+vrst rstsrc 0 pwl({reset_pwl(rises, resets, vdd)})
 {cosim.bridges(vdd)}
 abridge_in [clk_cnt rstsrc {qs}] [dclk drst {digital_q}] adc_in
 {cosim.logic_instance(LOGIC.name)}
 abridge_out [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 ddone] [code0 code1 code2 code3 code4 code5 trimsrc0 trimsrc1 trimsrc2 trimsrc3 trimsrc4 done] dac_out
-{chr(10).join(f"rtrim{bit} trimsrc{bit} trim{bit} 1k" for bit in range(5))}
+{trim_drive(vdd, trim)}
 {chr(10).join(f"ccode{bit} code{bit} 0 1f" for bit in range(6))}
 cdone done 0 1f
 
@@ -159,17 +230,23 @@ def buffer_out(side, index):
     return f"xtop.xcore.l{side}{index}"
 
 
+def arrivals(raw, vector, level, rises, rising):
+    """The one crossing of a vector in each cycle's window, from 1 ns before the reference edge to 2 ns after it."""
+    found = measure.crossings(raw["time"], raw[vector], level, rising)
+    times = []
+    for rise in rises:
+        inside = found[(found >= rise - 1e-9) & (found < rise + 2e-9)]
+        if len(inside) != 1:
+            raise measure.MeasureError(f"{len(inside)} {'rising' if rising else 'falling'} crossings of {vector} around the edge at {rise:.4g} s")
+        times.append(inside[0])
+    return np.array(times)
+
+
 def mean_arrival_difference(raw, node, level, rises, rising):
     """Mean over the leaf pairs of the sampling arrival less the reference arrival, one value a cycle."""
-    time = raw["time"]
-    td = []
-    for rise in rises:
-        window = (rise - 1e-9, rise + 2e-9)
-        pairs = [measure.edge_in_window(time, raw[f"v({node('s', index)})"], level, *window, rising=rising)
-                 - measure.edge_in_window(time, raw[f"v({node('r', index)})"], level, *window, rising=rising)
-                 for index in range(LEAVES)]
-        td.append(np.mean(pairs))
-    return np.array(td)
+    pairs = [arrivals(raw, f"v({node('s', index)})", level, rises, rising) - arrivals(raw, f"v({node('r', index)})", level, rises, rising)
+             for index in range(LEAVES)]
+    return np.mean(pairs, axis=0)
 
 
 def read_bits(raw, name, width, times, vdd):
@@ -183,7 +260,10 @@ def read_bus(raw, name, width, times, vdd):
 
 
 def search(trims, counts, start):
-    """Trials and result of the search that starts at cycle start; trims[k] is the trim held after capture k."""
+    """Trials and result of the search that starts at cycle start; trims[k] is the trim held after capture k.
+
+    The last item is the cycle that ran at the chosen trim and counted the chosen code.
+    """
     if trims[start] != 16:
         raise measure.MeasureError(f"the trim search logic holds {trims[start]} after its first capture, not 16: it never left reset")
     trials = np.concatenate([[16], trims[start:start + SEARCH_CYCLES - 1]])
@@ -191,17 +271,14 @@ def search(trims, counts, start):
     trim, centre_code = measure.search_result(list(trials[6:8]), list(found[6:8]))
     if trims[start + SEARCH_CYCLES - 1] != trim:
         raise measure.MeasureError(f"the trim search logic chose {trims[start + SEARCH_CYCLES - 1]}, the recorded counts give {trim}")
-    return int(trim), int(centre_code), [int(value) for value in trials], [int(value) for value in found]
+    kept = start + (6 if (trials[6], found[6]) == (trim, centre_code) else 7)
+    return int(trim), int(centre_code), [int(value) for value in trials], [int(value) for value in found], kept
 
 
-def analyse(raw, clocks, vdd, mode):
-    """Figures from the waveforms."""
-    rises, advances, searches, period = schedule(clocks, mode)
+def read_cycles(raw, rises, period, vdd):
+    """Capture times, the count at each capture, decisions that moved before the next edge, and the trim after each capture."""
     time = raw["time"]
-    level = vdd / 2
-
-    # captures and late reads of q
-    captures = measure.crossings(time, raw["v(clk_cnt)"], level, rising=False)
+    captures = measure.crossings(time, raw["v(clk_cnt)"], vdd / 2, rising=False)
     captures = captures[captures > rises[0]]
     if len(captures) < len(rises):
         raise measure.MeasureError(f"{len(captures)} captures of clk_cnt, {len(rises)} cycles expected")
@@ -209,58 +286,107 @@ def analyse(raw, clocks, vdd, mode):
     late = np.array(rises[1:] + [rises[-1] + period]) - 0.3e-9
     q_at_capture = read_bits(raw, "q", COUNTED, captures + 20e-12, vdd)
     q_late = read_bits(raw, "q", COUNTED, late, vdd)
-    counts = q_at_capture.sum(axis=0)
     held = np.any(q_at_capture != q_late, axis=0)
-
-    # trim held after each capture
     trims = read_bus(raw, "trim", 5, captures + 2e-9, vdd)
-    results = [search(trims, counts, start) for start in searches]
+    return captures, q_at_capture.sum(axis=0), held, trims
 
-    if mode == "lead":
-        figures = {}
-        for name, (trim, centre_code, trials, found) in zip(("short", "long"), results):
-            figures |= {f"trim_{name}": trim, f"centre_code_{name}": centre_code, f"trials_{name}": list(zip(trials, found))}
-        figures["lead_failures"] = sum(measure.search_failed(trim, centre_code) for trim, centre_code, *_ in results)
-        return figures
 
-    # counter output one cycle behind; the lead bench's second reset would count as a miss, so only here
+def counter_errors(raw, captures, counts, vdd):
+    """Cycles whose registered code, one cycle behind, differs from the count of q."""
     codes = read_bus(raw, "code", 6, captures[1:] + 1e-9, vdd)
-    counter_errors = int(np.sum(codes != counts[:-1]))
+    return int(np.sum(codes != counts[:-1]))
 
-    # td at the tree's leaves (falling there, as the trees carry the inverted clock), mean over the 64 pairs
+
+def tree_td(raw, rises, vdd):
+    """td at the tree's leaves (falling there, as the trees carry the inverted clock), mean over the 64 pairs."""
     drawn = f"v({tree_leaf('r', 0, True)})" in raw
-    td = mean_arrival_difference(raw, lambda side, index: tree_leaf(side, index, drawn), level, rises, rising=False)
+    return mean_arrival_difference(raw, lambda side, index: tree_leaf(side, index, drawn), vdd / 2, rises, rising=False)
 
-    # the same at the leaf-buffer outputs, which the comparators kick as they decide
-    td_buffer = mean_arrival_difference(raw, buffer_out, level, rises, rising=True)
 
-    trim, centre_code, trials, found = results[0]
-    sweep = slice(SEARCH_CYCLES, SEARCH_CYCLES + len(SKEWS_PS))
-    if np.any(trims[SEARCH_CYCLES - 1:SEARCH_CYCLES - 1 + len(SKEWS_PS)] != trim):
-        raise measure.MeasureError(f"the trim moved during the sweep from {trim}")
+def insertion_delays(raw, rises, vdd):
+    """Delay from the reference root driver's input, where clk_cnt is tapped, to the latest of the comparators' clock inputs, one value a cycle."""
+    root = arrivals(raw, "v(xtop.rr)", vdd / 2, rises, rising=True)
+    inputs = [arrivals(raw, f"v({buffer_out(side, index)})", vdd / 2, rises, rising=True) for side in "rs" for index in range(LEAVES)]
+    return np.max(inputs, axis=0) - root
 
-    # judge the steps whose td lies within +-30 ps
-    inside, largest = measure.sweep_window(td[sweep], TD_LIMIT, TD_STEP_MAX)
-    sweep_codes = counts[sweep]
-    judged_codes = sweep_codes[inside]
-    kick = td_buffer[sweep] - td[sweep]
+
+def analyse_search(raw, clocks, vdd):
+    """Search result, and td at zero pin skew in the cycle that ran at the chosen trim."""
+    rises, _, _, period = schedule(clocks, "search")
+    captures, counts, held, trims = read_cycles(raw, rises, period, vdd)
+    trim, centre_code, trials, found, kept = search(trims, counts, 0)
+    td = tree_td(raw, rises, vdd)
     return {
         "trim": trim,
         "centre_code": centre_code,
-        "centre_td_ps": float(td[SEARCH_CYCLES - 1] * 1e12),
-        "code_span": measure.code_span(judged_codes),
-        "code_decreases": measure.code_decreases(judged_codes) + int(held[sweep][inside].sum()),
+        "centre_td_ps": float(td[kept] * 1e12),
         "hold_changes": int(held.sum()),
-        "counter_errors": counter_errors,
-        "td_first_ps": float(td[sweep][inside[0]] * 1e12),
-        "td_last_ps": float(td[sweep][inside[-1]] * 1e12),
+        "counter_errors": counter_errors(raw, captures, counts, vdd),
+        "trials": list(zip(trials, found)),
+    }
+
+
+def analyse_sweep(raw, clocks, vdd, skews_ps, trim):
+    """Code against td over the sweep at the held trim."""
+    rises, _, _, period = schedule(clocks, "sweep", skews_ps)
+    captures, counts, held, trims = read_cycles(raw, rises, period, vdd)
+    if np.any(trims != trim):
+        raise measure.MeasureError(f"the trim moved during the sweep from {trim}: {sorted(set(int(value) for value in trims))}")
+    td = tree_td(raw, rises, vdd)
+
+    # the same at the leaf-buffer outputs, which the comparators kick as they decide
+    td_buffer = mean_arrival_difference(raw, buffer_out, vdd / 2, rises, rising=True)
+
+    # judge the steps whose td lies within +-30 ps, after listing the sweep if it falls short
+    sweep = list(zip(skews_ps, td * 1e12, td_buffer * 1e12, counts))
+    try:
+        inside, largest = measure.sweep_window(td, TD_LIMIT, TD_STEP_MAX)
+    except measure.MeasureError:
+        report({"sweep": sweep})
+        raise
+    judged_codes = counts[inside]
+    kick = td_buffer - td
+    return {
+        "code_span": measure.code_span(judged_codes),
+        "code_decreases": measure.code_decreases(judged_codes) + int(held[inside].sum()),
+        "hold_changes": int(held.sum()),
+        "counter_errors": counter_errors(raw, captures, counts, vdd),
+        "td_first_ps": float(td[inside[0]] * 1e12),
+        "td_last_ps": float(td[inside[-1]] * 1e12),
         "td_step_max_ps": largest * 1e12,
         "judged_steps": len(inside),
         "kick_ps": float((kick[inside[-1]] - kick[inside[0]]) * 1e12),
-        "trials": list(zip(trials, found)),
-        "sweep": list(zip(SKEWS_PS, td[sweep] * 1e12, td_buffer[sweep] * 1e12, sweep_codes)),
-        "judged": (td[sweep][inside] * 1e12, judged_codes),
+        "insertion_ns": float(np.max(insertion_delays(raw, rises, vdd)[inside]) * 1e9),
+        "gain": float(np.polyfit(np.asarray(skews_ps)[inside], td[inside] * 1e12, 1)[0]),
+        "sweep": sweep,
+        "judged": (td[inside] * 1e12, judged_codes),
     }
+
+
+def combine(searched, swept):
+    """Figures of the whole transfer bench in the order of its report."""
+    return {
+        "trim": searched["trim"],
+        "centre_code": searched["centre_code"],
+        "centre_td_ps": searched["centre_td_ps"],
+        "code_span": swept["code_span"],
+        "code_decreases": swept["code_decreases"],
+        "hold_changes": searched["hold_changes"] + swept["hold_changes"],
+        "counter_errors": searched["counter_errors"] + swept["counter_errors"],
+        **{name: swept[name] for name in ("td_first_ps", "td_last_ps", "td_step_max_ps", "judged_steps", "kick_ps", "insertion_ns", "judged")},
+    }
+
+
+def analyse_lead(raw, clocks, vdd):
+    """Both searches of the lead bench."""
+    rises, _, resets, period = schedule(clocks, "lead")
+    _, counts, _, trims = read_cycles(raw, rises, period, vdd)
+    figures = {}
+    results = [search(trims, counts, start) for start in resets]
+    for name, (trim, centre_code, trials, found, _) in zip(("short", "long"), results):
+        figures |= {f"trim_{name}": trim, f"centre_code_{name}": centre_code, f"trials_{name}": list(zip(trials, found))}
+    figures["lead_failures"] = sum(measure.search_failed(trim, centre_code) for trim, centre_code, *_ in results)
+    return figures
 
 
 def agreement(judged_td_ps, judged_codes, sigma_ps):
@@ -287,43 +413,80 @@ def compare_with_model(folder, judged, corner):
     return {"offset_sigma_ps": sigma, **agreement(*judged, sigma)}
 
 
+def simulate(folder, name, text, deadline):
+    """Write and run one deck within the bench's time, and return its waveforms."""
+    (folder / f"{name}.sp").write_text(text)
+    print(f"running ngspice on {name}.sp", file=sys.stderr, flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = cosim.run_ngspice(folder / f"{name}.sp", folder, timeout=max(60, deadline - time.monotonic()))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (folder / f"{name}.log").write_text(log)
+    cosim.check_cosim_log(log)
+    used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{name}: ngspice CPU time {used:.0f} s", file=sys.stderr, flush=True)
+    return rawfile.read(folder / f"{name}.raw")
+
+
+def report(figures):
+    """Print the search trials and the sweep as progress lines, and return the rest."""
+    for key in [key for key in figures if key.startswith("trials")]:
+        for cycle, (trim, count) in enumerate(figures.pop(key)):
+            print(f"{key} cycle {cycle}: trim {trim} count {count}", file=sys.stderr)
+    for skew, td, td_buffer, code in figures.pop("sweep", []):
+        print(f"sweep skew {skew:+.2f} ps: td {td:+.2f} ps at the tree leaves, {td_buffer:+.2f} ps at the leaf-buffer outputs, code {code}", file=sys.stderr)
+    return figures
+
+
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else "transfer"
+    if mode not in ("transfer", "lead"):
+        raise SystemExit(f"unknown mode {mode}: transfer or lead")
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     clocks = clock_params()
+    deadline = time.monotonic() + NGSPICE_MINUTES * 60
     if not LOGIC.exists():
         raise SystemExit("build/rtl/hopjit_logic.vvp is missing: run make rtl")
 
     # copy the logic beside the deck
     # ngspice lowercases the d_cosim path, so an absolute path with a capital in it loads nothing.
     shutil.copy(LOGIC, folder / LOGIC.name)
-    print(f"{mode}: corner {os.environ.get('SIGNOFF_CORNER')} seed {os.environ.get('SIGNOFF_SEED')} vdd {vdd}", file=sys.stderr)
-    (folder / f"{mode}.sp").write_text(deck(clocks, vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], mode))
-    print("running ngspice", file=sys.stderr)
-    text = cosim.run_ngspice(folder / f"{mode}.sp", folder, timeout=NGSPICE_MINUTES * 60)
-    (folder / f"{mode}.log").write_text(text)
-    cosim.check_cosim_log(text)
-    raw = rawfile.read(folder / f"{mode}.raw")
-    figures = analyse(raw, clocks, vdd, mode)
-
-    # report the search and the sweep, then the figures
-    for key in [key for key in figures if key.startswith("trials")]:
-        for cycle, (trim, count) in enumerate(figures.pop(key)):
-            print(f"{key} cycle {cycle}: trim {trim} count {count}", file=sys.stderr)
-    for skew, td, td_buffer, code in figures.pop("sweep", []):
-        print(f"sweep skew {skew:+.2f} ps: td {td:+.2f} ps at the tree leaves, {td_buffer:+.2f} ps at the leaf-buffer outputs, code {code}", file=sys.stderr)
-    judged = figures.pop("judged", None)
     corner = os.environ.get("SIGNOFF_CORNER")
-    if mode == "transfer" and corner == AGREEMENT_CORNER:
+    print(f"{mode}: corner {corner} seed {os.environ.get('SIGNOFF_SEED')} vdd {vdd}", file=sys.stderr)
+
+    if mode == "lead":
+        raw = simulate(folder, "lead", deck(clocks, vdd, header, netlist, "lead"), deadline)
+        for name, value in report(analyse_lead(raw, clocks, vdd)).items():
+            print(f"{name} = {value}")
+        return
+
+    # search at zero pin skew, then stop if it ran out of reach
+    searched = analyse_search(simulate(folder, "search", deck(clocks, vdd, header, netlist, "search"), deadline), clocks, vdd)
+    report({"trials": searched.pop("trials")})
+    if measure.search_failed(searched["trim"], searched["centre_code"]):
+        for name in ("trim", "centre_code", "centre_td_ps"):
+            print(f"{name} = {searched[name]}")
+        raise SystemExit(f"trim search ended on {searched['trim']} with code {searched['centre_code']}: the delay buffer cannot centre the code")
+
+    # sweep around the td that the search left, with the trim held
+    trim, skews = sweep_plan(searched)
+    print(f"sweep: trim {trim} held, td {searched['centre_td_ps']:+.2f} ps at zero pin skew, pin skew {skews[0]:+.2f} to {skews[-1]:+.2f} ps in {len(skews)} steps", file=sys.stderr)
+    swept = analyse_sweep(simulate(folder, "sweep", deck(clocks, vdd, header, netlist, "sweep", skews, trim), deadline), clocks, vdd, skews, trim)
+    report({"sweep": swept.pop("sweep")})
+    print(f"sweep: td moves {swept.pop('gain'):.3f} ps for each ps of pin skew", file=sys.stderr)
+    figures = combine(searched, swept)
+    judged = figures.pop("judged")
+    if corner == AGREEMENT_CORNER:
         try:
             figures |= compare_with_model(folder, judged, corner)
         except (comparators.ComparatorError, ValueError) as error:
             raise SystemExit(f"transfer bench failed on the agreement figure: {error}") from None
     for name, value in figures.items():
         print(f"{name} = {value}")
-    if mode == "transfer" and measure.search_failed(figures["trim"], figures["centre_code"]):
-        raise SystemExit(f"trim search ended on {figures['trim']} with code {figures['centre_code']}: the delay buffer cannot centre the code")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"transfer: CPU time {used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

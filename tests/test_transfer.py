@@ -65,39 +65,142 @@ def test_search_disagreeing_with_its_counts_fails():
         transfer.search(trims, counts, 0)
 
 
-def test_schedule_advances_clk_in_by_the_lead_less_the_skew():
+def test_search_keeps_the_cycle_that_ran_at_the_chosen_trim():
+    trims, counts = run_search(lambda trim: 3 * trim - 10)
+    trim, code, trials, found, kept = transfer.search(trims, counts, 0)
+    print(f"last trials {trials[6:]} counted {found[6:]}, kept cycle {kept}")
+    assert (trials[kept], found[kept]) == (trim, code)
+    trims, counts = run_search(lambda trim: 2 * trim + 5, lead_in=8)
+    trim, code, trials, found, kept = transfer.search(trims, counts, 8)
+    assert kept in (14, 15) and (trials[kept - 8], found[kept - 8]) == (trim, code)
+
+
+def test_search_schedule_holds_the_lead():
     clocks = transfer.clock_params()
-    rises, advances, searches, period = transfer.schedule(clocks, "transfer")
-    assert searches == [0]
-    # the run ends on the last sweep step
-    assert len(rises) == transfer.SEARCH_CYCLES + len(transfer.SKEWS_PS)
-    first = transfer.SEARCH_CYCLES
-    last = first + len(transfer.SKEWS_PS) - 1
-    assert advances[first] == pytest.approx((clocks["lead_ps"] - transfer.SKEWS_PS[0]) * 1e-12)
-    assert advances[last] == pytest.approx((clocks["lead_ps"] - transfer.SKEWS_PS[-1]) * 1e-12)
+    rises, advances, resets, period = transfer.schedule(clocks, "search")
+    assert resets == [0]
+    assert len(rises) == transfer.SEARCH_CYCLES
+    assert advances == [pytest.approx(clocks["lead_ps"] * 1e-12)] * transfer.SEARCH_CYCLES
     assert period == pytest.approx(10e-9)
 
 
-def test_sweep_reaches_past_30_ps_at_the_array_in_steps_under_3_ps():
-    # pin-to-array gain 0.71 to 0.78, centre within 6 ps, 0.45 ps scatter of each reading (transfer runs)
-    skews = np.array(transfer.SKEWS_PS)
-    print(f"pin skews {skews[0]} to {skews[-1]} ps in {len(skews)} steps")
-    assert 0.71 * skews[0] + 6 <= -30 and 0.71 * skews[-1] - 6 >= 30
-    assert np.all(0.78 * np.diff(skews) + 0.45 <= 3)
+def test_sweep_schedule_advances_clk_in_by_the_lead_less_the_skew():
+    clocks = transfer.clock_params()
+    skews = transfer.sweep_skews(-7.5)
+    rises, advances, resets, _ = transfer.schedule(clocks, "sweep", skews)
+    assert resets == [0]
+    # the run ends on the last sweep step
+    assert len(rises) == len(skews)
+    assert advances[0] == pytest.approx((clocks["lead_ps"] - skews[0]) * 1e-12)
+    assert advances[-1] == pytest.approx((clocks["lead_ps"] - skews[-1]) * 1e-12)
+
+
+def sweep_at_the_array(skews, centre_ps, gain):
+    """td at the array for a straight pin-to-array gain, reading scatter left out."""
+    return centre_ps + gain * np.asarray(skews)
+
+
+@pytest.mark.parametrize("centre_ps", [-7.5, -3.0, 0.0, 4.2, 7.5, -15.0, 15.0])
+@pytest.mark.parametrize("gain", [transfer.GAIN_MIN, transfer.GAIN_MAX])
+def test_sweep_reaches_past_30_ps_at_the_array_in_steps_under_3_ps(centre_ps, gain):
+    skews = transfer.sweep_skews(centre_ps)
+    td = sweep_at_the_array(skews, centre_ps, gain)
+    print(f"centre {centre_ps:+.1f} ps, gain {gain}: pin skews {skews[0]:+.2f} to {skews[-1]:+.2f} ps in {len(skews)} steps, td {td[0]:+.2f} to {td[-1]:+.2f} ps")
+    scatter = transfer.READING_SCATTER_PS
+    assert td[0] + scatter < -30 and td[-1] - scatter > 30
+    assert np.all(np.diff(td) + scatter <= 3)
+    assert len(skews) <= transfer.SWEEP_STEPS_MAX
+    inside, largest = measure.sweep_window(td * 1e-12)
+    assert largest * 1e12 == pytest.approx(gain * transfer.PIN_STEP_PS)
+
+
+def test_sweep_of_the_short_ss_cold_draw():
+    # centre at -7.5 ps, where the fixed sweep of +-51.2 ps ended at +29.2 ps
+    skews = transfer.sweep_skews(-7.5)
+    assert len(skews) == 29
+    assert skews[0] == pytest.approx(-34.2) and skews[-1] == pytest.approx(55.4)
+    for gain in (0.71, 0.78):
+        td = sweep_at_the_array(skews, -7.5, gain)
+        assert td[0] <= -31.5 and td[-1] >= 31.5
+
+
+def test_sweep_keeps_its_margin_for_every_centre_in_the_range():
+    margin = transfer.REACH_MARGIN_PS
+    for centre_ps in np.linspace(-30, 30, 601):
+        skews = transfer.sweep_skews(centre_ps)
+        assert len(skews) == 29
+        for gain in (transfer.GAIN_MIN, transfer.GAIN_MAX):
+            td = sweep_at_the_array(skews, centre_ps, gain)
+            assert td[0] <= -30 - margin + 1e-9 and td[-1] >= 30 + margin - 1e-9
+
+
+def test_sweep_costs_no_more_cycles_than_the_fixed_one():
+    for centre_ps in np.arange(-20, 20.1, 0.7):
+        assert transfer.SEARCH_CYCLES + len(transfer.sweep_skews(centre_ps)) < 41
+
+
+def test_sweep_around_a_centre_past_the_range():
+    # a centre beyond -31.5 ps puts both ends at positive skews, where the higher gain reaches least
+    skews = transfer.sweep_skews(-40.0)
+    for gain in (0.71, 0.78):
+        td = sweep_at_the_array(skews, -40.0, gain)
+        assert td[0] < -30 and td[-1] > 30
+
+
+def test_sweep_too_far_from_the_centre_fails():
+    with pytest.raises(measure.MeasureError, match="sweep steps"):
+        transfer.sweep_skews(200.0)
+
+
+@pytest.mark.parametrize("centre", [float("nan"), float("inf"), None, "", "-7.5 ps"])
+def test_sweep_from_a_garbled_centre_fails(centre):
+    with pytest.raises(measure.MeasureError, match="no td at zero pin skew"):
+        transfer.sweep_skews(centre)
+
+
+def test_sweep_plan_from_the_search_figures():
+    trim, skews = transfer.sweep_plan({"trim": 7, "centre_code": 29, "centre_td_ps": -7.5})
+    assert trim == 7 and skews == transfer.sweep_skews(-7.5)
+
+
+@pytest.mark.parametrize("result, message", [
+    (None, "no result"),
+    ({}, "lacks trim, centre_code, centre_td_ps"),
+    ({"trim": 7, "centre_code": 29}, "lacks centre_td_ps"),
+    ({"trim": 32, "centre_code": 29, "centre_td_ps": -7.5}, "not a code"),
+    ({"trim": "7", "centre_code": 29, "centre_td_ps": -7.5}, "not a code"),
+    ({"trim": 7, "centre_code": 29, "centre_td_ps": float("nan")}, "no td at zero pin skew"),
+])
+def test_sweep_plan_from_a_missing_or_garbled_search_fails(result, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        transfer.sweep_plan(result)
+
+
+def test_sweep_deck_holds_the_trim_and_the_search_deck_does_not():
+    clocks = transfer.clock_params()
+    netlist = ROOT / "spice" / "hopjit_core.spice"
+    swept = transfer.deck(clocks, 1.2, "header.spice", netlist, "sweep", transfer.sweep_skews(0.0), 13)
+    searched = transfer.deck(clocks, 1.2, "header.spice", netlist, "search")
+    held = {line.split()[0]: line.split()[-1] for line in swept.splitlines() if line.startswith("vtrim")}
+    assert held == {"vtrim0": "1.2", "vtrim1": "0", "vtrim2": "1.2", "vtrim3": "1.2", "vtrim4": "0"}
+    assert "rtrim0 trimsrc0 trim0 1k" in searched and "vtrim0" not in searched
+    assert "xtop.xcore.lr5" in swept and "xtop.xcore.lr5" not in searched
+    with pytest.raises(SystemExit):
+        transfer.deck(clocks, 1.2, "header.spice", netlist, "search", trim=13)
 
 
 def test_lead_schedule_searches_at_both_ends():
     clocks = transfer.clock_params()
-    rises, advances, searches, _ = transfer.schedule(clocks, "lead")
-    assert searches == [0, transfer.SEARCH_CYCLES]
+    rises, advances, resets, _ = transfer.schedule(clocks, "lead")
+    assert resets == [0, transfer.SEARCH_CYCLES]
     assert advances[0] == pytest.approx(clocks["lead_min_ps"] * 1e-12)
     assert advances[-1] == pytest.approx(clocks["lead_max_ps"] * 1e-12)
     assert clocks["lead_min_ps"] < clocks["lead_ps"] < clocks["lead_max_ps"]
 
 
 def test_reset_falls_after_time_zero_before_each_search():
-    rises, _, searches, _ = transfer.schedule(transfer.clock_params(), "lead")
-    points = [float(word) for word in transfer.reset_pwl(rises, searches, 1.2).split()]
+    rises, _, resets, _ = transfer.schedule(transfer.clock_params(), "lead")
+    points = [float(word) for word in transfer.reset_pwl(rises, resets, 1.2).split()]
     times, values = points[0::2], points[1::2]
     assert values[0] == 1.2
     falls = [times[index] for index in range(1, len(values)) if values[index - 1] > 0.6 > values[index]]
@@ -108,7 +211,9 @@ def test_reset_falls_after_time_zero_before_each_search():
 
 def test_unknown_mode_fails():
     with pytest.raises(SystemExit):
-        transfer.schedule(transfer.clock_params(), "sweep")
+        transfer.schedule(transfer.clock_params(), "transfer")
+    with pytest.raises(measure.MeasureError):
+        transfer.schedule(transfer.clock_params(), "sweep", [])
 
 
 def linear_sweep(codes_per_ps):
