@@ -105,6 +105,15 @@ Lead taken from the delay buffer alone
 Sparse refactored at ss_cold
    Every whole-circuit bench ran about ten times slower at ss_cold than at tt with the same number of iterations. The Sparse solver spent 90% of the run refactoring the matrix, because the nodes that only off devices touch have almost no conductance at -40 C. The benches now use KLU, which gave the same figures in a tenth of the time. KLU is kept out of .noise runs, which it breaks.
 
+Sweep short of +30 ps for an off-centre draw
+   In another mismatch draw at ss_cold the search left td at -7.5 ps at the tree leaves (trim 7, code 29), and the sweep, fixed at plus and minus 51.2 ps of pin skew, ended at +29.2 ps, so the bench stopped short of the judged range and the Code rows could not be judged. The coupled tree pair passes only 0.71 to 0.78 of a pin skew to the array, so a sweep fixed about zero pin skew covers plus and minus 30 ps only for a centre within a few ps of zero. The bench now runs the search in one transient and the sweep in a second, with the trim held at the found code by fixed sources while the counter stays co-simulated. The pin skews are placed from the td that the search read at zero pin skew, so that a gain of 0.71 carries td 1.5 ps past both ends, which takes 29 steps of 3.2 ps in place of 33.
+
+Centre td read at the other trial
+   centre_td_ps was read in the search's last cycle, which runs at the second of the last two trials whichever of them the search keeps, so it could be one trim step away from the chosen trim. It is now read in the cycle that ran at the chosen trim and counted centre_code, and the sweep is placed from it.
+
+Counter input budget short of the decision
+   The counter's constraints budgeted q 3.0 ns after the rising edge of clk_cnt, which is tapped at the reference root driver's input. A comparator may take 2.5 ns to decide after the later of its two clock inputs, and over the judged td range the latest of those inputs came 0.686 ns after the tap at ss_cold in the transfer bench, so q could settle 3.19 ns after the edge. ``tb/insertion.sp`` (the clock path and the extracted core, no mismatch) puts ss at 1.08 V and 85 C 0.041 ns later than ss_cold, the slowest of the corners and crossings. q is now budgeted 3.23 ns, the specification's decision limit plus 0.73 ns, and the slow Liberty corner keeps 1.80 ns of setup slack on q.
+
 Model
 -----
 

@@ -35,7 +35,7 @@ The decision is held through the falling edges whatever their order, so the duty
 | vddd | supply | population counter (standard cells) |
 | vss | ground | common ground |
 
-The comparators draw their current in spikes, so vddc must be decoupled and routed apart from vdda, although both sit at the same voltage. code[5:0] changes after a falling edge of clk_cnt and settles at least 3 ns before the next one, which is the output budget that the counter's flow closes. q and the release of rst_n are budgeted 3 ns after the rising edge.
+The comparators draw their current in spikes, so vddc must be decoupled and routed apart from vdda, although both sit at the same voltage. code[5:0] changes after a falling edge of clk_cnt and settles at least 3 ns before the next one, which is the output budget that the counter's flow closes. q is budgeted 3.23 ns after the rising edge of clk_cnt at its tap on the reference root driver's input, which is the decision's 2.5 ns limit plus 0.73 ns from that tap to the latest comparator clock input over the judged td range at ss, 1.08 V and 85 C. The release of rst_n is budgeted 3 ns after the rising edge.
 
 ## Operating conditions
 
@@ -78,7 +78,7 @@ Every figure below comes from one run of `.ci/run` on a fresh clone of commit 6d
 - *model* is the Python model, built from a 40-sample run of the extracted comparator at the same corner and from its noise estimate,
 - *RTL* and *routed* are the counter's logic simulation and its placed and routed standard cells.
 
-td is read at the tree leaves ahead of the leaf buffers, where no comparator's kick reaches, and averaged over the 64 leaf pairs. The transfer bench sweeps the pin skew from -51.2 to +51.2 ps in 3.2 ps steps after the trim search, because the coupled tree pair passes only 0.71 to 0.78 of a pin skew to the array. It judges the steps whose td lies within plus and minus 30 ps, and fails when td does not reach past both ends or a step between them exceeds 3 ps. Two numbers in a cell are the two mismatch samples.
+td is read at the tree leaves ahead of the leaf buffers, where no comparator's kick reaches, and averaged over the 64 leaf pairs. The transfer bench runs the trim search in one transient and the sweep in a second, with the trim held at the code the search found. The coupled tree pair passes only 0.71 to 0.78 of a pin skew to the array, so the pin skews are placed from the td that the search left at zero pin skew, in 3.2 ps steps, until a gain of 0.71 carries td 1.5 ps past both ends of plus and minus 30 ps (29 steps for any centre within plus and minus 30 ps). The bench judges the steps whose td lies within plus and minus 30 ps, and fails when td does not reach past both ends or a step between them exceeds 3 ps. In the run named above the sweep was still fixed at -51.2 to +51.2 ps of pin skew, in the same transient as the search. Two numbers in a cell are the two mismatch samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
