@@ -247,3 +247,34 @@ def test_agreement_fails_when_the_sweep_misses_a_code():
     td, codes = linear_sweep(4.0)
     with pytest.raises(measure.MeasureError):
         transfer.agreement(td, np.minimum(codes, 40), 6.0)
+
+
+def ramps(time, edges, vdd=1.2, rise=50e-12):
+    """A clock that rises at each edge and falls 5 ns later, with linear edges."""
+    value = np.zeros_like(time)
+    for edge in edges:
+        value += np.clip((time - edge) / rise, 0, 1) - np.clip((time - edge - 5e-9) / rise, 0, 1)
+    return vdd * value
+
+
+def test_insertion_delay_reads_the_latest_clock_input_after_the_root():
+    rises = [2e-9, 12e-9, 22e-9]
+    time = np.arange(0, 30e-9, 1e-12)
+    raw = {"time": time, "v(xtop.rr)": ramps(time, [rise + 0.1e-9 for rise in rises])}
+    for index in range(transfer.LEAVES):
+        raw[f"v({transfer.buffer_out('r', index)})"] = ramps(time, [rise + 0.7e-9 for rise in rises])
+        late = [0.71e-9, 0.72e-9 + (3e-12 if index == 40 else 0), 0.70e-9]
+        raw[f"v({transfer.buffer_out('s', index)})"] = ramps(time, [rise + delay for rise, delay in zip(rises, late)])
+    delays = transfer.insertion_delays(raw, rises, 1.2)
+    print(f"insertion delays {delays * 1e9} ns")
+    assert delays == pytest.approx([0.61e-9, 0.623e-9, 0.60e-9], abs=1e-14)
+    td = transfer.mean_arrival_difference(raw, transfer.buffer_out, 0.6, rises, rising=True)
+    assert td == pytest.approx([10e-12, 20e-12 + 3e-12 / 64, 0.0], abs=1e-14)
+
+
+def test_insertion_delay_without_an_edge_in_a_cycle_fails():
+    rises = [2e-9, 12e-9]
+    time = np.arange(0, 20e-9, 1e-12)
+    raw = {"time": time, "v(xtop.rr)": ramps(time, [2.1e-9])}
+    with pytest.raises(measure.MeasureError, match="0 rising crossings of v\\(xtop.rr\\)"):
+        transfer.arrivals(raw, "v(xtop.rr)", 0.6, rises, rising=True)
