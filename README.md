@@ -42,7 +42,7 @@ Each ngspice run has one thread, and signoff runs at most 8 at a time on the 8 c
 
 | bench | what it simulates | one run |
 |---|---|---|
-| transfer | whole circuit with the extracted core and the counter, 8-cycle trim search and 33-step sweep (412 ns), one sample; at tt also the 40-sample comparator run of the agreement | 1262 to 1341 s, and 1398 to 1405 s at tt with its comparator run |
+| transfer | whole circuit with the extracted core and the counter, an 8-cycle trim search (82 ns) and then a 29-step sweep with the trim held (292 ns), one sample; at tt also the 40-sample comparator run of the agreement | 1906 s for each ss_cold sample (below), not yet timed in CI |
 | lead | whole circuit, two trim searches (162 ns) | 481 to 514 s |
 | power | whole circuit, 9 cycles | 161 s |
 | model | 40 comparator runs of the step deck, the noise estimate and the model over 8 M samples, one sample | 123 to 145 s, of which 11 to 13 s for the model |
@@ -55,6 +55,8 @@ Each ngspice run has one thread, and signoff runs at most 8 at a time on the 8 c
 | flow | the counter through the OpenROAD flow and OpenSTA at two Liberty corners | 144 s |
 | counter, reset | the counter's testbench and its reset test in Icarus | 2.2 s and 0.2 s |
 | make layout | GDS, Magic's extraction of the core and its tree resistance | about 5 s |
+
+The transfer line comes from the bench's own CPU count in `signoff sim signoff/hopjit.toml transfer --corner ss_cold -j 2` with the bench of commit aa702e4, run while other work kept about ten processes busy on the 8 cores, which slows every run. Beside it, at the same time, the fixed 33-step sweep of commit 947e921 took 2212 s of ngspice's elapsed time and 87,274 Newton iterations for sample 1, where the new bench took 2082 s and 79,245 iterations over its two transients for the same sample. The new bench therefore costs about 6% less time and 9% fewer iterations than the one that took 1262 to 1341 s in the CI run. Four more draws at ss_cold took 1925 and 1936 s (`--seed 7`) and 1971 and 2009 s (`--seed 11`).
 
 The whole run took 31.9 minutes on 8 cores and 193.5 CPU minutes (user 11514 s, system 94 s), within the 40 minutes and the 200 CPU minutes that keep a 2-core machine inside CI's 120 minutes. The transfer samples take 133 of those minutes, the lead runs 25 and the model runs 14. The drawn core's sign-off took about 2 minutes, 52 s of them for its planted fault, and the two planted faults of the whole IP took 37 s. Two CI runs of the commit before, whose step deck still ran twelve bisection trials, took 191.4 and 200.7 CPU minutes, and their transfer samples alone differed by 6% on the same decks, so the margin of 6.5 CPU minutes holds only on a machine as fast as this one.
 ## Using the project
