@@ -67,7 +67,7 @@ LEAF_WELL = LEAF_END + 310
 CMP_WELL = LEAF_WELL + 1800
 COLUMN_X = CMP_WELL + 310
 COLUMN_PITCH = 1450
-AXIS = COLUMN_X + 5 * COLUMN_PITCH + 2 * SD + 130 + 400
+AXIS = COLUMN_X + 6 * COLUMN_PITCH + 2 * SD + 130 + 400
 TILE_W = 2 * AXIS
 JOG_CONTACT = COLUMN_X - 290
 LEAF_IN_Y = 3000
@@ -177,25 +177,34 @@ R_COLUMNS = [
     (None, ("xpres2", "mids", "outs"), "clkr"),
     (("xlatnr", "tailr", "outr"), ("xlatpr", "vddc", "outr"), "outs"),
     (("xinvnr", "vss", "set"), ("xinvpr", "vddc", "set"), "outr"),
-    (("xnorbn1", "vss", "qb"), ("xnorbp1", "vddc", "nb1"), "set"),
-    (("xnorbn2", "qb", "vss"), ("xnorbp2", "nb1", "qb"), "q"),
+    (("xnorbn1", "vss", "stateb"), ("xnorbp1", "vddc", "pstateb"), "set"),
+    (("xnorbn2", "stateb", "vss"), ("xnorbp2", "pstateb", "stateb"), "state"),
+    (("xoutn1", "vss", "q"), ("xoutp1", "vddc", "q"), "stateb"),
 ]
 MIRROR_NETS = {"clkr": "clks", "tailr": "tails", "outr": "outs", "midr": "mids", "set": "reset",
-               "qb": "q", "nb1": "nq1"}
+               "stateb": "state", "pstateb": "pstate"}
+# The q driver's column is drawn alike in both halves on the same nets, one finger each, so the S
+# half carries the second finger and not a mirror image.
+Q_COLUMN = 6
 MIRROR_NETS.update({value: key for key, value in list(MIRROR_NETS.items())})
 # The crossing nets need a track each; set and reset stay in their own halves and share one.
 # Each track's mirror net lies as far from the middle track on the other side, so every net has
 # its mirror's neighbours. With outr, outs, midr, mids in a row, midr coupled 2.1 fF to outs and
 # mids 0.05 fF to outr, and outs carried 1.6 fF more than outr.
-TRACK_OF = {"mids": 0, "qb": 1, "outs": 2, "set": 3, "reset": 3, "outr": 4, "q": 5, "midr": 6}
-ROW_BRIDGES = [("n", 0, 2, "tailr"), ("n", 4, 5, "qb"), ("p", 4, 5, "nb1")]
+TRACK_OF = {"mids": 0, "stateb": 1, "outs": 2, "set": 3, "reset": 3, "outr": 4, "state": 5, "midr": 6}
+ROW_BRIDGES = [("n", 0, 2, "tailr"), ("n", 4, 5, "stateb"), ("p", 4, 5, "pstateb")]
+# The latch's tracks ran beside outr and outs on Metal2 and coupled 1.2 fF into each, which kicked the
+# outputs by the held state and moved the offset by 0.5 ps between a previous 0 and 1.
+UPPER_NETS = {"state", "stateb"}
 
 
 def comparator_half(cell, m, nets, vias):
     """Draws one half; collects the Via1 positions of each track net in vias."""
     pads = {}
+    half_nets = nets
     for index, (nmos_spec, pmos_spec, gate) in enumerate(R_COLUMNS):
         x0 = COLUMN_X + COLUMN_PITCH * index
+        nets = {net: net for net in half_nets} if index == Q_COLUMN else half_nets
         gate_x = None
         for row, spec, yc in (("n", nmos_spec, YN), ("p", pmos_spec, YP)):
             if spec is None:
@@ -213,6 +222,7 @@ def comparator_half(cell, m, nets, vias):
             gate_contact(cell, m, gate_x, TRACKS[TRACK_OF[net]])
             vias.setdefault(net, []).append(m.x(gate_x))
             via1_on_m1(cell, m, gate_x, TRACKS[TRACK_OF[net]])
+    nets = half_nets
     # supplies straight to the rails
     for (row, index, side), (x, yc, net) in pads.items():
         if net == "vss":
@@ -233,7 +243,7 @@ def comparator_half(cell, m, nets, vias):
         if net in TRACK_OF:
             columns.setdefault((index, side, net), []).append((x, yc))
     for (index, side, net), ends in columns.items():
-        if (index, side, net) == (5, "l", nets["qb"]):
+        if (index, side, net) == (5, "l", nets["stateb"]):
             continue
         x = ends[0][0]
         for other_x, yc in ends[1:]:
@@ -244,6 +254,8 @@ def comparator_half(cell, m, nets, vias):
         m1_vertical(cell, m, x, min(rows + [y_track]), max(rows + [y_track]))
         via1_on_m1(cell, m, x, y_track)
         vias.setdefault(net, []).append(m.x(x))
+    # q driver's drains, joined across the axis by the comparator
+    m1_vertical(cell, m, pads[("n", Q_COLUMN, "r")][0], YN, YP)
     # leaf net: poly jog from the first two gates to a contact left of the array
     gate1 = COLUMN_X + COLUMN_PITCH + SD + 130
     m.rect(cell, GATPOLY, JOG_CONTACT - 150, JOG_Y - 100, gate1, JOG_Y + 100)
@@ -258,22 +270,31 @@ def comparator(name, labelled):
     vias = {}
     # The S half is the R half reflected about the axis, so tails, latch, precharge and their leaf
     # nets are drawn alike; only the Metal2 tracks that cross the axis differ between the halves.
-    for m, nets in ((Mirror(), {n: n for n in list(MIRROR_NETS) + ["vss", "vddc"]}),
-                    (Mirror(AXIS), {**MIRROR_NETS, "vss": "vss", "vddc": "vddc"})):
+    for m, nets in ((Mirror(), {n: n for n in list(MIRROR_NETS) + ["vss", "vddc", "q"]}),
+                    (Mirror(AXIS), {**MIRROR_NETS, "vss": "vss", "vddc": "vddc", "q": "q"})):
         comparator_half(cell, m, nets, vias)
-    # Metal2 tracks that cross the axis
+    # tracks that cross the axis, the latch's on Metal3 above its own Metal2 landings
     for net, xs in vias.items():
         y = TRACKS[TRACK_OF[net]]
-        rect(cell, METAL2, min(xs) - 150, y - 100, max(xs) + 150, y + 100)
+        if net in UPPER_NETS:
+            # landings at the mirror of the partner's too, which gives state the q driver's two
+            xs = sorted(set(xs) | {2 * AXIS - x for x in vias[MIRROR_NETS[net]]})
+            for x in xs:
+                rect(cell, METAL2, x - 360, y - 100, x + 360, y + 100)
+                rect(cell, VIA2, x - 95, y - 95, x + 95, y + 95)
+            rect(cell, METAL3, min(xs) - 150, y - 100, max(xs) + 150, y + 100)
+        else:
+            rect(cell, METAL2, min(xs) - 150, y - 100, max(xs) + 150, y + 100)
     # rails, wells and taps over the comparator's span
     substrate_rail(cell, JOG_CONTACT - 300, TILE_W - JOG_CONTACT + 300)
     rect(cell, METAL1, JOG_CONTACT - 300, TOP_RAIL[0], TILE_W - JOG_CONTACT + 300, TOP_RAIL[1])
     well_rail(cell, CMP_WELL, TILE_W - CMP_WELL, metal=False)
     rect(cell, NWELL, CMP_WELL, 4090, TILE_W - CMP_WELL, 6430)
-    # q leaves on Metal3 at the axis toward the band above the rails
-    q_track = TRACKS[TRACK_OF["q"]]
-    rect(cell, VIA2, AXIS - 95, q_track - 95, AXIS + 95, q_track + 95)
-    rect(cell, METAL3, AXIS - 100, q_track - 145, AXIS + 100, BAND[-1] + 200)
+    # q joins both drivers' pMOS drains across the axis and leaves on Metal3 toward the band
+    drain_x = COLUMN_X + COLUMN_PITCH * Q_COLUMN + SD + TCMP["xoutp1"][1] + SD - PAD
+    rect(cell, METAL1, drain_x - 80, YP - 80, 2 * AXIS - drain_x + 80, YP + 80)
+    via_stack(cell, AXIS, YP, 1, 3)
+    rect(cell, METAL3, AXIS - 100, YP - 145, AXIS + 100, BAND[-1] + 200)
     # one pSD over both innermost pMOS, whose own layers would leave a notch at the axis
     rect(cell, PSD, AXIS - 600, YP - 600, AXIS + 600, YP + 600)
     if labelled:

@@ -8,12 +8,12 @@ xtailr tailr clkr vss vss sg13_lv_nmos w=0.3u l=0.26u
 xtails tails clks vss vss sg13_lv_nmos w=0.3u l=0.26u
 
 * cross-coupled latch
-* The drawn outputs carry about 4 fF of wire, over which the latch nMOS mismatch becomes a large
-* time offset, so they are twice the length too.
-xlatnr outr outs tailr vss sg13_lv_nmos w=0.3u l=0.26u
-xlatns outs outr tails vss sg13_lv_nmos w=0.3u l=0.26u
-xlatpr outr outs vddc vddc sg13_lv_pmos w=0.3u l=0.13u
-xlatps outs outr vddc vddc sg13_lv_pmos w=0.3u l=0.13u
+* The outputs sit near both thresholds while they regenerate, at ss_cold for about 0.7 ns. Short,
+* wide nMOS keep the area, and so the mismatch, of 0.3/0.26 um and regenerate faster.
+xlatnr outr outs tailr vss sg13_lv_nmos w=0.56u l=0.14u
+xlatns outs outr tails vss sg13_lv_nmos w=0.56u l=0.14u
+xlatpr outr outs vddc vddc sg13_lv_pmos w=0.6u l=0.13u
+xlatps outs outr vddc vddc sg13_lv_pmos w=0.6u l=0.13u
 
 * precharge only while both leaves are low
 * The stacks are mirrored so that each leaf drives one top and one bottom gate.
@@ -32,13 +32,19 @@ xinvps reset outs vddc vddc sg13_lv_pmos w=0.15u l=0.13u
 xinvns reset outs vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * NOR set-reset latch
-* series pMOS at twice the nMOS width for a balanced q edge into the capture pin
-xnorqp1 nq1 reset vddc vddc sg13_lv_pmos w=0.6u l=0.13u
-xnorqp2 q qb nq1 vddc sg13_lv_pmos w=0.6u l=0.13u
-xnorqn1 q reset vss vss sg13_lv_nmos w=0.3u l=0.13u
-xnorqn2 q qb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xnorbp1 nb1 set vddc vddc sg13_lv_pmos w=0.6u l=0.13u
-xnorbp2 qb q nb1 vddc sg13_lv_pmos w=0.6u l=0.13u
-xnorbn1 qb set vss vss sg13_lv_nmos w=0.3u l=0.13u
-xnorbn2 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnorsp1 pstate reset vddc vddc sg13_lv_pmos w=0.6u l=0.13u
+xnorsp2 state stateb pstate vddc sg13_lv_pmos w=0.6u l=0.13u
+xnorsn1 state reset vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnorsn2 state stateb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnorbp1 pstateb set vddc vddc sg13_lv_pmos w=0.6u l=0.13u
+xnorbp2 stateb state pstateb vddc sg13_lv_pmos w=0.6u l=0.13u
+xnorbn1 stateb set vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnorbn2 stateb state vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* q driver, one finger in each half
+* On the latch itself, q's 33 fF of route and capture pin took 1.4 ns to rise through the series pMOS.
+xoutp1 q stateb vddc vddc sg13_lv_pmos w=0.6u l=0.13u
+xoutn1 q stateb vss vss sg13_lv_nmos w=0.56u l=0.13u
+xoutp2 q stateb vddc vddc sg13_lv_pmos w=0.6u l=0.13u
+xoutn2 q stateb vss vss sg13_lv_nmos w=0.56u l=0.13u
 .ends

@@ -47,8 +47,9 @@ ccapture q 0 {capture_ff*1f}
 cqroute q 0 {q_route_ff*1f}
 
 * settled with both clocks low and a decision of 0
-* The operating point alone leaves the set-reset latch at mid-rail, so q is given.
-.ic v(q)=0 v(clkr)=0 v(clks)=0 v(rootr)={vdd} v(roots)={vdd}
+* The operating point alone leaves the set-reset latch at mid-rail, which moved the first offset by
+* 10 ps, so the latch is given as well as q. Extraction keeps the schematic's inner net names.
+.ic v(q)=0 v(xcmp.state)=0 v(xcmp.stateb)={vdd} v(clkr)=0 v(clks)=0 v(rootr)={vdd} v(roots)={vdd}
 
 .control
 save rootr roots clkr clks q vdda
@@ -136,18 +137,28 @@ foreach sign 1 -1
   let skew = mean(flips) + $sign * 5e-12
   let first = 0 - $sign * large
 
-  * correct the source skew until td at the comparator matches
+  * correct the source skew until td at the comparator matches, and keep the best skew run
+  * A skew moved by a few fs can land on another time grid and move td by 0.08 ps, so the runs
+  * below take a skew that was simulated, over their own length.
+  let bestmiss = 1
+  let bestskew = skew
   repeat 4
     let moved = edgess + first * firstcycle + skew * secondrise
     alter @vclks[pwl] = moved
     alter @vclkr[pwl] = edgesr
-    tran 2p 15.1n 0 50p
+    tran 2p 20.4n 0 50p
     let half = v(vdda)[0] / 2
     meas tran tr when v(rootr)=$&half fall=2
     meas tran ts when v(roots)=$&half fall=2
-    let skew = skew + target - (ts - tr)
+    let miss = target - (ts - tr)
+    if abs(miss) < bestmiss
+      let bestmiss = abs(miss)
+      let bestskew = skew
+    end
+    let skew = skew + miss
     destroy all
   end
+  let skew = bestskew
 
   * let each clock fall first in turn, 0.5 ns apart
   foreach fallr 0 0.5e-9

@@ -44,8 +44,9 @@ ccapture q 0 {capture_ff*1f}
 cqroute q 0 {q_route_ff*1f}
 
 * settled with both clocks low and a decision of 0
-* The operating point alone leaves the set-reset latch at mid-rail, so q is given.
-.ic v(q)=0 v(clkr)=0 v(clks)=0 v(rootr)={vdd} v(roots)={vdd}
+* The operating point alone leaves the set-reset latch at mid-rail, which moved the first offset by
+* 10 ps, so the latch is given as well as q. Extraction keeps the schematic's inner net names.
+.ic v(q)=0 v(xcmp.state)=0 v(xcmp.stateb)={vdd} v(clkr)=0 v(clks)=0 v(rootr)={vdd} v(roots)={vdd}
 
 .control
 save rootr roots clkr clks q vdda
