@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 RTL_BUILD := build/rtl
 
-.PHONY: all rtl netlists layout check test signoff transfer model counter plots crossed clean
+.PHONY: all rtl netlists layout check test signoff transfer model counter plots crossed montecarlo clean
 
 all: netlists rtl layout
 
@@ -84,6 +84,18 @@ crossed: rtl
 	done; \
 	$(PYTHON) scripts/crossed_table.py $(CROSSED_OUT) tb/crossed.toml "signoff sim tb/crossed.toml BENCH --corner $(CROSSED_CORNERS)" > doc/crossed_corners.rst.new \
 	    && mv doc/crossed_corners.rst.new doc/crossed_corners.rst || { rm -f doc/crossed_corners.rst.new; status=1; }; \
+	exit $$status
+
+# Comparator offsets over many mismatch samples, outside CI, and doc/montecarlo.rst with its histogram
+MONTECARLO_CORNERS := tt,ss_cold,ff_hot,ff_cold,ss_hot
+MONTECARLO_SAMPLES ?= 200
+MONTECARLO_OUT ?= build/montecarlo
+MONTECARLO_RUN = signoff sim tb/crossed.toml step --corner $(MONTECARLO_CORNERS) --samples $(MONTECARLO_SAMPLES) -j 4 --out $(MONTECARLO_OUT)
+
+# Write the table even when the row fails, and fail after it
+montecarlo: layout
+	@status=0; $(MONTECARLO_RUN) || status=1; \
+	$(PYTHON) scripts/montecarlo.py $(MONTECARLO_OUT) $(MONTECARLO_CORNERS) "$(MONTECARLO_RUN)" doc || status=1; \
 	exit $$status
 
 clean:

@@ -45,6 +45,18 @@ History-dependent offset
 Offset sigma with leaf-net wire and leaf-buffer mismatch
    With 0.7 fF of estimated wire on each leaf net and td read at the tree's leaves, which adds the leaf buffers' own mismatch, the 40-sample offset sigma was 13.8 ps at ss_cold. Its leaf buffers contributed about 6 ps and the comparator the rest. Leaf buffers of four and nine times the area alone made it worse (14.4 and 15.6 ps), because their drain capacitance slowed the leaf edge. Tails of 0.6 um with a 0.3/0.24 um leaf pMOS gave 7.9 ps at ss_cold but 2.8 ps at ff_hot, under the 3 ps limit. Tails of 0.3 um with a 0.6/0.48 um leaf pMOS and a 0.3/0.26 um leaf nMOS give 8.8 ps at ss_cold and 3.8 ps at ff_hot (step bench, schematic with estimated wire). The sigma changes by a factor of about 2.3 between those corners, because the leaf edge does.
 
+Decision waited on the q route
+   The decision took 2.47 ns at ss_cold and 2.50 ns at ss, 85 C, 1.08 V, within 1% of the specification's 2.5 ns. Probing the nodes at ss_cold showed that q was still 1.4 ns from 90% of the supply after the latch had flipped, because q was a node of the NOR latch and its 31 fF of drawn route and 1.55 fF capture pin rose through the latch's series pMOS. A q driver now sits behind the latch, one finger (0.6/0.13 um pMOS, 0.56/0.13 um nMOS) in each half, fed by the latch node that falls straight from set.
+
+Slow regeneration near both thresholds
+   At ss_cold the outputs hung between 0.45 and 0.6 V for about 0.7 ns while they regenerated, because there both latch nMOS and latch pMOS are barely above threshold, with a time constant near 290 ps. Tails of minimum length discharge the outputs sooner, and wider latch devices (0.56/0.26 um nMOS, 0.6/0.13 um pMOS) regenerate faster. With the q driver the decision takes 1.37 ns at ss_cold.
+
+Latch at mid-rail behind the q driver
+   With the q driver, the benches' initial condition on q no longer set the latch, which then started at mid-rail and moved the first offset at tt from -1.0 to -11.0 ps. The step and decision benches give the latch nodes (state and stateb) their values as well as q.
+
+Offset sigma spread over the corners
+   The 40-sample sigma at ff, -40 C, 1.32 V stays about 2.7 times smaller than at ss, 85 C, 1.08 V. Shifting one device's threshold by 20 mV gave 0.13 to 0.36 ps/mV for a tail and 0.08 to 0.28 ps/mV for a latch nMOS between those corners. The supply alone accounts for 1.6 times, temperature and process for about 1.3 times each. Leaf pMOS from 0.3/0.24 to 0.9/0.48 um left the ratio between 2.6 and 2.75, because the leaf's edge follows the tree's (the root falls in 236 ps at ff_cold and 498 ps at ss_hot). Doubling the latch nMOS area, whose own spread is the larger, trimmed the ratio by a few percent, and the tails' width sets the sigma inside the window that remains.
+
 Delay buffer and bias
 ---------------------
 
@@ -92,6 +104,12 @@ Reach lost at ff, -40 C and 1.32 V
 
 Resistor crossing sets the top of the lead range
    With best-case resistors the bias current at ss is the highest of all, so ss, -40 C and 1.32 V with bcs resistors is the fastest case at trim 31. The lead range that every crossing can centre is 149 to 171 ps, against 183 ps at the top without the resistor crossings.
+
+Latch tracks beside the outputs
+   With the q driver at the axis, the latch's crossing tracks grew longer and coupled 1.2 fF each into outr and outs on Metal2, so the held state kicked the outputs and the offset moved by 0.46 to 0.64 ps between a previous 0 and a previous 1. The latch's tracks now run on Metal3 over Metal2 landings, and each has landings at the mirror of the other's, which leaves 0.79 and 0.80 fF and a history of 0.13 to 0.27 ps.
+
+Wide devices against the rules
+   A 0.6 um nMOS at the comparator's nMOS row came 0.28 um from the substrate tap's pSD (pSD.j, 0.30 um), so the wide nMOS are 0.56 um. A latch nMOS of 0.28 um length left 0.19 um of Activ to the next column (Act.b, 0.21 um), so it is 0.26 um long. The leaf net's poly jog was raised to 75 nm above the 0.55 um tails.
 
 Whole circuit
 -------------
@@ -146,6 +164,9 @@ Bisection trials of the step deck
 
 trtol of the whole-circuit decks
    ngspice lowers trtol to 1 by itself when a deck holds XSPICE devices, so the transfer and lead decks, with their d_cosim counter, had run at trtol 1 all along, and the tighter run of their accuracy pair had differed from them only in reltol and the step limit. Restoring trtol 7 (``set xtrtol=7``) halved the time points, and trap integration cut them by a quarter, but against reltol 3e-5 with a 50 ps limit, on the first 14 cycles of ss_cold sample 1, td at the tree leaves moved by up to 2.8 ps with trtol 7 (1.2 ps already in the first cycles, nearly all of it on the sampling side, which passes the delay buffer) and by 0.56 ps with trap, where the bench's own control stays within 0.23 ps over the cycles in which both runs held the same trim (in cycle 2 the two runs counted 31 and 32 at td 0.08 ps apart, so their searches took different branches for cycles 3 to 7 and ended on the same trim). The decks now write ``trtol=1`` themselves, so that their step control does not rest on ngspice's rule.
+
+td missed its target in the decision bench
+   At ss_cold the decision bench stopped with td 0.0775 ps from its target. The last correction moved the skew by 7.5 fs, and that skew, which had not been simulated, landed on another time grid and moved td by 0.08 ps. The correction runs now have the length of the settling runs, and the settling runs take the best skew that was simulated.
 
 Thresholds fixed in volts
    Edge thresholds of 0.12 and 1.08 V were wrong at ss_cold, whose supply is 1.08 V. Every threshold is taken from ``v(vdda)``.

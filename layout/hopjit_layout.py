@@ -71,7 +71,7 @@ AXIS = COLUMN_X + 6 * COLUMN_PITCH + 2 * SD + 130 + 400
 TILE_W = 2 * AXIS
 JOG_CONTACT = COLUMN_X - 290
 LEAF_IN_Y = 3000
-JOG_Y = 1350
+JOG_Y = 1450       # leaf-net poly jog, clear of the 0.5 um tails below it
 
 
 def rect(cell, layer, x0, y0, x1, y1):

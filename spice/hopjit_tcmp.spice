@@ -3,15 +3,15 @@
 .subckt hopjit_tcmp clkr clks q vddc vss
 * split tail, one per leaf
 * Small on purpose, because the tails' threshold mismatch over the leaf slope sets most of the time offset.
-* Drawn, the comparator's wiring doubles the sigma of minimum tails, so they are twice the length.
-xtailr tailr clkr vss vss sg13_lv_nmos w=0.3u l=0.26u
-xtails tails clks vss vss sg13_lv_nmos w=0.3u l=0.26u
+* Minimum length discharges the outputs sooner than 0.3/0.26 um, and the width sets the sigma.
+xtailr tailr clkr vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtails tails clks vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * cross-coupled latch
-* The outputs sit near both thresholds while they regenerate, at ss_cold for about 0.7 ns. Short,
-* wide nMOS keep the area, and so the mismatch, of 0.3/0.26 um and regenerate faster.
-xlatnr outr outs tailr vss sg13_lv_nmos w=0.56u l=0.14u
-xlatns outs outr tails vss sg13_lv_nmos w=0.56u l=0.14u
+* The latch nMOS mismatch spreads over the corners more than the tails' (3.4 against 2.7 times from
+* ff, -40 C, 1.32 V to ss, 85 C, 1.08 V), so they have about twice the area of the tails.
+xlatnr outr outs tailr vss sg13_lv_nmos w=0.56u l=0.26u
+xlatns outs outr tails vss sg13_lv_nmos w=0.56u l=0.26u
 xlatpr outr outs vddc vddc sg13_lv_pmos w=0.6u l=0.13u
 xlatps outs outr vddc vddc sg13_lv_pmos w=0.6u l=0.13u
 

@@ -9,7 +9,7 @@
 
 * one leaf net's wire and the comparator's gate loads on it, and the part of that wire that
 * the tile's ground shield adds to the comparator's and leaf buffer's own extraction
-.param leaf_wire_ff=1.87
+.param leaf_wire_ff=1.83
 .param comparator_input_ff=1.2
 .param tile_shield_ff=0.17
 
