@@ -31,11 +31,11 @@ def offsets(step, corner):
 
 
 def commit():
-    """The commit of the run, marked when the worktree held changes."""
+    """The commit of the run, with the tracked files that differed from it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True,
-                           check=True).stdout.strip()
-    return head + (" with uncommitted changes" if dirty else "")
+    changed = subprocess.run(["git", "diff", "--name-only", "HEAD"], capture_output=True, text=True,
+                             check=True).stdout.split()
+    return head + (" with uncommitted changes to " + ", ".join(changed) if changed else "")
 
 
 def main():

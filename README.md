@@ -71,6 +71,7 @@ make counter    # the counter's self-checking bench, its reset test and its Open
 make plots      # redraws the datasheet's plots from the last sign-off run
 make check      # builds everything, runs the tests, signs off the drawn core and then the whole IP, prints the pending list
 make crossed    # the crossed corners, outside CI, and doc/crossed_corners.rst
+make montecarlo # 200 mismatch samples of the drawn comparator at five corners, outside CI, and doc/montecarlo.rst
 ```
 
 `make check` is the test command that CI runs (`.ci/run`). It runs `signoff/hopjit_core.toml` (kind analog: the drawn core's DRC, LVS and Skew) and `signoff/hopjit.toml` (kind models: every row of the specification).
