@@ -151,7 +151,7 @@ Window start at ff_hot
    At ff_hot the outputs' mean fell a pMOS threshold before the series precharge had turned off, because the tails overpower it there. The noise window opens at the tail threshold, not at the end of precharge.
 
 Correction does not see the comparator's sizing
-   A planted circuit fault had to move the SNR gain under 10 dB. The model gains at least 10 dB for any offset sigma from 1 to 72 ps, and with comparator noise up to about 4 ps, because the table calibrates whatever steps the offsets give. Three leaf-buffer slips were run through the model bench at ss_cold on a copy of the project: a 0.9/0.48 um pMOS (a faster edge) moved the Step sigma by only 8% at tt and ff_hot, a 0.6/1.2 um pMOS gave sigma 11.2 to 13.2 ps, noise 1.29 ps and a gain of 12.2 to 13.3 dB, and a 0.3/1.2 um pMOS gave sigma 14.6 to 16.4 ps, noise 1.9 ps and 10.7 to 11.6 dB. A 0.3/1.6 um pMOS put an offset beyond the step deck's bisection range of plus and minus 60 ps, so the bench failed before the gain fell. These gains were read with the fixed step at 8 M samples, before the gear start, and have not been rerun with it. A fault aimed at the Agreement row instead would rerun two whole-circuit transfer samples at tt, about 45 CPU minutes, which the CI budget does not hold, so that fault is not planted and stands on the pending list.
+   A planted circuit fault had to move the SNR gain under 10 dB. The model gains at least 10 dB for any offset sigma from 1 to 72 ps, and with comparator noise up to about 4 ps, because the table calibrates whatever steps the offsets give. Three leaf-buffer slips were run through the model bench at ss_cold on a copy of the project: a 0.9/0.48 um pMOS (a faster edge) moved the Step sigma by only 8% at tt and ff_hot, a 0.6/1.2 um pMOS gave sigma 11.2 to 13.2 ps, noise 1.29 ps and a gain of 12.2 to 13.3 dB, and a 0.3/1.2 um pMOS gave sigma 14.6 to 16.4 ps, noise 1.9 ps and 10.7 to 11.6 dB. A 0.3/1.6 um pMOS put an offset beyond the step deck's bisection range of plus and minus 60 ps, so the bench failed before the gain fell. These gains were read with the fixed step at 8 M samples, before the gear start, and have not been rerun with it. A fault aimed at the Agreement row would rerun two whole-circuit transfer samples at tt, about 45 CPU minutes, which the CI budget does not hold. The model bench therefore also holds the offset sigma of its own 40-sample run to the Step row's 3 to 12 ps at ss_cold (row ``model_offset_sigma``), because the model must be built from a comparator that meets its specification. The planted fault ``tails_minimum_size`` draws both tails at 0.15/0.13 um, and on the step bench at ss_cold it widened the 40-sample sigma from 7.6 to 14.8 ps.
 
 Benches
 -------
