@@ -55,7 +55,7 @@ Latch at mid-rail behind the q driver
    With the q driver, the benches' initial condition on q no longer set the latch, which then started at mid-rail and moved the first offset at tt from -1.0 to -11.0 ps. The step and decision benches give the latch nodes (state and stateb) their values as well as q.
 
 Offset sigma spread over the corners
-   The 40-sample sigma at ff, -40 C, 1.32 V stays about 2.7 times smaller than at ss, 85 C, 1.08 V. Shifting one device's threshold by 20 mV gave 0.13 to 0.36 ps/mV for a tail and 0.08 to 0.28 ps/mV for a latch nMOS between those corners. The supply alone accounts for 1.6 times, temperature and process for about 1.3 times each. Leaf pMOS from 0.3/0.24 to 0.9/0.48 um left the ratio between 2.6 and 2.75, because the leaf's edge follows the tree's (the root falls in 236 ps at ff_cold and 498 ps at ss_hot). Doubling the latch nMOS area, whose own spread is the larger, trimmed the ratio by a few percent, and the tails' width sets the sigma inside the window that remains.
+   The 40-sample sigma at ff, -40 C, 1.32 V stays about 2.7 times smaller than at ss, 85 C, 1.08 V. Shifting one device's threshold by 20 mV gave 0.13 to 0.36 ps/mV for a tail and 0.08 to 0.28 ps/mV for a latch nMOS between those corners. The supply alone accounts for 1.6 times, temperature and process for about 1.3 times each. Leaf pMOS from 0.3/0.24 to 0.9/0.48 um left the ratio between 2.6 and 2.75, because the leaf's edge follows the tree's (the root falls in 236 ps at ff_cold and 498 ps at ss_hot). Doubling the latch nMOS area, whose own spread is the larger, trimmed the ratio by a few percent, and the tails' width sets the sigma inside the window that remains. Over 200 samples the sigma is 3.25 ps at ff_cold and 9.00 ps at ss_hot, a ratio of 2.77, so no tail width puts both corners inside 3.6 to 10 ps with room. The 0.5 um tails keep ss_cold at 8.0 ps, which leaves the model more SNR gain there, and leave ff_cold 8% above the specification's 3 ps.
 
 Delay buffer and bias
 ---------------------
@@ -106,7 +106,7 @@ Resistor crossing sets the top of the lead range
    With best-case resistors the bias current at ss is the highest of all, so ss, -40 C and 1.32 V with bcs resistors is the fastest case at trim 31. The lead range that every crossing can centre is 149 to 171 ps, against 183 ps at the top without the resistor crossings.
 
 Latch tracks beside the outputs
-   With the q driver at the axis, the latch's crossing tracks grew longer and coupled 1.2 fF each into outr and outs on Metal2, so the held state kicked the outputs and the offset moved by 0.46 to 0.64 ps between a previous 0 and a previous 1. The latch's tracks now run on Metal3 over Metal2 landings, and each has landings at the mirror of the other's, which leaves 0.79 and 0.80 fF and a history of 0.13 to 0.27 ps.
+   With the q driver at the axis, the latch's crossing tracks grew longer and coupled 1.2 fF each into outr and outs on Metal2, so the held state kicked the outputs and the offset moved by 0.46 to 0.64 ps between a previous 0 and a previous 1. The latch's tracks now run on Metal3 over Metal2 landings, and each has landings at the mirror of the other's, which leaves 0.79 and 0.80 fF and a history of 0.14 to 0.26 ps over the sign-off and crossed corners.
 
 Wide devices against the rules
    A 0.6 um nMOS at the comparator's nMOS row came 0.28 um from the substrate tap's pSD (pSD.j, 0.30 um), so the wide nMOS are 0.56 um. A latch nMOS of 0.28 um length left 0.19 um of Activ to the next column (Act.b, 0.21 um), so it is 0.26 um long. The leaf net's poly jog was raised to 75 nm above the 0.55 um tails.
@@ -167,6 +167,9 @@ trtol of the whole-circuit decks
 
 td missed its target in the decision bench
    At ss_cold the decision bench stopped with td 0.0775 ps from its target. The last correction moved the skew by 7.5 fs, and that skew, which had not been simulated, landed on another time grid and moved td by 0.08 ps. The correction runs now have the length of the settling runs, and the settling runs take the best skew that was simulated.
+
+Sigma of 40 samples moved with the drawing
+   Tails of 0.45, 0.47 and 0.55 um gave 40-sample sigmas at ff_cold of 4.08, 2.59 and 3.19 ps with the same seeds, which no trend in width explains. ngspice draws the mismatch of each instance in netlist order, and Magic's order of the devices changes with the layout, so each redraw is another set of 40 draws, with about 11% standard error on its sigma. Sizes are compared over 200 samples (``make montecarlo``).
 
 Thresholds fixed in volts
    Edge thresholds of 0.12 and 1.08 V were wrong at ss_cold, whose supply is 1.08 V. Every threshold is taken from ``v(vdda)``.
