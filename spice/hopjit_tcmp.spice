@@ -3,9 +3,10 @@
 .subckt hopjit_tcmp clkr clks q vddc vss
 * split tail, one per leaf
 * Small on purpose, because the tails' threshold mismatch over the leaf slope sets most of the time offset.
-* Minimum length discharges the outputs sooner than 0.3/0.26 um, and the width sets the sigma.
-xtailr tailr clkr vss vss sg13_lv_nmos w=0.5u l=0.13u
-xtails tails clks vss vss sg13_lv_nmos w=0.5u l=0.13u
+* Minimum length discharges the outputs sooner than 0.3/0.26 um. The width centres the sigma between
+* ff, -40 C, 1.32 V and ss, 85 C, 1.08 V, where 0.5 um left 3.25 ps and 0.4 um 11.2 ps (200 samples).
+xtailr tailr clkr vss vss sg13_lv_nmos w=0.45u l=0.13u
+xtails tails clks vss vss sg13_lv_nmos w=0.45u l=0.13u
 
 * cross-coupled latch
 * The latch nMOS mismatch spreads over the corners more than the tails' (3.4 against 2.7 times from
