@@ -85,7 +85,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - D4
      - The leaf nets carried no wire, though the offset scales with their capacitance, and q carried only the capture pin. With 0.7 fF added on each leaf net and the leaf buffers' mismatch counted (D2), the offset sigma reached 13.8 ps at ss_cold.
      - serious
-     - Step and Decision are simulated on the drawn comparator and leaf buffers, with the drawn tree, leaf-net shield and longest q route (31 fF) as lumped loads. Leaf buffers of four times the area, and tails and latch nMOS of 0.3/0.26 um, bring the sigma to 8.4 ps at ss_cold, under the 9.5 ps that leaves the 12 ps limit for another draw.
+     - Step and Decision are simulated on the drawn comparator and leaf buffers, with the drawn tree, leaf-net shield and longest q route (31 fF) as lumped loads. Leaf buffers of four times the area, and tails and latch nMOS of 0.3/0.26 um, bring the sigma to 8.4 ps at ss_cold, under the 9.5 ps that leaves the 12 ps limit for another draw. The comparator of E3 and E4 has since replaced those sizes (tails of 0.45/0.13 um, latch nMOS of 0.56/0.26 um, a q driver into a 34 fF route).
      - step and decision benches at every corner on the extracted comparator.
    * - D5
      - The bias current rises about 1.5 times from 85 C to -40 C, and the locked corners pair temperature with process in the helpful direction only. At ff and -40 C the trim could not reach up (margin -18.1 ps), and the lead bench ended its search on trim 31 with code 0.

@@ -185,12 +185,12 @@ The comparator array and its two H-trees are drawn by one script, `layout/hopjit
 
 | cell | size | contents |
 |---|---|---|
-| hopjit_tcmp | 153.7 um2 | comparator, 22 devices in two mirrored halves |
+| hopjit_tcmp | 177.6 um2 | comparator, 26 devices in two mirrored halves, the q driver split across the axis |
 | hopjit_leaf | 26.3 um2 | leaf buffer |
-| hopjit_tile | 26.48 x 8.50 um | one comparator, its two leaf buffers and their leaf nets under grounded Metal3 shields |
+| hopjit_tile | 29.46 x 8.50 um pitch | one comparator, its two leaf buffers and their leaf nets under grounded Metal3 shields |
 | hopjit_drv | 147.3 um2 | tree root driver |
 | hopjit_qload | 15.1 um2 | the dummy comparator's capture-pin load |
-| hopjit_core | 17 787 um2 | 8 x 8 tiles, both trees, both root drivers, q routes to the edges |
+| hopjit_core | 19 643 um2 | 8 x 8 tiles, both trees, both root drivers, q routes to the edges |
 
 ![core](core.png)
 
