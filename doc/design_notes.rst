@@ -55,7 +55,7 @@ Latch at mid-rail behind the q driver
    With the q driver, the benches' initial condition on q no longer set the latch, which then started at mid-rail and moved the first offset at tt from -1.0 to -11.0 ps. The step and decision benches give the latch nodes (state and stateb) their values as well as q.
 
 Offset sigma spread over the corners
-   The 40-sample sigma at ff, -40 C, 1.32 V stays about 2.7 times smaller than at ss, 85 C, 1.08 V. Shifting one device's threshold by 20 mV gave 0.13 to 0.36 ps/mV for a tail and 0.08 to 0.28 ps/mV for a latch nMOS between those corners. The supply alone accounts for 1.6 times, temperature and process for about 1.3 times each. Leaf pMOS from 0.3/0.24 to 0.9/0.48 um left the ratio between 2.6 and 2.75, because the leaf's edge follows the tree's (the root falls in 236 ps at ff_cold and 498 ps at ss_hot). Doubling the latch nMOS area, whose own spread is the larger, trimmed the ratio by a few percent, and the tails' width sets the sigma inside the window that remains. Over 200 samples the sigma is 3.25 ps at ff_cold and 9.00 ps at ss_hot, a ratio of 2.77, so no tail width puts both corners inside 3.6 to 10 ps with room. The 0.5 um tails keep ss_cold at 8.0 ps, which leaves the model more SNR gain there, and leave ff_cold 8% above the specification's 3 ps.
+   The 40-sample sigma at ff, -40 C, 1.32 V stays about 2.7 times smaller than at ss, 85 C, 1.08 V. Shifting one device's threshold by 20 mV gave 0.13 to 0.36 ps/mV for a tail and 0.08 to 0.28 ps/mV for a latch nMOS between those corners. The supply alone accounts for 1.6 times, temperature and process for about 1.3 times each. Leaf pMOS from 0.3/0.24 to 0.9/0.48 um left the ratio between 2.6 and 2.75, because the leaf's edge follows the tree's (the root falls in 236 ps at ff_cold and 498 ps at ss_hot). Doubling the latch nMOS area, whose own spread is the larger, trimmed the ratio by a few percent, and the tails' width sets the sigma inside the window that remains. Over 200 samples the sigma is 3.25 ps at ff_cold and 9.00 ps at ss_hot, a ratio of 2.77, so no tail width puts both corners inside 3.6 to 10 ps with room. With 0.5 um tails ff_cold sat only 8% above the specification's 3 ps, so that a 40-sample draw there falls under 3 ps about one time in four. Tails of 0.4 um gave 4.01 and 11.24 ps, and the 0.45 um tails now drawn give 3.79 and 10.56 ps (``make montecarlo``, doc/montecarlo.rst), which balances the chance of a 40-sample draw leaving 3 to 12 ps at the two crossings. Each redraw moves the 200-sample figures by about 5%, because Magic orders the extracted devices differently and ngspice draws mismatch in netlist order. The wider offsets at ss_cold cost the model's SNR gain there, and narrowing the ratio itself needs a root-driver edge that varies less over supply and temperature.
 
 Delay buffer and bias
 ---------------------
