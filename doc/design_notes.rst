@@ -130,7 +130,7 @@ Centre td read at the other trial
    centre_td_ps was read in the search's last cycle, which runs at the second of the last two trials whichever of them the search keeps, so it could be one trim step away from the chosen trim. It is now read in the cycle that ran at the chosen trim and counted centre_code, and the sweep is placed from it.
 
 Counter input budget short of the decision
-   The counter's constraints budgeted q 3.0 ns after the rising edge of clk_cnt, which is tapped at the reference root driver's input. A comparator may take 2.5 ns to decide after the later of its two clock inputs, and over the judged td range the latest of those inputs came 0.686 ns after the tap at ss_cold in the transfer bench, so q could settle 3.19 ns after the edge. ``tb/insertion.sp`` (the clock path and the extracted core, no mismatch) puts ss at 1.08 V and 85 C 0.041 ns later than ss_cold, the slowest of the corners and crossings. q is now budgeted 3.23 ns, the specification's decision limit plus 0.73 ns, and the slow Liberty corner keeps 1.80 ns of setup slack on q.
+   The counter's constraints budgeted q 3.0 ns after the rising edge of clk_cnt, which is tapped at the reference root driver's input. A comparator may take 2.5 ns to decide after the later of its two clock inputs, and over the judged td range the latest of those inputs came 0.686 ns after the tap at ss_cold in the transfer bench, so q could settle 3.19 ns after the edge. ``tb/insertion.sp`` (the clock path and the extracted core, no mismatch) puts ss at 1.08 V and 85 C 0.041 ns later than ss_cold, the slowest of the corners and crossings. q was then budgeted 3.23 ns, the specification's decision limit plus 0.73 ns. The comparator with the q driver loads the trees more, and on it the transfer bench read the latest input up to 0.701 ns after the tap at ss_cold (sample seeds 7 and 11) and ``tb/insertion.sp`` 0.040 ns more at ss, 1.08 V and 85 C, so q is now budgeted 3.25 ns.
 
 Model
 -----

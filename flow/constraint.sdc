@@ -13,12 +13,12 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # Decisions
 # q is budgeted from clk_cnt's tap at the reference root driver's input: the specification's 2.5 ns
 # decision limit, counted from the later of a comparator's two clock inputs, plus the latest such
-# input over the judged td range. The transfer bench read that input 0.686 ns after the tap at
-# ss_cold, mismatch and kick included, and tb/insertion.sp puts ss at 1.08 V and 85 C 0.041 ns
+# input over the judged td range. The transfer bench read that input up to 0.701 ns after the tap
+# at ss_cold, mismatch and kick included, and tb/insertion.sp puts ss at 1.08 V and 85 C 0.040 ns
 # later than ss_cold on the extracted core. clk_cnt leaves the tap about 0.2 ns later still, which
 # is kept as margin.
 set decision_ns 2.5
-set insertion_ns 0.73
+set insertion_ns 0.75
 set_input_delay -clock clk_cnt -max [expr {$decision_ns + $insertion_ns}] [get_ports q*]
 set_input_delay -clock clk_cnt -min 0.0 [get_ports q*]
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports q*]

@@ -35,7 +35,7 @@ The decision is held through the falling edges whatever their order, so the duty
 | vddd | supply | population counter (standard cells) |
 | vss | ground | common ground |
 
-The comparators draw their current in spikes, so vddc must be decoupled and routed apart from vdda, although both sit at the same voltage. code[5:0] changes after a falling edge of clk_cnt and settles at least 3 ns before the next one, which is the output budget that the counter's flow closes. q is budgeted 3.23 ns after the rising edge of clk_cnt at its tap on the reference root driver's input, which is the decision's 2.5 ns limit plus 0.73 ns from that tap to the latest comparator clock input over the judged td range at ss, 1.08 V and 85 C. The release of rst_n is budgeted 3 ns after the rising edge.
+The comparators draw their current in spikes, so vddc must be decoupled and routed apart from vdda, although both sit at the same voltage. code[5:0] changes after a falling edge of clk_cnt and settles at least 3 ns before the next one, which is the output budget that the counter's flow closes. q is budgeted 3.25 ns after the rising edge of clk_cnt at its tap on the reference root driver's input, which is the decision's 2.5 ns limit plus 0.75 ns from that tap to the latest comparator clock input over the judged td range at ss, 1.08 V and 85 C. The comparators decide within 1.4 ns at every corner and crossing, so q settles well inside that budget. The release of rst_n is budgeted 3 ns after the rising edge.
 
 ## Operating conditions
 
@@ -76,27 +76,13 @@ With e = Dr[k] - Di[k] and g = Du[k] / eps_u, each sample updates the entry m of
 
 The gear start thus costs one accumulator and one reciprocal per entry beyond the fixed step. S(m) starts at 1, about half the g^2 of one update with a full-scale tone near fi/fs = 0.38, so that an entry whose first update falls near a zero crossing of Du is not set to e/g. The fixed step is held for the first 4096 samples while P settles from zero, but the least-squares start needs no P and runs from the first sample.
 
-The table starts from zeros. With the gear start the model's gain after 2 M samples (21 ms at 100 MS/s) was within 0.03 dB of its gain after 8 M samples at every corner and sample of the run below, so you can rely on the full gain after 2 M samples. The fixed step alone from zeros settles the rarely hit codes at large td far later. On one record at the offsets of sample 1 it lay 1.43 dB (tt) and 2.66 dB (ss_cold) below the gear start after 8 M samples, and came within 0.1 dB of it only after 128 M (tt) and 64 M samples (ss_cold), where both updates reach the same gain (doc/convergence.rst, made by `make convergence` on commit 5eac48b, which is the model). The table also absorbs the conversion gain of equation 36, about 1.12 at fi/fs = 0.38.
+The table starts from zeros. With the gear start the model's gain after 2 M samples (21 ms at 100 MS/s) was within 0.04 dB of its gain after 8 M samples at every corner and sample of the run named under Performance, so you can rely on the full gain after 2 M samples. The fixed step alone from zeros settles the rarely hit codes at large td far later. On one record at the offsets of sample 1 it lay 1.43 dB (tt) and 2.66 dB (ss_cold) below the gear start after 8 M samples, and came within 0.1 dB of it only after 128 M (tt) and 64 M samples (ss_cold), where both updates reach the same gain (doc/convergence.rst, made by `make convergence` on commit 5eac48b, which is the model). The table also absorbs the conversion gain of equation 36, about 1.12 at fi/fs = 0.38.
 
-The model bench prints the gain after 2, 4 and 8 M samples, the change over the last doubling, and the ceiling, which is the gain of a table holding the conditional mean of td for each code over the same record, times the conversion gain, on the same last window. It fails when the gain moved by more than 0.5 dB from 4 to 8 M samples. These figures come from the model, in `signoff sim signoff/hopjit.toml model --corner tt,ss_cold,ff_hot -j 2` on commit 5eac48b, two samples a corner, on the offsets and noise estimates of the extracted comparator.
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| SNR gain after 2 M samples | 19.33, 18.79 dB | 18.02, 16.40 dB | 19.60, 20.00 dB |
-| SNR gain after 4 M samples | 19.36, 18.77 dB | 18.04, 16.37 dB | 19.61, 20.00 dB |
-| SNR gain after 8 M samples (Correction) | 19.35, 18.79 dB | 18.03, 16.39 dB | 19.60, 19.99 dB |
-| change over the last doubling | -0.01, +0.02 dB | -0.01, +0.01 dB | -0.01, -0.01 dB |
-| ceiling of a table of conditional means | 19.44, 18.86 dB | 18.09, 16.43 dB | 19.68, 20.09 dB |
-| SNR before correction | 62.89, 62.89 dB | 62.89, 62.89 dB | 62.89, 62.89 dB |
-| SNR after correction | 82.24, 81.68 dB | 80.92, 79.28 dB | 82.49, 82.88 dB |
-| offset sigma of the 40-sample run | 5.41, 6.32 ps | 8.14, 9.67 ps | 4.32, 5.00 ps |
-| comparator noise, estimate from .noise | 0.703, 0.691 ps | 0.845, 0.835 ps | 0.583, 0.572 ps |
-
-The gain reaches within 0.11 dB of the ceiling everywhere, so the table has converged and the offsets and the comparator noise set what is left. The lowest gain, 16.39 dB at ss_cold sample 2, has the widest offsets (sigma 9.67 ps) and a ceiling of only 16.43 dB, so more margin on the 16 dB stretch there needs less comparator noise or narrower offsets, not a better table.
+The model bench prints the gain after 2, 4 and 8 M samples, the change over the last doubling, and the ceiling, which is the gain of a table holding the conditional mean of td for each code over the same record, times the conversion gain, on the same last window. It fails when the gain moved by more than 0.5 dB from 4 to 8 M samples. The Performance section gives these figures at every corner.
 
 ## Performance
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 6d859a7 (2026-12-20), with fixed seeds throughout. The view column says what was simulated:
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 57415c2 (2026-12-20), with fixed seeds throughout, except the counter flow's slacks, which come from `signoff sim signoff/hopjit.toml flow` on the q budget of 3.25 ns that followed that run. The view column says what was simulated:
 
 - *extracted* is the drawn comparator, leaf buffers and core, with Magic's capacitance and the trees' drawn resistance,
 - *core extracted* is the whole circuit with the extracted core and the clock path (receivers, bias, delay buffer, output buffers) on its schematic, because the clock path is not drawn,
@@ -104,7 +90,7 @@ Every figure below comes from one run of `.ci/run` on a fresh clone of commit 6d
 - *model* is the Python model, built from a 40-sample run of the extracted comparator at the same corner and from its noise estimate,
 - *RTL* and *routed* are the counter's logic simulation and its placed and routed standard cells.
 
-td is read at the tree leaves ahead of the leaf buffers, where no comparator's kick reaches, and averaged over the 64 leaf pairs. The transfer bench runs the trim search in one transient and the sweep in a second, with the trim held at the code the search found. The coupled tree pair passes only 0.71 to 0.78 of a pin skew to the array, so the pin skews are placed from the td that the search left at zero pin skew, in 3.2 ps steps, until a gain of 0.71 carries td 1.5 ps past both ends of plus and minus 30 ps (29 steps for any centre within plus and minus 30 ps). The bench judges the steps whose td lies within plus and minus 30 ps, and fails when td does not reach past both ends or a step between them exceeds 3 ps. In the run named above the sweep was still fixed at -51.2 to +51.2 ps of pin skew, in the same transient as the search. Two numbers in a cell are the two mismatch samples.
+td is read at the tree leaves ahead of the leaf buffers, where no comparator's kick reaches, and averaged over the 64 leaf pairs. The transfer bench runs the trim search in one transient and the sweep in a second, with the trim held at the code the search found. The coupled tree pair passes only 0.71 to 0.78 of a pin skew to the array, so the pin skews are placed from the td that the search left at zero pin skew, in 3.2 ps steps, until a gain of 0.71 carries td 1.5 ps past both ends of plus and minus 30 ps (29 steps for any centre within plus and minus 30 ps). The bench judges the steps whose td lies within plus and minus 30 ps, and fails when td does not reach past both ends or a step between them exceeds 3 ps. Two numbers in a cell are the two mismatch samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
@@ -128,7 +114,7 @@ td is read at the tree leaves ahead of the leaf buffers, where no comparator's k
 | Counter: setup and hold slack, fast Liberty corner | not negative | 1.659, 0.207 ns | | | routed |
 | Counter: detailed-routing violations | 0 | 0 | | | routed |
 
-The Correction stretch of 16 dB is met at tt and ff_hot and missed at ss_cold in this run, where the wider offsets left the outer codes of the table unsettled at 8 M samples. The model of this run used the fixed step from zeros. With the gear start the model meets the stretch at every corner (see Back-end calibration for its figures and run). The stretch row gates nothing. The model's other figures are these.
+The Correction stretch of 16 dB is met at every corner, and each gain lies within 0.1 dB of its ceiling, the gain of a table of exact conditional means over the same record. The stretch row gates nothing. The model's other figures are these.
 
 | Figure | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|
@@ -205,6 +191,22 @@ These measures keep the two clocks matched:
 - Dummy leaf-buffer devices stand at both ends of every row, and the q routes run in a band above each row's rails, away from the leaf nets.
 
 Magic's resistance extraction lumped each tree's coupling capacitance on a few of its nodes, which made the matched trees look 17 ps apart. The core is therefore extracted for capacitance, and `layout/tree_rc.py` splits each tree net into its drawn segments with the kit's typical sheet and via resistance. `make layout` builds the GDS and that netlist, which both configurations simulate.
+
+## Comparator Monte Carlo
+
+The Step row holds the sigma of a 40-sample run, which scatters by about 11% from one seed set to the next. `make montecarlo` runs the step bench with 200 mismatch samples at the three sign-off corners and at the two crossings where the sigma is smallest (ff, 1.32 V, -40 C) and largest (ss, 1.08 V, 85 C), on the drawn comparator and leaf buffers simulated from their extraction. It ran on commit 36e7f07 with only documents changed beside it, and `doc/montecarlo.rst` holds its table.
+
+| Corner | Mean | Sigma | Smallest | Largest |
+|---|---|---|---|---|
+| tt | -0.94 ps | 6.12 ps | -20.51 ps | 12.09 ps |
+| ss_cold | -1.35 ps | 9.31 ps | -28.67 ps | 20.80 ps |
+| ff_hot | -0.68 ps | 4.70 ps | -15.33 ps | 8.97 ps |
+| ff, 1.32 V, -40 C | -0.59 ps | 3.79 ps | -12.68 ps | 6.91 ps |
+| ss, 1.08 V, 85 C | -1.52 ps | 10.56 ps | -34.53 ps | 22.35 ps |
+
+The sigma changes by a factor of 2.79 between the two crossings, because the leaf edge follows the tree's root edge, which is about twice as slow at ss, 1.08 V and 85 C as at ff, 1.32 V and -40 C. The tail width puts both crossings inside the Step row's 3 to 12 ps with similar odds. If these 200-sample figures are taken as the true sigma, a 40-sample draw leaves that range in about 3% of seed sets at ff, 1.32 V and -40 C, about 10% at ss, 1.08 V and 85 C, and 0.6% at ss_cold (counted over 200,000 simulated sets of 40 normal samples). The design target of 3.6 to 10 ps over 200 samples is met at four of the five corners and missed at ss, 1.08 V and 85 C by 0.56 ps.
+
+![montecarlo](montecarlo.png)
 
 ## Step control
 
