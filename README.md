@@ -15,50 +15,49 @@ td is the arrival of the sampling edge at the array minus the arrival of the ref
 
 ## Results
 
-[The datasheet](doc/datasheet.md) is the user guide of the IP: ports, the clock lead and its range, operating conditions, the trim procedure, the back-end calibration, every figure with its corner and view, the plots and the layout. The main rows are summarized here from the same run, `.ci/run` on a fresh clone of commit 6d859a7 (2026-12-20). Two numbers in a cell are the two mismatch samples.
+[The datasheet](doc/datasheet.md) is the user guide of the IP: ports, the clock lead and its range, operating conditions, the trim procedure, the back-end calibration, every figure with its corner and view, the Monte Carlo, the plots and the layout. The main rows are summarized here from the same run, `.ci/run` on a fresh clone of commit 57415c2 (2026-12-20), with a copy of shared/ beside it and an empty HOME. The counter flow's slacks come from `signoff sim signoff/hopjit.toml flow` on the q budget of 3.25 ns that followed that run. Two numbers in a cell are the two mismatch samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
 | Code: codes spanned over td of +-30 ps | at least 45 | 63, 63 | 63, 63 | 63, 63 | core extracted |
 | Code: steps at which the code falls | 0 | 0, 0 | 0, 0 | 0, 0 | core extracted |
-| Step: time-offset sigma, 40 samples | 3 to 12 ps | 5.71 ps | 8.44 ps | 4.65 ps | extracted |
-| Skew: spread over 63 leaves | at most 3 ps | 0.318 ps | 0.425 ps | 0.270 ps | extracted |
-| Decision: settling at 5 ps from the offset | at most 2.5 ns | 1.43 ns | 2.47 ns | 0.99 ns | extracted |
-| Power at 100 MHz | at most 4 mW | 0.61 mW | | | core extracted |
+| Step: time-offset sigma, 40 samples | 3 to 12 ps | 6.41 ps | 9.38 ps | 5.18 ps | extracted |
+| Skew: spread over 63 leaves | at most 3 ps | 0.330 ps | 0.419 ps | 0.282 ps | extracted |
+| Decision: settling at 5 ps from the offset | at most 2.5 ns | 0.75 ns | 1.40 ns | 0.52 ns | extracted |
+| Power at 100 MHz | at most 4 mW | 0.656 mW | | | core extracted |
 | Start-up of the bias | at most 5 us | 0 us | 2.48 us | 0 us | schematic |
 | Bias loop phase margin | at least 45 degrees | 85.9 | 82.7 | 95.3 | schematic |
-| Correction: SNR gain after 8 M samples | at least 10 dB (16 dB stretch) | 17.92, 16.40 dB | 15.34, 13.57 dB | 18.17, 16.68 dB | model |
-| Agreement: model span against the transistors' | within 30% | 9.67% | | | model against core extracted |
+| Correction: SNR gain after convergence (8 M samples) | at least 10 dB (16 dB stretch) | 19.81, 19.74 dB | 17.44, 17.46 dB | 20.17, 20.66 dB | model |
+| Correction ceiling of the same offsets and noise | | 19.90, 19.84 dB | 17.50, 17.51 dB | 20.27, 20.78 dB | model |
+| Model's offset sigma, its own 40-sample run | 3 to 12 ps at ss_cold | 6.41, 5.01 ps | 9.69, 7.53 ps | 4.78, 4.05 ps | extracted |
+| Agreement: model span against the transistors' | within 30% | 9.10% (15.04, 3.16) | | | model against core extracted |
 | Counter bench: failures, vectors | 0, at least 10,000 | 0, 10,645 | | | RTL |
 | Counter reset: unknown output bits | 0 | 0 | | | RTL |
-| Counter flow: setup and hold slack, slow and fast Liberty | not negative | 1.158, 0.582 and 1.659, 0.207 ns | | | routed |
+| Counter flow: setup and hold slack, slow and fast Liberty | not negative | 1.159, 0.632 and 1.662, 0.266 ns | | | routed |
 | Counter flow: routing violations | 0 | 0 | | | routed |
 
-In that run both sign-off configurations, the drawn core's and the whole IP's, ended with SIGNOFF PASS, and each of the three planted faults (a jog on one leaf net, a comparator precharged through its own leaf, a leaf dropped from the counter's adder tree) was caught by its row. The fourth fault, a circuit slip that moves a figure of the model, is not planted, and `signoff/pending` says why.
+VERDICT_TEXT
 
 ## CPU time
 
-Each ngspice run has one thread, and signoff runs at most 8 at a time on the 8 cores. The times are for one run on one core, from the run folders' file times in the CI run named above, and for the model bench and the flow also from their own CPU counts.
+Each ngspice run has one thread, and signoff runs at most 8 at a time on the 8 cores. The times are for one run on one core, from the run folders' file times in the CI run named above, and for the transfer, model and flow benches also from their own CPU counts. During the first 20 minutes of that run two transfer samples of other seeds and one flow run shared the cores, so the times read high.
 
 | bench | what it simulates | one run |
 |---|---|---|
-| transfer | whole circuit with the extracted core and the counter, an 8-cycle trim search (82 ns) and then a 29-step sweep with the trim held (292 ns), one sample; at tt also the 40-sample comparator run of the agreement | 1906 s for each ss_cold sample (below), not yet timed in CI |
-| lead | whole circuit, two trim searches (162 ns) | 481 to 514 s |
-| power | whole circuit, 9 cycles | 161 s |
-| model | 40 comparator runs of the step deck, the noise estimate and the model over 8 M samples, one sample | 123 to 145 s, of which 11 to 13 s for the model |
-| step | drawn comparator and leaf buffers, 10-step bisection, one sample | 2.0 to 5.0 s |
-| decision | drawn comparator, offset searches, settling, hold and history | 27 to 30 s |
-| skew | extracted core, first edge | 46 to 50 s |
-| startup | bias and delay buffer, two ramps | 9 to 11 s |
-| trim | delay buffer, 32 codes in one transient, one temperature and supply | 16 to 20 s per temperature and supply point |
-| stability | bias, operating point, four ac runs and a kick | 7 to 10 s |
-| flow | the counter through the OpenROAD flow and OpenSTA at two Liberty corners | 144 s |
-| counter, reset | the counter's testbench and its reset test in Icarus | 2.2 s and 0.2 s |
-| make layout | GDS, Magic's extraction of the core and its tree resistance | about 5 s |
+| transfer | whole circuit with the extracted core and the counter, an 8-cycle trim search (82 ns) and then a 29-step sweep with the trim held (292 ns), one sample; at tt also the 40-sample comparator run of the agreement | 2090 to 2368 s by its own count, of which 499 to 529 s for the search and 1590 to 1701 s for the sweep |
+| lead | whole circuit, two trim searches (162 ns) | LEAD_TIME |
+| power | whole circuit, 9 cycles | 321 s |
+| model | 40 comparator runs of the step deck, the noise estimate and the model over 8 M samples, one sample | 248 to 284 s by its own count, of which 19 to 22 s for the model |
+| step | drawn comparator and leaf buffers, 10-step bisection, one sample | 4 to 10 s |
+| decision | drawn comparator, offset searches, settling, hold and history | 64 to 73 s |
+| skew | extracted core, first edge | 86 to 109 s |
+| startup | bias and delay buffer, two ramps | 18 to 22 s |
+| stability | bias, operating point, four ac runs and a kick | 18 to 19 s |
+| flow | the counter through the OpenROAD flow and OpenSTA at two Liberty corners | 401 s |
+| counter, reset | the counter's testbench and its reset test in Icarus | 5 s and under 1 s |
 
-The transfer line comes from the bench's own CPU count in `signoff sim signoff/hopjit.toml transfer --corner ss_cold -j 2` with the bench of commit aa702e4, run while other work kept about ten processes busy on the 8 cores, which slows every run. Beside it, at the same time, the fixed 33-step sweep of commit 947e921 took 2212 s of ngspice's elapsed time and 87,274 Newton iterations for sample 1, where the new bench took 2082 s and 79,245 iterations over its two transients for the same sample. The new bench therefore costs about 6% less time and 9% fewer iterations than the one that took 1262 to 1341 s in the CI run. Four more draws at ss_cold took 1925 and 1936 s (`--seed 7`) and 1971 and 2009 s (`--seed 11`).
+CPU_TOTAL
 
-The whole run took 31.9 minutes on 8 cores and 193.5 CPU minutes (user 11514 s, system 94 s), within the 40 minutes and the 200 CPU minutes that keep a 2-core machine inside CI's 120 minutes. The transfer samples take 133 of those minutes, the lead runs 25 and the model runs 14. The drawn core's sign-off took about 2 minutes, 52 s of them for its planted fault, and the two planted faults of the whole IP took 37 s. Two CI runs of the commit before, whose step deck still ran twelve bisection trials, took 191.4 and 200.7 CPU minutes, and their transfer samples alone differed by 6% on the same decks, so the margin of 6.5 CPU minutes holds only on a machine as fast as this one.
 ## Using the project
 
 You need the tools that the image of this machine provides: ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, KLayout, Magic and netgen, Yosys, OpenROAD and OpenSTA with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy, matplotlib, pytest and gdstk (`requirements.txt`), and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list in `signoff/pending`.
@@ -74,6 +73,7 @@ make plots      # redraws the datasheet's plots from the last sign-off run
 make check      # builds everything, runs the tests, signs off the drawn core and then the whole IP, prints the pending list
 make crossed    # the crossed corners, outside CI, and doc/crossed_corners.rst
 make montecarlo # 200 mismatch samples of the drawn comparator at five corners, outside CI, and doc/montecarlo.rst
+make convergence # the fixed step and the gear start of the table over 128 M model samples, outside CI, and doc/convergence.rst
 ```
 
 `make check` is the test command that CI runs (`.ci/run`). It runs `signoff/hopjit_core.toml` (kind analog: the drawn core's DRC, LVS and Skew) and `signoff/hopjit.toml` (kind models: every row of the specification).

@@ -95,36 +95,38 @@ td is read at the tree leaves ahead of the leaf buffers, where no comparator's k
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
 | Code: codes spanned over td of +-30 ps | at least 45 | 63, 63 | 63, 63 | 63, 63 | core extracted |
-| td judged, first to last step within +-30 ps | | -29.1 to 27.6, -29.6 to 29.4 ps | -27.7 to 29.6, -29.2 to 28.9 ps | -29.9 to 28.8, -29.3 to 29.4 ps | core extracted |
-| largest td step within +-30 ps | at most 3 ps | 2.56, 2.62 ps | 2.62, 2.74 ps | 2.60, 2.61 ps | core extracted |
+| td judged, first to last step within +-30 ps | | -28.2 to 28.3, -28.2 to 28.3 ps | -27.9 to 29.5, -29.6 to 28.0 ps | -29.3 to 29.2, -28.9 to 29.4 ps | core extracted |
+| largest td step within +-30 ps | at most 3 ps | 2.61, 2.54 ps | 2.64, 2.67 ps | 2.71, 2.59 ps | core extracted |
 | Code: steps at which the code falls | 0 | 0, 0 | 0, 0 | 0, 0 | core extracted |
-| Step: time-offset sigma, 40 samples | 3 to 12 ps | 5.71 ps | 8.44 ps | 4.65 ps | extracted |
-| Skew: spread of the arrival difference over 63 leaves | at most 3 ps | 0.318 ps | 0.425 ps | 0.270 ps | extracted |
-| Decision: settling after the later edge at 5 ps from the offset | at most 2.5 ns | 1.43 ns | 2.47 ns | 0.99 ns | extracted |
-| Power of the four blocks at 100 MHz | at most 4 mW | 0.61 mW | | | core extracted |
+| Step: time-offset sigma, 40 samples | 3 to 12 ps | 6.41 ps | 9.38 ps | 5.18 ps | extracted |
+| Skew: spread of the arrival difference over 63 leaves | at most 3 ps | 0.330 ps | 0.419 ps | 0.282 ps | extracted |
+| Decision: settling after the later edge at 5 ps from the offset | at most 2.5 ns | 0.75 ns | 1.40 ns | 0.52 ns | extracted |
+| Power of the four blocks at 100 MHz | at most 4 mW | 0.656 mW |  |  | core extracted |
 | Start-up of the bias after a supply ramp | at most 5 us | 0 us | 2.48 us | 0 us | schematic |
 | Bias loop phase margin at the follower's gate | at least 45 degrees | 85.9 | 82.7 | 95.3 | schematic |
-| Correction: SNR gain after 8 M samples | at least 10 dB (16 dB stretch) | 17.92, 16.40 dB | 15.34, 13.57 dB | 18.17, 16.68 dB | model |
-| Agreement: model span between codes 16 and 47 against the transistors' | within 30%, mean of two samples | 9.67% (9.18, 10.15) | | | model against core extracted |
+| Correction: SNR gain after 8 M samples | at least 10 dB (16 dB stretch) | 19.81, 19.74 dB | 17.44, 17.46 dB | 20.17, 20.66 dB | model |
+| Correction ceiling: a table of exact conditional means | | 19.90, 19.84 dB | 17.50, 17.51 dB | 20.27, 20.78 dB | model |
+| Agreement: model span between codes 16 and 47 against the transistors' | within 30%, mean of two samples | 9.10% (15.04, 3.16) | | | model against core extracted |
 | Counter: codes that differ from the reference count | 0 | 0 | | | RTL |
 | Counter: vectors compared | at least 10,000 | 10,645 | | | RTL |
 | Counter: output bits unknown after reset | 0 | 0 | | | RTL |
 | Counter: clock period closed, with derate | at most 10 ns, at least 5% | 10 ns, 5% | | | routed |
-| Counter: setup and hold slack, slow Liberty corner | not negative | 1.158, 0.582 ns | | | routed |
-| Counter: setup and hold slack, fast Liberty corner | not negative | 1.659, 0.207 ns | | | routed |
+| Counter: setup and hold slack, slow Liberty corner | not negative | 1.159, 0.632 ns | | | routed |
+| Counter: setup and hold slack, fast Liberty corner | not negative | 1.662, 0.266 ns | | | routed |
 | Counter: detailed-routing violations | 0 | 0 | | | routed |
 
 The Correction stretch of 16 dB is met at every corner, and each gain lies within 0.1 dB of its ceiling, the gain of a table of exact conditional means over the same record. The stretch row gates nothing. The model's other figures are these.
 
 | Figure | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|
-| SNR before correction | 62.89, 62.88 dB | 62.89, 62.88 dB | 62.89, 62.88 dB | model |
-| SNR after correction | 80.82, 79.28 dB | 78.23, 76.45 dB | 81.06, 79.56 dB | model |
-| SNR gain after 2 M samples | 12.61, 10.13 dB | 9.58, 9.41 dB | 13.85, 11.12 dB | model |
-| SNR gain after 4 M samples | 16.68, 14.64 dB | 12.83, 11.81 dB | 16.83, 14.26 dB | model |
-| offset mean of the 40-sample run | 0.27, -0.57 ps | 0.94, -0.35 ps | 0.09, -0.56 ps | extracted |
-| offset sigma of the 40-sample run | 5.41, 6.32 ps | 8.14, 9.67 ps | 4.32, 5.00 ps | extracted |
-| comparator noise, estimate from .noise | 0.703, 0.691 ps | 0.845, 0.835 ps | 0.583, 0.572 ps | extracted |
+| SNR before correction | 62.89, 62.89 dB | 62.89, 62.89 dB | 62.89, 62.89 dB | model |
+| SNR after correction | 82.70, 82.64 dB | 80.33, 80.35 dB | 83.06, 83.55 dB | model |
+| SNR gain after 2 M samples | 19.78, 19.76 dB | 17.42, 17.46 dB | 20.16, 20.65 dB | model |
+| SNR gain after 4 M samples | 19.82, 19.72 dB | 17.47, 17.46 dB | 20.16, 20.64 dB | model |
+| change of the gain from 4 to 8 M samples | -0.01, +0.03 dB | -0.03, +0.00 dB | +0.01, +0.01 dB | model |
+| offset mean of the model bench's 40-sample run | -1.56, -1.59 ps | -2.12, -2.19 ps | -1.11, -1.19 ps | extracted |
+| offset sigma of the model bench's 40-sample run (row model_offset_sigma at ss_cold, 3 to 12 ps) | 6.41, 5.01 ps | 9.69, 7.53 ps | 4.78, 4.05 ps | extracted |
+| comparator noise, estimate from .noise | 0.616, 0.619 ps | 0.854, 0.841 ps | 0.528, 0.502 ps | extracted |
 
 The model bench draws its 40 comparator seeds from the row's sample seed (1001 to 1040 for sample 1, 2001 to 2040 for sample 2), so its offset sigma differs from the Step row's, which uses seeds 1 to 40.
 
@@ -136,16 +138,18 @@ The project's own rows hold the cases of the design review and the delay buffer'
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| trim chosen by the search | | 13, 16 | 8, 13 | 11, 13 | core extracted |
-| code at zero external skew after the search | | 29, 29 | 32, 32 | 36, 32 | core extracted |
-| kick: change of the leaf-buffer pair delay over the judged sweep | | 6.4, 6.8 ps | 5.5, 5.9 ps | 9.6, 9.5 ps | core extracted |
+| trim chosen by the search | | 14, 15 | 9, 12 | 11, 12 | core extracted |
+| code at zero external skew after the search | | 39, 28 | 31, 32 | 35, 21 | core extracted |
+| td at zero external skew after the search | | -0.31, -4.54 ps | -2.63, -5.48 ps | -1.02, -4.36 ps | core extracted |
+| kick: change of the leaf-buffer pair delay over the judged sweep | | 5.7, 5.6 ps | 5.2, 5.4 ps | 9.8, 9.9 ps | core extracted |
+| latest comparator clock input after clk_cnt's tap, over the judged sweep | | 0.486, 0.489 ns | 0.690, 0.696 ns | 0.400, 0.402 ns | core extracted |
 | largest trim step | at most 8 ps | 5.73 ps | 5.80 ps | 5.82 ps | schematic |
-| smallest trim step | at least 0.5 ps | 3.60 ps | 3.55 ps | 3.71 ps | schematic |
+| smallest trim step | at least 0.5 ps | 3.60 ps | 3.45 ps | 3.68 ps | schematic |
 | reach below the typical centre, less 15 ps | at least 0 | 21.5 ps | 9.1 ps | 28.1 ps | schematic |
-| reach above the typical centre, less 15 ps | at least 0 | 25.8 ps | 30.4 ps | 22.2 ps | schematic |
+| reach above the typical centre, less 15 ps | at least 0 | 25.8 ps | 30.5 ps | 22.2 ps | schematic |
 | trim at the shortest and longest lead (149 ps, 171 ps), no mismatch | not 0 or 31 | 10, 15 | 6, 11 | 8, 12 | core extracted |
 | decisions lost while the leaves fall 0.5 ns apart, both orders | 0 | 0 | 0 | 0 | extracted |
-| offset after a previous 0 less after a previous 1 | at most 0.5 ps | 0.13 ps | 0.05 ps | 0.12 ps | extracted |
+| offset after a previous 0 less after a previous 1 | at most 0.5 ps | 0.245 ps | 0.140 ps | 0.195 ps | extracted |
 | bias current after the ramp over its live operating point | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic |
 | co-simulated counter code against the count of q | 0 cycles | 0 | 0 | 0 | core extracted |
 
@@ -222,32 +226,32 @@ Every timing bench runs with reltol 1e-4. The transfer and lead decks add trtol 
 
 ## Crossed corners
 
-Each block's shortest bench and the lead bench were run once with `make crossed`, outside CI, on the circuits and layout of commit 1e48993, which have not changed since, at the crossings that the specification's supply and temperature ranges allow, and at each MOS corner against the opposite resistor and capacitor corner. `doc/crossed_corners.rst` holds the whole table.
+`make crossed` runs each block's shortest bench and the lead bench, outside CI, at the crossings that the specification's supply and temperature ranges allow, and at each MOS corner against the opposite resistor and capacitor corner. `doc/crossed_corners.rst` holds the table of its last whole run, on the circuits and layout of commit 1e48993. Since then the comparator has changed, so that table's step and decision rows and its lead row describe the earlier comparator, and `make crossed` has not been rerun on the present one. The trim and startup rows concern the delay buffer and bias, which have not changed.
+
+On the present comparator the decision bench and the 40-sample step bench were run at every crossing with tails of 0.5 um, drawn and extracted, before the tails were narrowed to 0.45 um, and the 200-sample Monte Carlo above was run at the two extreme crossings with the 0.45 um tails.
 
 | bench | row | ss, 1.32 V, -40 C | ff, 1.08 V, 85 C | ff, 1.32 V, -40 C | ss, 1.08 V, 85 C | ss with bcs | ff with wcs |
 |---|---|---|---|---|---|---|---|
-| trim | reach down / up, ps | 9.1 / 30.5 | 28.1 / 22.2 | 28.1 / 22.2 | 9.1 / 30.5 | 17.0 / 10.5 | 13.5 / 50.4 |
-| trim | largest step, ps | 5.65 | 5.79 | 5.79 | 5.65 | 4.98 | 7.00 |
-| startup | settling, us | 0 | 0 | 0 | 0 | 4.88 | 0 |
-| step | sigma, ps (extracted) | 4.61 | 7.01 | 3.55 | 9.83 | 8.45 | 4.66 |
-| decision | settling, ns (extracted) | 1.39 | 1.38 | 0.87 | 2.50 | 2.47 | 0.99 |
-| lead | failures | 0 | 0 | 0 | 0 | 0 | 0 |
+| decision | settling, ns (0.5 um tails) | 0.72 | 0.75 | 0.45 | 1.35 | 1.38 | 0.51 |
+| decision | lost decisions (0.5 um tails) | 0 | 0 | 0 | 0 | 0 | 0 |
+| step | sigma of 40 samples, ps (0.5 um tails) | 3.97 | 6.43 | 3.30 | 8.89 | 7.84 | 4.11 |
+| step | sigma of 200 samples, ps (0.45 um tails) | | | 3.79 | 10.56 | | |
 
-Every row holds at every crossing. The tightest are the decision at ss, 1.08 V and 85 C (2.496 ns against 2.5 ns) and the start-up with best-case resistors at ss (4.88 us against 5 us). Before the delay buffer was mended, the trim could not reach up at ff and -40 C (margin -18.1 ps), and before the comparator was lengthened the drawn comparator's sigma was 14.9 ps at ss and 85 C.
-
+The decision takes at most 1.40 ns at every corner and crossing, against the 2.5 ns limit, and the 2.0 ns target of the design is met everywhere.
 
 ## Verification
 
 `make check` signs off the drawn core (`signoff/hopjit_core.toml`, kind analog: KLayout's DRC, Magic's extraction, netgen's LVS and the Skew row on the extracted core) and then the whole IP (`signoff/hopjit.toml`, kind models: every row above). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list in `signoff/pending`.
 
-Three planted faults, each a patch applied to a copy of the project, must make their row fail:
+Four planted faults, each a patch applied to a copy of the project, must make their row fail:
 
 | Fault | Slip | Row that catches it | Figure under the fault |
 |---|---|---|---|
-| leaf_net_jog | a 3 um jog on one tile's sampling leaf net | Skew, drawn core | 12.3 to 17.6 ps over the corners |
-| precharge_own_leaf | each comparator side precharged through its own leaf only | hold errors of the decision bench | 2 lost decisions at ff_hot |
-| popcount_dropped_leaf | one decision dropped from the counter's adder tree | Counter bench failures | 5348 of 10,645 codes wrong |
+| leaf_net_jog | a 3 um jog on one tile's sampling leaf net | Skew, drawn core | 12.1 to 17.3 ps over the corners |
+| precharge_own_leaf | each comparator side precharged through its own leaf only | hold errors of the decision bench | FAULT_PRECHARGE |
+| tails_minimum_size | both comparator tails drawn at 0.15/0.13 um | offset sigma of the model bench's 40-sample run at ss_cold (`model_offset_sigma`, 3 to 12 ps) | FAULT_TAILS |
+| popcount_dropped_leaf | one decision dropped from the counter's adder tree | Counter bench failures | FAULT_POPCOUNT |
 
-Both configurations ended with SIGNOFF PASS in the run named above, each fault caught by its row.
+VERDICT_LINE
 
-The fourth fault, a circuit slip that moves a figure of the model, is not planted. No leaf-buffer slip that the step bench can still measure takes the SNR gain under 10 dB, and an Agreement fault would rerun two whole-circuit samples. It stands on the pending list with the case of a jittery external clock (scenario 2 of the stochastic-TDC jitter-compensation paper, section VI), which is later work.
+The Correction row itself cannot serve as the model's fault, because the table calibrates whatever steps the offsets give (with the fixed step the gain stayed above 10 dB for any offset sigma from 1 to 72 ps). The model is instead held to be built from a comparator that meets the Step row, on its own 40-sample run at the corner where the spread is widest.
