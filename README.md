@@ -36,7 +36,7 @@ td is the arrival of the sampling edge at the array minus the arrival of the ref
 | Counter flow: setup and hold slack, slow and fast Liberty | not negative | 1.159, 0.632 and 1.662, 0.266 ns | | | routed |
 | Counter flow: routing violations | 0 | 0 | | | routed |
 
-VERDICT_TEXT
+In that run the drawn core's configuration ended with SIGNOFF PASS, with its planted fault (a jog on one leaf net) caught, and pytest passed 217 tests. The whole IP's configuration met every row and caught three of its four planted faults. The fourth, `tails_minimum_size`, failed the model's offset-sigma row in sample 1 (14.84 ps at ss_cold), but in sample 2 one offset lay beyond the step deck's bisection range and the model bench ended with an error, so signoff did not count the fault as caught and the configuration ended with SIGNOFF FAIL. The fault now stands on the pending list as a listed miss, which makes that verdict SIGNOFF OPEN.
 
 ## CPU time
 
@@ -45,7 +45,7 @@ Each ngspice run has one thread, and signoff runs at most 8 at a time on the 8 c
 | bench | what it simulates | one run |
 |---|---|---|
 | transfer | whole circuit with the extracted core and the counter, an 8-cycle trim search (82 ns) and then a 29-step sweep with the trim held (292 ns), one sample; at tt also the 40-sample comparator run of the agreement | 2090 to 2368 s by its own count, of which 499 to 529 s for the search and 1590 to 1701 s for the sweep |
-| lead | whole circuit, two trim searches (162 ns) | LEAD_TIME |
+| lead | whole circuit, two trim searches (162 ns) | 919 to 943 s |
 | power | whole circuit, 9 cycles | 321 s |
 | model | 40 comparator runs of the step deck, the noise estimate and the model over 8 M samples, one sample | 248 to 284 s by its own count, of which 19 to 22 s for the model |
 | step | drawn comparator and leaf buffers, 10-step bisection, one sample | 4 to 10 s |
@@ -56,7 +56,7 @@ Each ngspice run has one thread, and signoff runs at most 8 at a time on the 8 c
 | flow | the counter through the OpenROAD flow and OpenSTA at two Liberty corners | 401 s |
 | counter, reset | the counter's testbench and its reset test in Icarus | 5 s and under 1 s |
 
-CPU_TOTAL
+The whole run took 63.3 minutes on 8 cores and 360 CPU minutes (user 21479 s, system 128 s), against a target of 40 minutes and 200 CPU minutes. The CI run of 6d859a7 took 31.9 minutes and 193.5 CPU minutes. The transfer sweep made about as many Newton iterations per cycle as before (2140 against 2129), and the extracted core has 15% more devices, but every bench took about 1.7 to 1.9 times its earlier CPU time, the lead bench too, which ran its last minutes with the machine otherwise idle (919 to 943 s against 481 to 514 s). Part of the rise is therefore this machine's speed during this session, which has not been separated from the cost of the new comparator, and the CPU budget is unmet until it is.
 
 ## Using the project
 

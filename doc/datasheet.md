@@ -147,7 +147,7 @@ The project's own rows hold the cases of the design review and the delay buffer'
 | smallest trim step | at least 0.5 ps | 3.60 ps | 3.45 ps | 3.68 ps | schematic |
 | reach below the typical centre, less 15 ps | at least 0 | 21.5 ps | 9.1 ps | 28.1 ps | schematic |
 | reach above the typical centre, less 15 ps | at least 0 | 25.8 ps | 30.5 ps | 22.2 ps | schematic |
-| trim at the shortest and longest lead (149 ps, 171 ps), no mismatch | not 0 or 31 | 10, 15 | 6, 11 | 8, 12 | core extracted |
+| trim at the shortest and longest lead (149 ps, 171 ps), no mismatch | not 0 or 31 | 10, 15 | 6, 12 | 8, 12 | core extracted |
 | decisions lost while the leaves fall 0.5 ns apart, both orders | 0 | 0 | 0 | 0 | extracted |
 | offset after a previous 0 less after a previous 1 | at most 0.5 ps | 0.245 ps | 0.140 ps | 0.195 ps | extracted |
 | bias current after the ramp over its live operating point | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic |
@@ -248,10 +248,10 @@ Four planted faults, each a patch applied to a copy of the project, must make th
 | Fault | Slip | Row that catches it | Figure under the fault |
 |---|---|---|---|
 | leaf_net_jog | a 3 um jog on one tile's sampling leaf net | Skew, drawn core | 12.1 to 17.3 ps over the corners |
-| precharge_own_leaf | each comparator side precharged through its own leaf only | hold errors of the decision bench | FAULT_PRECHARGE |
-| tails_minimum_size | both comparator tails drawn at 0.15/0.13 um | offset sigma of the model bench's 40-sample run at ss_cold (`model_offset_sigma`, 3 to 12 ps) | FAULT_TAILS |
-| popcount_dropped_leaf | one decision dropped from the counter's adder tree | Counter bench failures | FAULT_POPCOUNT |
+| precharge_own_leaf | each comparator side precharged through its own leaf only | hold errors of the decision bench | 2 lost decisions at ff_hot |
+| tails_minimum_size | both comparator tails drawn at 0.15/0.13 um | offset sigma of the model bench's 40-sample run at ss_cold (`model_offset_sigma`, 3 to 12 ps) | sample 1: 14.84 ps; sample 2 ended with an error (an offset beyond the step deck's bisection range), so signoff does not count it caught |
+| popcount_dropped_leaf | one decision dropped from the counter's adder tree | Counter bench failures | 5348 of 10,645 codes wrong |
 
-VERDICT_LINE
+In the run named above the drawn core's configuration ended with SIGNOFF PASS, its fault caught. The whole IP's configuration met every row and caught three of its faults, but `tails_minimum_size` was not counted as caught, because one of its two model runs ended with an error, so that configuration ended with SIGNOFF FAIL. The fault stands on the pending list as a listed miss until its slip or the step deck's bisection range is changed, which makes the verdict SIGNOFF OPEN.
 
 The Correction row itself cannot serve as the model's fault, because the table calibrates whatever steps the offsets give (with the fixed step the gain stayed above 10 dB for any offset sigma from 1 to 72 ps). The model is instead held to be built from a comparator that meets the Step row, on its own 40-sample run at the corner where the spread is widest.
