@@ -93,7 +93,7 @@ make convergence # the fixed step and the gear start of the table over 128 M mod
 
 ## Status
 
-Every row of the specification is built and met, with the comparator array and its trees drawn and extracted, and the drawn core signs off. All four planted faults are caught: a jog on one leaf net (Skew), a comparator precharged through its own leaf (hold errors), tails drawn at the kit's minimum size (the offset sigma that the model is built from) and a leaf dropped from the counter's adder tree (counter bench). Two items stand on `signoff/pending`: the case of a jittery external clock, which is later work, and the clock path's layout, because the receivers, bias, delay buffer and output buffers are not drawn yet, so Power and the Code rows come from the extracted core with the clock path on its schematic.
+Every row of the specification is built and met, with the comparator array and its trees drawn and extracted, and the drawn core signs off. Three planted faults are caught: a jog on one leaf net (Skew), a comparator precharged through its own leaf (hold errors) and a leaf dropped from the counter's adder tree (counter bench). The fourth, tails drawn at the kit's minimum size, fails the offset-sigma row of the model in one sample but ends with a bench error in the other, so it stands on `signoff/pending` as a listed miss. Two more items stand there: the case of a jittery external clock, which is later work, and the clock path's layout, because the receivers, bias, delay buffer and output buffers are not drawn yet, so Power and the Code rows come from the extracted core with the clock path on its schematic.
 
 The comparator was given margin with power the design did not use. A q driver behind the set-reset latch and a faster latch bring the decision to 1.40 ns at the slowest corner against the 2.5 ns limit, at 0.66 mW for the four blocks. The offset sigma still changes by a factor of 2.79 between ff, 1.32 V, -40 C and ss, 1.08 V, 85 C, because the leaf edge follows the tree's root edge, so the design target of 3.6 to 10 ps over 200 samples at both crossings is missed at the second (10.56 ps, `doc/montecarlo.rst`). With the gear start of the calibration table the model's SNR gain has converged by 2 M samples and lies within 0.1 dB of the ceiling that the offsets and the comparator noise allow, and it meets the 16 dB stretch at every corner.
 
