@@ -67,34 +67,50 @@ let moved = edges
 * td is read at the tree's leaves ahead of the leaf buffers, where the comparator's kick does not reach.
 * Altering the PWL in place avoids a reset, which would reparse the deck on every trial.
 * Ten trials leave a 0.12 ps bracket. Twelve moved the 40-sample sigma by at most 0.004 ps.
-repeat 10
-  let trial = trial + 1
-  let mid = (lo + hi) / 2
-  let moved[2] = edges[2] + mid
-  let moved[4] = edges[4] + mid
-  alter @vclks[pwl] = moved
-  tran 2p 5.1n 0 50p
-  let half = v(vdda)[0] / 2
-  meas tran tr when v(rootr)=$&half fall=1
-  meas tran ts when v(roots)=$&half fall=1
-  meas tran br when v(clkr)=$&half rise=1
-  meas tran bs when v(clks)=$&half rise=1
-  meas tran qend find v(q) at=5n
-  let td = ts - tr
-  let tdbuffer = bs - br
-  if qend > half
-    let hi = mid
-    let tdhi = td
-    let bufferhi = tdbuffer
-    let movedhi = 1
-  else
-    let lo = mid
-    let tdlo = td
-    let bufferlo = tdbuffer
-    let movedlo = 1
+* An offset beyond +-60 ps of pin skew (td about +-43 ps, 3.5 sigma of a slipped 12 ps comparator)
+* never moves one end, so a second pass bisects the next 120 ps on that side, up to +-180 ps.
+let pass = 0
+while pass < 2
+  let pass = pass + 1
+  repeat 10
+    let trial = trial + 1
+    let mid = (lo + hi) / 2
+    let moved[2] = edges[2] + mid
+    let moved[4] = edges[4] + mid
+    alter @vclks[pwl] = moved
+    tran 2p 5.1n 0 50p
+    let half = v(vdda)[0] / 2
+    meas tran tr when v(rootr)=$&half fall=1
+    meas tran ts when v(roots)=$&half fall=1
+    meas tran br when v(clkr)=$&half rise=1
+    meas tran bs when v(clks)=$&half rise=1
+    meas tran qend find v(q) at=5n
+    let td = ts - tr
+    let tdbuffer = bs - br
+    if qend > half
+      let hi = mid
+      let tdhi = td
+      let bufferhi = tdbuffer
+      let movedhi = 1
+    else
+      let lo = mid
+      let tdlo = td
+      let bufferlo = tdbuffer
+      let movedlo = 1
+    end
+    echo "trial $&trial skew $&mid td $&td q $&qend"
+    destroy all
   end
-  echo "trial $&trial skew $&mid td $&td q $&qend"
-  destroy all
+  if movedlo = 1 and movedhi = 1
+    break
+  end
+  if movedhi = 0
+    let lo = hi
+    let hi = hi + 120e-12
+  else
+    let hi = lo
+    let lo = lo - 120e-12
+  end
 end
 
 * fail when one end never moved
