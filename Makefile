@@ -81,14 +81,15 @@ convergence:
 CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ff_cold,ss_hot,ss_cold_bcs,ff_hot_wcs
 CROSSED_BENCHES ?= trim startup skew step decision lead
 CROSSED_OUT ?= build/crossed
+CROSSED_JOBS ?= 2
 
 # Run every bench, then write the table even when a bench fails, and fail after it
 crossed: rtl
 	@status=0; for bench in $(CROSSED_BENCHES); do \
 	    echo "crossed corners: $$bench"; \
-	    signoff sim tb/crossed.toml $$bench --corner $(CROSSED_CORNERS) -j 2 --out $(CROSSED_OUT)/$$bench || status=1; \
+	    signoff sim tb/crossed.toml $$bench --corner $(CROSSED_CORNERS) -j $(CROSSED_JOBS) --out $(CROSSED_OUT)/$$bench || status=1; \
 	done; \
-	$(PYTHON) scripts/crossed_table.py $(CROSSED_OUT) tb/crossed.toml "signoff sim tb/crossed.toml BENCH --corner $(CROSSED_CORNERS)" > doc/crossed_corners.rst.new \
+	$(PYTHON) scripts/crossed_table.py $(CROSSED_OUT) tb/crossed.toml "signoff sim tb/crossed.toml BENCH --corner $(CROSSED_CORNERS)" "$$(git describe --always --dirty)" > doc/crossed_corners.rst.new \
 	    && mv doc/crossed_corners.rst.new doc/crossed_corners.rst || { rm -f doc/crossed_corners.rst.new; status=1; }; \
 	exit $$status
 

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """hopjit crossed-corner table"""
-# Writes doc/crossed_corners.rst from the runs of make crossed: out folder, configuration, command.
+# Writes doc/crossed_corners.rst from the runs of make crossed: out folder, configuration, command, commit.
 
 import csv, pathlib, re, sys, tomllib
 
-out, config, command = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2]), sys.argv[3]
+out, config, command, commit = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2]), sys.argv[3], sys.argv[4]
 benches = ["trim", "startup", "skew", "step", "decision", "lead"]
 corners = tomllib.loads(config.read_text())["corner"]
 names = [corner["name"] for corner in corners]
@@ -59,7 +59,8 @@ page = [
     "and fast MOS with 85 C, 1.32 V and the best-case ones. Each corner below crosses one of those pairings, "
     "within the supply range (1.08 to 1.32 V) and temperature range (-40 to 85 C) of the specification. "
     "The corners are defined in tb/crossed.toml, which runs the sign-off decks and rows and which CI does not run. "
-    "You run them with make crossed.",
+    "You run them with make crossed. "
+    f"The figures below come from its run on commit {commit}, with the drawn cells and core extracted and the clock path on its schematic.",
     "",
     *table(["Corner", "MOS", "Supply (V)", "Temperature (C)", "res / cap / hbt"],
            [[corner["name"], corner["process"], corner["vdd"], corner["temp"], passives(corner)] for corner in corners],
