@@ -84,7 +84,7 @@ CROSSED_OUT ?= build/crossed
 CROSSED_JOBS ?= 2
 
 # Run every bench, then write the table even when a bench fails, and fail after it
-crossed: rtl
+crossed: rtl layout
 	@status=0; for bench in $(CROSSED_BENCHES); do \
 	    echo "crossed corners: $$bench"; \
 	    signoff sim tb/crossed.toml $$bench --corner $(CROSSED_CORNERS) -j $(CROSSED_JOBS) --out $(CROSSED_OUT)/$$bench || status=1; \

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import plotting  # noqa: E402
 
 from hopjit import model  # noqa: E402
 
@@ -132,11 +133,7 @@ def plot(runs, samples, output):
     axes.set_xlabel("samples since the table was cleared (M = 2^20)")
     axes.set_ylabel("SNR gain (dB)")
     axes.set_title("model, thin lines: ceiling of a table of conditional means", fontsize=8)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"wrote {output}")
+    plotting.finish(figure, axes, output)
 
 
 def main():

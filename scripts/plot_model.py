@@ -11,6 +11,7 @@ import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import plotting  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 NOISE_LABEL = "comparator noise estimated from .noise"
@@ -41,11 +42,7 @@ def plot_offsets(results, output):
     axes.set_xlabel("time offset of one loaded comparator (ps)")
     axes.set_ylabel("samples of 40")
     axes.set_title("extracted comparator and leaf buffers, sample 1 of each corner", fontsize=8)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"wrote {output}")
+    plotting.finish(figure, axes, output)
 
 
 def plot_spectra(results, name, output):
@@ -61,11 +58,7 @@ def plot_spectra(results, name, output):
     axes.set_ylabel("dBFS per bin")
     axes.set_xlim(0, 0.5)
     axes.set_title(f"model, {name.replace('_sample_', ' sample ')}, {NOISE_LABEL}", fontsize=8)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"wrote {output}")
+    plotting.finish(figure, axes, output)
 
 
 def main():

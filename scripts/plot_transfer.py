@@ -10,6 +10,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import plotting  # noqa: E402
 
 PLAN = re.compile(r"^sweep: trim \d+ held, .* in (\d+) steps$", re.M)
 SWEEP = re.compile(r"^sweep skew ([-+\d.]+) ps: td ([-+\d.]+) ps at the tree leaves, [-+\d.]+ ps at the leaf-buffer outputs, code (\d+)$", re.M)
@@ -38,11 +39,7 @@ def main():
     axes.set_xlabel("td at the tree leaves ahead of the leaf buffers (ps)")
     axes.set_ylabel("code")
     axes.set_ylim(-2, 65)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"wrote {output}")
+    plotting.finish(figure, axes, output)
 
 
 if __name__ == "__main__":
