@@ -13,9 +13,11 @@ xfollow vbp sense gate vss sg13_lv_nmos w=128u l=0.26u ng=16
 xres gate vss vss rppd w=0.5u l=26u
 
 * pMOS mirror, whose gate is also the pMOS starving bias, 0.26 um like the starving devices
-xmirror vbp vbp vdda vdda sg13_lv_pmos w=4u l=0.26u
-xload sense vbp vdda vdda sg13_lv_pmos w=4u l=0.26u
-xcopy vbn vbp vdda vdda sg13_lv_pmos w=4u l=0.26u
+* At 4 um the mirror's gate drop left the follower 53 mV at ss, -40 C, 1.08 V with bcs resistors,
+* so the current followed the supply until 1.03 V. At 8 um the follower keeps 117 mV.
+xmirror vbp vbp vdda vdda sg13_lv_pmos w=8u l=0.26u ng=2
+xload sense vbp vdda vdda sg13_lv_pmos w=8u l=0.26u ng=2
+xcopy vbn vbp vdda vdda sg13_lv_pmos w=8u l=0.26u ng=2
 
 * nMOS starving bias, the unit device of the starving mirror
 xdiode vbn vbn vss vss sg13_lv_nmos w=0.5u l=0.26u

@@ -7,7 +7,7 @@
 xin_p ramp in supply_p vdda sg13_lv_pmos w=2.2u l=0.13u ng=2
 xin_n ramp in supply_n vss sg13_lv_nmos w=4.4u l=0.13u ng=4
 * starving devices, 18 times the nMOS bias diode and 9 times the pMOS mirror
-xstarve_p supply_p vbp vdda vdda sg13_lv_pmos w=36u l=0.26u ng=8
+xstarve_p supply_p vbp vdda vdda sg13_lv_pmos w=72u l=0.26u ng=16
 xstarve_n supply_n vbn vss vss sg13_lv_nmos w=9u l=0.26u ng=2
 
 * restoring inverter, pMOS-heavy so the rising output leaves the falling ramp early
