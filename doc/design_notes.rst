@@ -70,7 +70,7 @@ Bias lost regulation at ss_cold
    Below 0.97 V at ss_cold the bias loop lost regulation and a separate vbp diode branch collapsed, so the 100 us ramp settled in 5.12 us. A wider follower and reference, with vbp taken from the mirror gate, bring it to 2.48 us.
 
 Bias headroom with bcs resistors
-   At ss, -40 C, 1.08 V with bcs resistors the 100 us ramp settled in 4.88 us (``make crossed`` on 0ccd100). The 4 um mirror's gate drop left the follower 53 mV there, so the bias current followed the supply until about 1.03 V. The mirror, load and copy are now 8 um and the starving pMOS 72 um, which keeps the ratio of 9 and leaves the follower 117 mV. On a copy of the deck at that corner the ramp settled in 0.7 us, the bias current moved by 0.6%, and at the sign-off corners, in ``signoff sim`` runs of the startup, stability and trim benches on the schematic, start-up read 0 us, the phase margin 80.0 to 92.0 degrees and the largest trim step 5.83 ps.
+   At ss, -40 C, 1.08 V with bcs resistors the 100 us ramp settled in 4.88 us (``make crossed`` on 97df99e). The 4 um mirror's gate drop left the follower 53 mV there, so the bias current followed the supply until about 1.03 V. The mirror, load and copy are now 8 um and the starving pMOS 72 um, which keeps the ratio of 9 and leaves the follower 117 mV. On a copy of the deck at that corner the ramp settled in 0.7 us, the bias current moved by 0.6%, and at the sign-off corners, in ``signoff sim`` runs of the startup, stability and trim benches on the schematic, start-up read 0 us, the phase margin 80.0 to 92.0 degrees and the largest trim step 5.83 ps.
 
 Delay at the centre code above its target
    The delay buffer takes 150 ps at trim 16 at tt, above the 100 ps target of the plan. The lead is a fixed time, so the delay at trim 0 at ss_cold (126 ps) must stay 15 ps under the typical delay at trim 16. With the starving devices fully on, trim 0 at ss_cold still took about 105 ps with this input stage, load and trim, so one starved stage and a bias whose current rises at the cold corner were kept. A bias that follows inverter drive needs a 6.3 ps LSB to reach at ff_hot, which becomes 9 ps at ss_cold, over the 8 ps limit.
