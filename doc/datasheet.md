@@ -226,18 +226,19 @@ Every timing bench runs with reltol 1e-4. The transfer and lead decks add trtol 
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest bench and the lead bench, outside CI, at the crossings that the specification's supply and temperature ranges allow, and at each MOS corner against the opposite resistor and capacitor corner. `doc/crossed_corners.rst` holds the table of its last whole run, on the circuits and layout of commit 1e48993. Since then the comparator has changed, so that table's step and decision rows and its lead row describe the earlier comparator, and `make crossed` has not been rerun on the present one. The trim and startup rows concern the delay buffer and bias, which have not changed.
+`make crossed` runs each block's shortest bench and the lead bench, outside CI, at the crossings that the specification's supply and temperature ranges allow, and at each MOS corner against the opposite resistor and capacitor corner. `doc/crossed_corners.rst` holds the table of its run on commit 8acf273, with the drawn cells and core extracted and the clock path on its schematic. Every row is met at every crossing. The figures with the least room are these:
 
-On the present comparator the decision bench and the 40-sample step bench were run at every crossing with tails of 0.5 um, drawn and extracted, before the tails were narrowed to 0.45 um, and the 200-sample Monte Carlo above was run at the two extreme crossings with the 0.45 um tails.
+| bench | row | worst crossing | figure | limit |
+|---|---|---|---|---|
+| decision | settling | ss with bcs | 1.40 ns | at most 2.5 ns |
+| step | sigma of 40 samples | ss, 1.08 V, 85 C | 10.86 ps | 3 to 12 ps |
+| step | sigma of 40 samples | ff, 1.32 V, -40 C | 4.08 ps | 3 to 12 ps |
+| startup | settling after the 100 us ramp | ss with bcs | 0.7 us | at most 5 us |
+| trim | largest step | ff with wcs, 85 C, 1.32 V | 7.01 ps | at most 8 ps |
+| trim | reach above the lead's delay | ss with bcs, -40 C, 1.32 V | 9.61 ps | at least 0 ps |
+| decision | history | ss, 1.32 V, -40 C | 0.255 ps | at most 0.5 ps |
 
-| bench | row | ss, 1.32 V, -40 C | ff, 1.08 V, 85 C | ff, 1.32 V, -40 C | ss, 1.08 V, 85 C | ss with bcs | ff with wcs |
-|---|---|---|---|---|---|---|---|
-| decision | settling, ns (0.5 um tails) | 0.72 | 0.75 | 0.45 | 1.35 | 1.38 | 0.51 |
-| decision | lost decisions (0.5 um tails) | 0 | 0 | 0 | 0 | 0 | 0 |
-| step | sigma of 40 samples, ps (0.5 um tails) | 3.97 | 6.43 | 3.30 | 8.89 | 7.84 | 4.11 |
-| step | sigma of 200 samples, ps (0.45 um tails) | | | 3.79 | 10.56 | | |
-
-The decision takes at most 1.40 ns at every corner and crossing, against the 2.5 ns limit, and the 2.0 ns target of the design is met everywhere.
+The decision takes at most 1.40 ns at every corner and crossing, so the 2.0 ns target of the design is met everywhere. The 200-sample sigma at the two extreme crossings is in the Monte Carlo section above. At ss, 1.08 V and 85 C the search for the shortest lead ended on trim 2, near the end of the fine range.
 
 ## Verification
 
