@@ -120,7 +120,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - E4
      - A 200-sample run at ss_cold gave an offset sigma of 9.17 ps, and two draws of 40 gave 8.44 and 10.97 ps. The crossings spanned 3.55 ps (ff, 1.32 V, -40 C) to 9.83 ps (ss, 1.08 V, 85 C), so another 40-sample draw could leave the 3 to 12 ps of the Step row.
      - serious
-     - The 200-sample sigma is held within 3.6 to 10 ps at every corner and at those two crossings, and the leaf edge's spread over process, supply and temperature is narrowed.
+     - The tails are sized so that the 200-sample sigma sits between the two crossings. The leaf edge's spread over process, supply and temperature has not been narrowed, so the ratio stays near 2.8, and over 200 samples (``make montecarlo`` on 36e7f07) the sigma reads 3.79 ps at ff, 1.32 V, -40 C and 10.56 ps at ss, 1.08 V, 85 C, which misses the 10 ps target by 0.56 ps.
      - ``make montecarlo`` (``doc/montecarlo.rst``), and the step bench at every corner and crossing.
    * - E5
      - The sweep was fixed at plus and minus 51.2 ps of pin skew. In another draw at ss_cold the code's centre sat at -7.5 ps at the array, the sweep ended at +29.2 ps, and the bench stopped short of +30 ps, so the Code rows could not be judged.
