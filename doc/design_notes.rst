@@ -178,7 +178,7 @@ Bisection trials of the step deck
    The model bench and the transfer bench each run the step deck 40 times, which brought the sign-off to 191 and 201 CPU minutes in two CI runs of the same decks. Ten bisection trials in place of twelve leave a bracket of 0.12 ps, and they moved the Step row's 40-sample sigma by 0.0014, 0.0005 and 0.0035 ps at tt, ss_cold and ff_hot, while each run took about 14% less time.
 
 Offsets beyond the bisection range
-   Under the planted fault ``tails_minimum_size`` the model bench's sample 2 at ss_cold drew two comparators at -42.6 and -45.0 ps, beyond the plus and minus 60 ps of pin skew (about 43 ps at the leaves) that the step deck bisected, so that run ended with an error and signoff did not count the fault as caught (CI run of 57415c2). When one end of the bracket never moves, the deck now bisects the next 120 ps on that side, up to plus and minus 180 ps. A comparator inside the first bracket costs no extra trial. With the fix, ``signoff sim signoff/hopjit.toml model --corner ss_cold --samples 2`` on a copy with the fault applied read 14.84 and 16.08 ps, and both fail ``model_offset_sigma``.
+   Under the planted fault ``tails_minimum_size`` the model bench's sample 2 at ss_cold drew two comparators at -42.6 and -45.0 ps, beyond the plus and minus 60 ps of pin skew (about 40 ps of td at the leaves) that the step deck bisected, so that run ended with an error and signoff did not count the fault as caught (CI run of 57415c2). When one end of the bracket never moves, the deck now bisects the next 120 ps on that side, up to plus and minus 180 ps. A comparator inside the first bracket costs no extra trial. With the fix, ``signoff sim signoff/hopjit.toml model --corner ss_cold --samples 2`` on a copy with the fault applied read 14.84 and 16.08 ps, and both fail ``model_offset_sigma``.
 
 trtol of the whole-circuit decks
    ngspice lowers trtol to 1 by itself when a deck holds XSPICE devices, so the transfer and lead decks, with their d_cosim counter, had run at trtol 1 all along, and the tighter run of their accuracy pair had differed from them only in reltol and the step limit. Restoring trtol 7 (``set xtrtol=7``) halved the time points, and trap integration cut them by a quarter, but against reltol 3e-5 with a 50 ps limit, on the first 14 cycles of ss_cold sample 1, td at the tree leaves moved by up to 2.8 ps with trtol 7 (1.2 ps already in the first cycles, nearly all of it on the sampling side, which passes the delay buffer) and by 0.56 ps with trap, where the bench's own control stays within 0.23 ps over the cycles in which both runs held the same trim (in cycle 2 the two runs counted 31 and 32 at td 0.08 ps apart, so their searches took different branches for cycles 3 to 7 and ended on the same trim). The decks now write ``trtol=1`` themselves, so that their step control does not rest on ngspice's rule.

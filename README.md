@@ -15,7 +15,7 @@ td is the arrival of the sampling edge at the array minus the arrival of the ref
 
 ## Results
 
-[The datasheet](doc/datasheet.md) is the user guide of the IP: ports, the clock lead and its range, operating conditions, the trim procedure, the back-end calibration, every figure with its corner and view, the Monte Carlo, the plots and the layout. The main rows are summarized here from the same run, `.ci/run` on a fresh clone of commit 57415c2 (2026-12-20), with a copy of shared/ beside it and an empty HOME. The counter flow's slacks come from `signoff sim signoff/hopjit.toml flow` on the q budget of 3.25 ns that followed that run. Two numbers in a cell are the two mismatch samples.
+[The datasheet](doc/datasheet.md) is the user guide of the IP: ports, the clock lead and its range, operating conditions, the trim procedure, the back-end calibration, every figure with its corner and view, the Monte Carlo, the plots and the layout. The main rows are summarized here from the same run, `.ci/run` on a fresh clone of commit cff67a7 (2026-12-20), with a copy of shared/ beside it and an empty HOME. Two numbers in a cell are the two mismatch samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
@@ -24,39 +24,42 @@ td is the arrival of the sampling edge at the array minus the arrival of the ref
 | Step: time-offset sigma, 40 samples | 3 to 12 ps | 6.41 ps | 9.38 ps | 5.18 ps | extracted |
 | Skew: spread over 63 leaves | at most 3 ps | 0.330 ps | 0.419 ps | 0.282 ps | extracted |
 | Decision: settling at 5 ps from the offset | at most 2.5 ns | 0.75 ns | 1.40 ns | 0.52 ns | extracted |
-| Power at 100 MHz | at most 4 mW | 0.656 mW | | | core extracted |
-| Start-up of the bias | at most 5 us | 0 us | 2.48 us | 0 us | schematic |
-| Bias loop phase margin | at least 45 degrees | 85.9 | 82.7 | 95.3 | schematic |
+| Power at 100 MHz | at most 4 mW | 0.695 mW | | | core extracted |
+| Start-up of the bias | at most 5 us | 0 us | 0 us | 0 us | schematic |
+| Bias loop phase margin | at least 45 degrees | 83.4 | 80.0 | 92.0 | schematic |
 | Correction: SNR gain after convergence (8 M samples) | at least 10 dB (16 dB stretch) | 19.81, 19.74 dB | 17.44, 17.46 dB | 20.17, 20.66 dB | model |
 | Correction ceiling of the same offsets and noise | | 19.90, 19.84 dB | 17.50, 17.51 dB | 20.27, 20.78 dB | model |
 | Model's offset sigma, its own 40-sample run | 3 to 12 ps at ss_cold | 6.41, 5.01 ps | 9.69, 7.53 ps | 4.78, 4.05 ps | extracted |
-| Agreement: model span against the transistors' | within 30% | 9.10% (15.04, 3.16) | | | model against core extracted |
+| Agreement: model span against the transistors' | within 30% | 6.72% (11.86, 1.58) | | | model against core extracted |
 | Counter bench: failures, vectors | 0, at least 10,000 | 0, 10,645 | | | RTL |
 | Counter reset: unknown output bits | 0 | 0 | | | RTL |
 | Counter flow: setup and hold slack, slow and fast Liberty | not negative | 1.159, 0.632 and 1.662, 0.266 ns | | | routed |
 | Counter flow: routing violations | 0 | 0 | | | routed |
 
-In that run the drawn core's configuration ended with SIGNOFF PASS, with its planted fault (a jog on one leaf net) caught, and pytest passed 217 tests. The whole IP's configuration met every row and caught three of its four planted faults. The fourth, `tails_minimum_size`, failed the model's offset-sigma row in sample 1 (14.84 ps at ss_cold), but in sample 2 one offset lay beyond the step deck's bisection range and the model bench ended with an error, so signoff did not count the fault as caught and the configuration ended with SIGNOFF FAIL. The fault now stands on the pending list as a listed miss, which makes that verdict SIGNOFF OPEN.
+In that run pytest passed 217 tests, and both configurations ended with SIGNOFF PASS, the drawn core's and the whole IP's. Each of the four planted faults failed its row: a jog on one leaf net took the Skew spread to 12.1 to 17.3 ps, a comparator precharged through its own leaf lost 2 decisions at ff_hot, tails at the kit's minimum size took the model's offset sigma to 14.84 and 16.08 ps at ss_cold, and a leaf dropped from the counter's adder tree gave 5348 wrong codes.
 
 ## CPU time
 
-Each ngspice run has one thread, and signoff runs at most 8 at a time on the 8 cores. The times are for one run on one core, from the run folders' file times in the CI run named above, and for the transfer, model and flow benches also from their own CPU counts. During the first 20 minutes of that run two transfer samples of other seeds and one flow run shared the cores, so the times read high.
+Each ngspice run has one thread, and signoff runs at most 8 at a time on the 8 cores. The times are for one run on one core, from the run folders' file times in the CI run named above, and for the transfer, model and flow benches also from their own CPU counts.
 
 | bench | what it simulates | one run |
 |---|---|---|
-| transfer | whole circuit with the extracted core and the counter, an 8-cycle trim search (82 ns) and then a 29-step sweep with the trim held (292 ns), one sample; at tt also the 40-sample comparator run of the agreement | 2090 to 2368 s by its own count, of which 499 to 529 s for the search and 1590 to 1701 s for the sweep |
-| lead | whole circuit, two trim searches (162 ns) | 919 to 943 s |
-| power | whole circuit, 9 cycles | 321 s |
-| model | 40 comparator runs of the step deck, the noise estimate and the model over 8 M samples, one sample | 248 to 284 s by its own count, of which 19 to 22 s for the model |
-| step | drawn comparator and leaf buffers, 10-step bisection, one sample | 4 to 10 s |
-| decision | drawn comparator, offset searches, settling, hold and history | 64 to 73 s |
-| skew | extracted core, first edge | 86 to 109 s |
-| startup | bias and delay buffer, two ramps | 18 to 22 s |
-| stability | bias, operating point, four ac runs and a kick | 18 to 19 s |
-| flow | the counter through the OpenROAD flow and OpenSTA at two Liberty corners | 401 s |
+| transfer | whole circuit with the extracted core and the counter, an 8-cycle trim search (82 ns) and then a 29-step sweep with the trim held (292 ns), one sample; at tt also the 40-sample comparator run of the agreement | 1955 to 2299 s by its own count, of which 490 to 539 s for the search and 1464 to 1709 s for the sweep |
+| lead | whole circuit, two trim searches (162 ns) | 919 to 971 s |
+| power | whole circuit, 9 cycles | 306 s |
+| model | 40 comparator runs of the step deck, the noise estimate and the model over 8 M samples, one sample | 244 to 262 s by its own count, of which 18 to 23 s for the model |
+| step | drawn comparator and leaf buffers, 10-step bisection, one sample | 4 to 8 s |
+| decision | drawn comparator, offset searches, settling, hold and history | 59 to 68 s |
+| skew | extracted core, first edge | 98 to 111 s |
+| trim | delay buffer, 32 codes in one transient, one temperature and supply | 26 to 48 s |
+| startup | bias and delay buffer, two ramps | 19 to 20 s |
+| stability | bias, operating point, four ac runs and a kick | 15 to 19 s |
+| flow | the counter through the OpenROAD flow and OpenSTA at two Liberty corners | 344 s |
 | counter, reset | the counter's testbench and its reset test in Icarus | 5 s and under 1 s |
 
-The whole run took 63.3 minutes on 8 cores and 360 CPU minutes (user 21479 s, system 128 s), against a target of 40 minutes and 200 CPU minutes. The CI run of 6d859a7 took 31.9 minutes and 193.5 CPU minutes. The transfer sweep made about as many Newton iterations per cycle as before (2140 against 2129), and the extracted core has 15% more devices, but every bench took about 1.7 to 1.9 times its earlier CPU time, the lead bench too, which ran its last minutes with the machine otherwise idle (919 to 943 s against 481 to 514 s). Part of the rise is therefore this machine's speed during this session, which has not been separated from the cost of the new comparator, and the CPU budget is unmet until it is.
+The whole run took 59.4 minutes on 8 cores and 353 CPU minutes (user 21043 s, system 124 s), against a target of 40 minutes and 200 CPU minutes, both missed. The transfer samples take 224 of those minutes and the lead runs 48. The lead bench's rows come last in the configuration, so its three runs started only when the transfer samples ended, and the last 16 minutes ran on three cores. The planted faults took about 5 minutes of wall time (two model runs, three decision runs, the counter bench) and the drawn core's configuration about 4 minutes.
+
+The CI run of 6d859a7 took 31.9 minutes and 193.5 CPU minutes on another machine. On this one, with the benches of both designs run side by side, the lead bench at tt took 826 s on 6d859a7 and 964 s on the present comparator (e34be74), against 481 to 514 s in that CI run, while the model bench took the same time on both (507 and 509 s for the two samples at ss_cold) and the flow 305 and 337 s. So this machine runs 1.6 to 2.1 times slower than that one, and each whole-circuit cycle costs about 17% more than before, because the q drivers and the wider latch add 15% to the core's devices. The sweep that follows the centre takes 39 cycles in two transients, where the single transient of 6d859a7 took 42. At that machine's speed the present sign-off would come to roughly 170 to 220 CPU minutes, so the target is not shown to be met there either.
 
 ## Using the project
 
@@ -93,8 +96,10 @@ make convergence # the fixed step and the gear start of the table over 128 M mod
 
 ## Status
 
-Every row of the specification is built and met, with the comparator array and its trees drawn and extracted, and the drawn core signs off. Three planted faults are caught: a jog on one leaf net (Skew), a comparator precharged through its own leaf (hold errors) and a leaf dropped from the counter's adder tree (counter bench). The fourth, tails drawn at the kit's minimum size, fails the offset-sigma row of the model in one sample but ends with a bench error in the other, so it stands on `signoff/pending` as a listed miss. Two more items stand there: the case of a jittery external clock, which is later work, and the clock path's layout, because the receivers, bias, delay buffer and output buffers are not drawn yet, so Power and the Code rows come from the extracted core with the clock path on its schematic.
+Every row of the specification is built and met, with the comparator array and its trees drawn and extracted, and the drawn core signs off. All four planted faults are caught: a jog on one leaf net (Skew), a comparator precharged through its own leaf (hold errors), tails drawn at the kit's minimum size (the model's offset sigma) and a leaf dropped from the counter's adder tree (counter bench). Two items stand on `signoff/pending`: the case of a jittery external clock, which is later work, and the clock path's layout, because the receivers, bias, delay buffer and output buffers are not drawn yet, so Power and the Code rows come from the extracted core with the clock path on its schematic.
 
-The comparator was given margin with power the design did not use. A q driver behind the set-reset latch and a faster latch bring the decision to 1.40 ns at the slowest corner against the 2.5 ns limit, at 0.66 mW for the four blocks. The offset sigma still changes by a factor of 2.79 between ff, 1.32 V, -40 C and ss, 1.08 V, 85 C, because the leaf edge follows the tree's root edge, so the design target of 3.6 to 10 ps over 200 samples at both crossings is missed at the second (10.56 ps, `doc/montecarlo.rst`). With the gear start of the calibration table the model's SNR gain has converged by 2 M samples and lies within 0.1 dB of the ceiling that the offsets and the comparator noise allow, and it meets the 16 dB stretch at every corner.
+The comparator was given margin with power the design did not use. A q driver behind the set-reset latch and a faster latch bring the decision to 1.40 ns at the slowest corner against the 2.5 ns limit, at 0.69 mW for the four blocks. The offset sigma still changes by a factor of 2.79 between ff, 1.32 V, -40 C and ss, 1.08 V, 85 C, because the leaf edge follows the tree's root edge, so the design target of 3.6 to 10 ps over 200 samples at both crossings is missed at the second (10.56 ps, `doc/montecarlo.rst`). With the gear start of the calibration table the model's SNR gain has converged by 2 M samples and lies within 0.1 dB of the ceiling that the offsets and the comparator noise allow, and it meets the 16 dB stretch at every corner.
+
+The bias mirror was widened so that the bias keeps its headroom at ss, -40 C, 1.08 V with bcs resistors, which brings the start-up after a 100 us ramp there from 4.88 to 0.7 us (`doc/crossed_corners.rst`). The CI budget of 40 minutes and 200 CPU minutes is missed on this machine, with 59.4 minutes and 353 CPU minutes (CPU time above).
 
 Two first-cut targets of the plan are missed on purpose, and `doc/design_notes.rst` gives the reasons. The delay buffer takes about 150 ps at the centre trim at tt against a target of 100 ps, with one starved stage and a bias whose current rises at the cold corner rather than tracking inverter drive, because that is what keeps its reach inside the 8 ps LSB at every corner. The leaf edge is slower than the plan's 80 to 120 ps (about 225 ps 10 to 90 % at tt), because the leaf buffers' pMOS is long and large to keep their own mismatch out of the offset.

@@ -82,7 +82,7 @@ The model bench prints the gain after 2, 4 and 8 M samples, the change over the 
 
 ## Performance
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 57415c2 (2026-12-20), with fixed seeds throughout, except the counter flow's slacks, which come from `signoff sim signoff/hopjit.toml flow` on the q budget of 3.25 ns that followed that run. The view column says what was simulated:
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit cff67a7 (2026-12-20), with fixed seeds throughout. The view column says what was simulated:
 
 - *extracted* is the drawn comparator, leaf buffers and core, with Magic's capacitance and the trees' drawn resistance,
 - *core extracted* is the whole circuit with the extracted core and the clock path (receivers, bias, delay buffer, output buffers) on its schematic, because the clock path is not drawn,
@@ -95,18 +95,18 @@ td is read at the tree leaves ahead of the leaf buffers, where no comparator's k
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
 | Code: codes spanned over td of +-30 ps | at least 45 | 63, 63 | 63, 63 | 63, 63 | core extracted |
-| td judged, first to last step within +-30 ps | | -28.2 to 28.3, -28.2 to 28.3 ps | -27.9 to 29.5, -29.6 to 28.0 ps | -29.3 to 29.2, -28.9 to 29.4 ps | core extracted |
-| largest td step within +-30 ps | at most 3 ps | 2.61, 2.54 ps | 2.64, 2.67 ps | 2.71, 2.59 ps | core extracted |
+| td judged, first to last step within +-30 ps | | -28.0 to 28.5, -28.2 to 28.3 ps | -27.7 to 29.9, -27.5 to 27.8 ps | -29.0 to 29.4, -29.0 to 29.3 ps | core extracted |
+| largest td step within +-30 ps | at most 3 ps | 2.54, 2.59 ps | 2.61, 2.72 ps | 2.59, 2.61 ps | core extracted |
 | Code: steps at which the code falls | 0 | 0, 0 | 0, 0 | 0, 0 | core extracted |
 | Step: time-offset sigma, 40 samples | 3 to 12 ps | 6.41 ps | 9.38 ps | 5.18 ps | extracted |
 | Skew: spread of the arrival difference over 63 leaves | at most 3 ps | 0.330 ps | 0.419 ps | 0.282 ps | extracted |
 | Decision: settling after the later edge at 5 ps from the offset | at most 2.5 ns | 0.75 ns | 1.40 ns | 0.52 ns | extracted |
-| Power of the four blocks at 100 MHz | at most 4 mW | 0.656 mW |  |  | core extracted |
-| Start-up of the bias after a supply ramp | at most 5 us | 0 us | 2.48 us | 0 us | schematic |
-| Bias loop phase margin at the follower's gate | at least 45 degrees | 85.9 | 82.7 | 95.3 | schematic |
+| Power of the four blocks at 100 MHz | at most 4 mW | 0.695 mW |  |  | core extracted |
+| Start-up of the bias after a supply ramp | at most 5 us | 0 us | 0 us | 0 us | schematic |
+| Bias loop phase margin at the follower's gate | at least 45 degrees | 83.4 | 80.0 | 92.0 | schematic |
 | Correction: SNR gain after 8 M samples | at least 10 dB (16 dB stretch) | 19.81, 19.74 dB | 17.44, 17.46 dB | 20.17, 20.66 dB | model |
 | Correction ceiling: a table of exact conditional means | | 19.90, 19.84 dB | 17.50, 17.51 dB | 20.27, 20.78 dB | model |
-| Agreement: model span between codes 16 and 47 against the transistors' | within 30%, mean of two samples | 9.10% (15.04, 3.16) | | | model against core extracted |
+| Agreement: model span between codes 16 and 47 against the transistors' | within 30%, mean of two samples | 6.72% (11.86, 1.58) | | | model against core extracted |
 | Counter: codes that differ from the reference count | 0 | 0 | | | RTL |
 | Counter: vectors compared | at least 10,000 | 10,645 | | | RTL |
 | Counter: output bits unknown after reset | 0 | 0 | | | RTL |
@@ -138,15 +138,15 @@ The project's own rows hold the cases of the design review and the delay buffer'
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| trim chosen by the search | | 14, 15 | 9, 12 | 11, 12 | core extracted |
-| code at zero external skew after the search | | 39, 28 | 31, 32 | 35, 21 | core extracted |
-| td at zero external skew after the search | | -0.31, -4.54 ps | -2.63, -5.48 ps | -1.02, -4.36 ps | core extracted |
-| kick: change of the leaf-buffer pair delay over the judged sweep | | 5.7, 5.6 ps | 5.2, 5.4 ps | 9.8, 9.9 ps | core extracted |
+| trim chosen by the search | | 13, 14 | 9, 11 | 10, 11 | core extracted |
+| code at zero external skew after the search | | 26, 28 | 34, 30 | 22, 23 | core extracted |
+| td at zero external skew after the search | | -2.74, -5.00 ps | -2.16, -6.58 ps | -3.38, -3.95 ps | core extracted |
+| kick: change of the leaf-buffer pair delay over the judged sweep | | 5.7, 5.6 ps | 5.4, 5.2 ps | 9.8, 9.8 ps | core extracted |
 | latest comparator clock input after clk_cnt's tap, over the judged sweep | | 0.486, 0.489 ns | 0.690, 0.696 ns | 0.400, 0.402 ns | core extracted |
-| largest trim step | at most 8 ps | 5.73 ps | 5.80 ps | 5.82 ps | schematic |
-| smallest trim step | at least 0.5 ps | 3.60 ps | 3.45 ps | 3.68 ps | schematic |
-| reach below the typical centre, less 15 ps | at least 0 | 21.5 ps | 9.1 ps | 28.1 ps | schematic |
-| reach above the typical centre, less 15 ps | at least 0 | 25.8 ps | 30.5 ps | 22.2 ps | schematic |
+| largest trim step | at most 8 ps | 5.63 ps | 5.67 ps | 5.83 ps | schematic |
+| smallest trim step | at least 0.5 ps | 3.51 ps | 3.54 ps | 3.55 ps | schematic |
+| reach below the typical centre, less 15 ps | at least 0 | 22.3 ps | 9.8 ps | 29.2 ps | schematic |
+| reach above the typical centre, less 15 ps | at least 0 | 24.3 ps | 29.5 ps | 20.2 ps | schematic |
 | trim at the shortest and longest lead (149 ps, 171 ps), no mismatch | not 0 or 31 | 10, 15 | 6, 12 | 8, 12 | core extracted |
 | decisions lost while the leaves fall 0.5 ns apart, both orders | 0 | 0 | 0 | 0 | extracted |
 | offset after a previous 0 less after a previous 1 | at most 0.5 ps | 0.245 ps | 0.140 ps | 0.195 ps | extracted |
@@ -250,9 +250,9 @@ Four planted faults, each a patch applied to a copy of the project, must make th
 |---|---|---|---|
 | leaf_net_jog | a 3 um jog on one tile's sampling leaf net | Skew, drawn core | 12.1 to 17.3 ps over the corners |
 | precharge_own_leaf | each comparator side precharged through its own leaf only | hold errors of the decision bench | 2 lost decisions at ff_hot |
-| tails_minimum_size | both comparator tails drawn at 0.15/0.13 um | offset sigma of the model bench's 40-sample run at ss_cold (`model_offset_sigma`, 3 to 12 ps) | sample 1: 14.84 ps; sample 2 ended with an error (an offset beyond the step deck's bisection range), so signoff does not count it caught |
+| tails_minimum_size | both comparator tails drawn at 0.15/0.13 um | offset sigma of the model bench's 40-sample run at ss_cold (`model_offset_sigma`, 3 to 12 ps) | 14.84 and 16.08 ps in the two samples |
 | popcount_dropped_leaf | one decision dropped from the counter's adder tree | Counter bench failures | 5348 of 10,645 codes wrong |
 
-In the run named above the drawn core's configuration ended with SIGNOFF PASS, its fault caught. The whole IP's configuration met every row and caught three of its faults, but `tails_minimum_size` was not counted as caught, because one of its two model runs ended with an error, so that configuration ended with SIGNOFF FAIL. The fault stands on the pending list as a listed miss until its slip or the step deck's bisection range is changed, which makes the verdict SIGNOFF OPEN.
+In the run named above both configurations ended with SIGNOFF PASS, and each planted fault failed its row. Under `tails_minimum_size` two comparators of sample 2 lay beyond plus and minus 60 ps of pin skew, and the step deck's second bisection pass found their offsets of -42.6 and -45.0 ps at the tree leaves.
 
 The Correction row itself cannot serve as the model's fault, because the table calibrates whatever steps the offsets give (with the fixed step the gain stayed above 10 dB for any offset sigma from 1 to 72 ps). The model is instead held to be built from a comparator that meets the Step row, on its own 40-sample run at the corner where the spread is widest.
