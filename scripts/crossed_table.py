@@ -5,6 +5,8 @@
 import csv, pathlib, re, sys, tomllib
 
 out, config, command, commit = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2]), sys.argv[3], sys.argv[4]
+if not commit.strip():
+    sys.exit("no commit named for the runs, so the page could not say what it describes")
 benches = ["trim", "startup", "skew", "step", "decision", "lead"]
 corners = tomllib.loads(config.read_text())["corner"]
 names = [corner["name"] for corner in corners]
