@@ -59,6 +59,8 @@ Each ngspice run has one thread, and signoff runs at most 8 at a time on the 8 c
 
 The whole run took 59.4 minutes on 8 cores and 353 CPU minutes (user 21043 s, system 124 s), against a target of 40 minutes and 200 CPU minutes, both missed. The transfer samples take 224 of those minutes and the lead runs 48. The lead bench's rows come last in the configuration, so its three runs started only when the transfer samples ended, and the last 16 minutes ran on three cores. The planted faults took about 5 minutes of wall time (two model runs, three decision runs, the counter bench) and the drawn core's configuration about 4 minutes.
 
+A second run of `.ci/run` on a fresh clone of 56aa75c, which differs from cff67a7 only in documents and in the crossed-corner table's script, gave every figure of values.csv unchanged and took 66.0 minutes and 382 CPU minutes (user 22779 s, system 143 s), with lead at 1071 to 1076 s and transfer at 2177 to 2562 s by file times, so run times scatter by about 8% on this machine.
+
 The CI run of 6d859a7 took 31.9 minutes and 193.5 CPU minutes on another machine. On this one, with the benches of both designs run side by side, the lead bench at tt took 826 s on 6d859a7 and 964 s on the present comparator (e34be74), against 481 to 514 s in that CI run, while the model bench took the same time on both (507 and 509 s for the two samples at ss_cold) and the flow 305 and 337 s. So this machine runs 1.6 to 2.1 times slower than that one, and each whole-circuit cycle costs about 17% more than before, because the q drivers and the wider latch add 15% to the core's devices. The sweep that follows the centre takes 39 cycles in two transients, where the single transient of 6d859a7 took 42. At that machine's speed the present sign-off would come to roughly 170 to 220 CPU minutes, so the target is not shown to be met there either.
 
 ## Using the project
