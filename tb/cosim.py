@@ -33,13 +33,13 @@ def bridges(vdd):
     )
 
 
-def logic_instance(vvp, clock="dclk", reset="drst", q="dq", code="dcode", trim="dtrim",
-                   done="ddone", name="alogic"):
+def logic_instance(vvp, clock="dclk", reset="drst", q="dq", code="dcode", coarse="dcoarse",
+                   trim="dtrim", done="ddone", name="alogic"):
     """One d_cosim instance of the counter and the search, vectors listed MSB first."""
     if str(vvp) != str(vvp).lower():
         raise CosimError(f"ngspice lowercases the d_cosim path, so {vvp} can't be loaded: copy it to a lowercase path")
     inputs = [clock, reset] + [f"{q}{index}" for index in range(62, -1, -1)]
-    outputs = ([f"{code}{bit}" for bit in range(5, -1, -1)]
+    outputs = ([f"{code}{bit}" for bit in range(5, -1, -1)] + [f"{coarse}{bit}" for bit in (1, 0)]
                + [f"{trim}{bit}" for bit in range(4, -1, -1)] + [done])
     return (
         f"{name} [{' '.join(inputs)}]\n+ [{' '.join(outputs)}] hopjit_logic\n"

@@ -26,6 +26,7 @@ module hopjit_trimsearch_cosim (
     input  logic         rst_n,
     input  logic [62:32] q_high,
     input  logic [31:0]  q_low,
+    output logic [1:0]   coarse,
     output logic [4:0]   trim,
     output logic         done
 );
@@ -34,6 +35,7 @@ module hopjit_trimsearch_cosim (
         .clk_cnt (clk_cnt),
         .rst_n   (rst_n),
         .q       ({q_high, q_low}),
+        .coarse  (coarse),
         .trim    (trim),
         .done    (done)
     );
@@ -49,6 +51,7 @@ module hopjit_logic_cosim (
     input  logic [62:32] q_high,
     input  logic [31:0]  q_low,
     output logic [5:0]   code,
+    output logic [1:0]   coarse,
     output logic [4:0]   trim,
     output logic         done
 );
@@ -64,6 +67,7 @@ module hopjit_logic_cosim (
         .clk_cnt (clk_cnt),
         .rst_n   (rst_n),
         .q       ({q_high, q_low}),
+        .coarse  (coarse),
         .trim    (trim),
         .done    (done)
     );

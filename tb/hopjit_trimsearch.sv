@@ -5,6 +5,7 @@ module hopjit_trimsearch (
     input  logic        clk_cnt,
     input  logic        rst_n,
     input  logic [62:0] q,
+    output logic [1:0]  coarse,
     output logic [4:0]  trim,
     output logic        done
 );
@@ -28,18 +29,27 @@ module hopjit_trimsearch (
     endfunction
 
     // Step the search on each capture
+    // The coarse bits are tried at trim 0, so that the fine range above the chosen coarse setting
+    // reaches the next one, and the fine bits are then searched from 16.
     always_ff @(negedge clk_cnt or negedge rst_n) begin
         if (!rst_n) begin
             capture   <= '0;
+            coarse    <= 2'b10;
             trial_bit <= 5'b10000;
-            trim      <= 5'd16;
+            trim      <= 5'd0;
             trim_sar  <= '0;
             count_a   <= '0;
             done      <= 1'b0;
         end else if (!done) begin
             capture <= capture + 4'd1;
 
-            if (capture >= 4'd1 && capture <= 4'd5) begin
+            if (capture == 4'd1) begin
+                coarse <= (count >= 6'd32) ? 2'b01 : 2'b11;
+            end else if (capture == 4'd2) begin
+                if (count >= 6'd32)
+                    coarse[0] <= 1'b0;
+                trim <= 5'd16;
+            end else if (capture >= 4'd3 && capture <= 4'd7) begin
                 // Keep the bit under test only if its trial stayed below 32.
                 if (count >= 6'd32) begin
                     trim <= (trim & ~trial_bit) | (trial_bit >> 1);
@@ -47,12 +57,12 @@ module hopjit_trimsearch (
                     trim <= trim | (trial_bit >> 1);
                 end
                 trial_bit <= trial_bit >> 1;
-            end else if (capture == 4'd6) begin
+            end else if (capture == 4'd8) begin
                 trim_sar  <= trim;
                 count_a   <= count;
                 if (trim != 5'd31)
                     trim <= trim + 5'd1;
-            end else if (capture == 4'd7) begin
+            end else if (capture == 4'd9) begin
                 if (trim_sar != 5'd31 && distance(count) < distance(count_a))
                     trim <= trim_sar + 5'd1;
                 else

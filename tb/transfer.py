@@ -18,7 +18,7 @@ from hopjit import measure, rawfile  # noqa: E402
 from tb import comparators, cosim  # noqa: E402
 
 COUNTED = 63
-SEARCH_CYCLES = 8
+SEARCH_CYCLES = 10
 LEAVES = 64
 
 # The coupled tree pair passes 0.71 to 0.78 of a pin skew to the array. The sweep is placed from
@@ -33,6 +33,9 @@ PIN_STEP_PS = 3.2
 TD_LIMIT = 30e-12
 TD_STEP_MAX = 3e-12
 FIRST_EDGE_NS = 2.0
+
+# Coarse setting and trim that the search logic leaves in reset
+RESET_SETTING = (2, 0)
 RESET_NS = 1.0
 
 # Refuse a sweep longer than the fixed one it replaced (33 steps), which only a centre far outside
@@ -93,16 +96,17 @@ def sweep_skews(centre_td_ps, gains=(GAIN_MIN, GAIN_MAX), margin_ps=REACH_MARGIN
 
 
 def sweep_plan(result):
-    """Trim and pin skews of the sweep from the search's figures; a missing or garbled figure is an error."""
+    """Coarse setting, trim and pin skews of the sweep from the search's figures; a missing or garbled figure is an error."""
     if not isinstance(result, dict):
         raise measure.MeasureError(f"the search gave no result to place the sweep from: {result!r}")
-    missing = [name for name in ("trim", "centre_code", "centre_td_ps") if name not in result]
+    missing = [name for name in ("coarse", "trim", "centre_code", "centre_td_ps") if name not in result]
     if missing:
         raise measure.MeasureError(f"the search result lacks {', '.join(missing)}")
-    trim = result["trim"]
-    if isinstance(trim, bool) or not isinstance(trim, (int, np.integer)) or not 0 <= trim <= 31:
-        raise measure.MeasureError(f"the search result holds trim {trim!r}, not a code from 0 to 31")
-    return int(trim), sweep_skews(result["centre_td_ps"])
+    for name, top in (("coarse", 3), ("trim", 31)):
+        value = result[name]
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
+            raise measure.MeasureError(f"the search result holds {name} {value!r}, not a code from 0 to {top}")
+    return int(result["coarse"]), int(result["trim"]), sweep_skews(result["centre_td_ps"])
 
 
 def schedule(clocks, mode, skews_ps=()):
@@ -138,18 +142,21 @@ def reset_pwl(rises, resets, vdd):
     return " ".join(points)
 
 
-def trim_drive(vdd, trim=None):
-    """Trim pins from the search logic, or held at a fixed code with the logic's outputs left on dummy loads."""
+def trim_drive(vdd, coarse=None, trim=None):
+    """Coarse and trim pins from the search logic, or held at fixed codes with the logic's outputs left on dummy loads."""
+    pins = [("coarse", bit, coarse) for bit in range(2)] + [("trim", bit, trim) for bit in range(5)]
+    if (coarse is None) != (trim is None):
+        raise SystemExit("the coarse setting and the trim are held together or not at all")
     if trim is None:
-        return "\n".join(f"rtrim{bit} trimsrc{bit} trim{bit} 1k" for bit in range(5))
+        return "\n".join(f"r{name}{bit} {name}src{bit} {name}{bit} 1k" for name, bit, _ in pins)
     lines = []
-    for bit in range(5):
-        level = vdd if (trim >> bit) & 1 else 0
-        lines += [f"vtrim{bit} trimset{bit} 0 {level}", f"rtrim{bit} trimset{bit} trim{bit} 1k", f"ctrimsrc{bit} trimsrc{bit} 0 1f"]
+    for name, bit, code in pins:
+        level = vdd if (code >> bit) & 1 else 0
+        lines += [f"v{name}{bit} {name}set{bit} 0 {level}", f"r{name}{bit} {name}set{bit} {name}{bit} 1k", f"c{name}src{bit} {name}src{bit} 0 1f"]
     return "\n".join(lines)
 
 
-def deck(clocks, vdd, header, netlist, mode, skews_ps=(), trim=None):
+def deck(clocks, vdd, header, netlist, mode, skews_ps=(), coarse=None, trim=None):
     rises, advances, resets, period = schedule(clocks, mode, skews_ps)
     edge, half = clocks["edge_ps"] * 1e-12, period / 2
     reference = pwl([(rise, rise + half) for rise in rises], vdd, edge)
@@ -183,7 +190,7 @@ vin insrc 0 pwl({sampling})
 rin insrc clk_in {clocks["source_ohm"]}
 
 * analog top
-xtop clk_ref clk_in trim0 trim1 trim2 trim3 trim4 clk_adc clk_cnt {qs} vdda vddc 0 hopjit_top
+xtop clk_ref clk_in trim0 trim1 trim2 trim3 trim4 coarse0 coarse1 clk_adc clk_cnt {qs} vdda vddc 0 hopjit_top
 
 * loads: counter capture pins, ADC sampler, counter clock tree
 {chr(10).join(f"cq{index} q{index} 0 {{capture_ff*1f}}" for index in range(COUNTED))}
@@ -195,8 +202,8 @@ vrst rstsrc 0 pwl({reset_pwl(rises, resets, vdd)})
 {cosim.bridges(vdd)}
 abridge_in [clk_cnt rstsrc {qs}] [dclk drst {digital_q}] adc_in
 {cosim.logic_instance(LOGIC.name)}
-abridge_out [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 ddone] [code0 code1 code2 code3 code4 code5 trimsrc0 trimsrc1 trimsrc2 trimsrc3 trimsrc4 done] dac_out
-{trim_drive(vdd, trim)}
+abridge_out [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcoarse0 dcoarse1 dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 ddone] [code0 code1 code2 code3 code4 code5 coarsesrc0 coarsesrc1 trimsrc0 trimsrc1 trimsrc2 trimsrc3 trimsrc4 done] dac_out
+{trim_drive(vdd, coarse, trim)}
 {chr(10).join(f"ccode{bit} code{bit} 0 1f" for bit in range(6))}
 cdone done 0 1f
 
@@ -206,7 +213,7 @@ cdone done 0 1f
 .option method=gear reltol=1e-4 trtol=1
 .control
 set num_threads=1
-save v(clk_ref) v(clk_in) v(clk_cnt) {" ".join(f"v(q{index})" for index in range(COUNTED))} {" ".join(f"v(code{bit})" for bit in range(6))} {" ".join(f"v(trim{bit})" for bit in range(5))} v(done) {leaves} i(vdda) i(vddc)
+save v(clk_ref) v(clk_in) v(clk_cnt) {" ".join(f"v(q{index})" for index in range(COUNTED))} {" ".join(f"v(code{bit})" for bit in range(6))} v(coarse0) v(coarse1) {" ".join(f"v(trim{bit})" for bit in range(5))} v(done) {leaves} i(vdda) i(vddc)
 tran 10p {stop:.6e} 0 200p
 set filetype=binary
 write {mode}.raw
@@ -259,24 +266,33 @@ def read_bus(raw, name, width, times, vdd):
     return (read_bits(raw, name, width, times, vdd) * (1 << np.arange(width))[:, None]).sum(axis=0)
 
 
-def search(trims, counts, start):
-    """Trials and result of the search that starts at cycle start; trims[k] is the trim held after capture k.
+def search(coarse, trims, counts, start):
+    """Trials and result of the search that starts at cycle start; coarse[k] and trims[k] are held after capture k.
 
-    The last item is the cycle that ran at the chosen trim and counted the chosen code.
+    The search logic tries the coarse bits at trim 0, then the fine bits from 16, then the trim
+    it found against the next one. The last item is the cycle that ran at the chosen setting and
+    counted the chosen code.
     """
-    if trims[start] != 16:
-        raise measure.MeasureError(f"the trim search logic holds {trims[start]} after its first capture, not 16: it never left reset")
-    trials = np.concatenate([[16], trims[start:start + SEARCH_CYCLES - 1]])
+    if (coarse[start], trims[start]) != RESET_SETTING:
+        raise measure.MeasureError(f"the trim search logic holds coarse {coarse[start]} trim {trims[start]} after its first capture,"
+                                   f" not {RESET_SETTING[0]} and {RESET_SETTING[1]}: it never left reset")
+    last = start + SEARCH_CYCLES - 1
+    trial_coarse = np.concatenate([[RESET_SETTING[0]], coarse[start:last]])
+    trials = np.concatenate([[RESET_SETTING[1]], trims[start:last]])
     found = counts[start:start + SEARCH_CYCLES]
-    trim, centre_code = measure.search_result(list(trials[6:8]), list(found[6:8]))
-    if trims[start + SEARCH_CYCLES - 1] != trim:
-        raise measure.MeasureError(f"the trim search logic chose {trims[start + SEARCH_CYCLES - 1]}, the recorded counts give {trim}")
-    kept = start + (6 if (trials[6], found[6]) == (trim, centre_code) else 7)
-    return int(trim), int(centre_code), [int(value) for value in trials], [int(value) for value in found], kept
+    final = SEARCH_CYCLES - 2
+    if len(set(trial_coarse[3:])) != 1 or coarse[last] != trial_coarse[3]:
+        raise measure.MeasureError(f"the coarse setting moved during the fine search: {[int(value) for value in coarse[start:last + 1]]}")
+    trim, centre_code = measure.search_result(list(trials[final:]), list(found[final:]))
+    if trims[last] != trim:
+        raise measure.MeasureError(f"the trim search logic chose {trims[last]}, the recorded counts give {trim}")
+    kept = start + (final if (trials[final], found[final]) == (trim, centre_code) else final + 1)
+    trials = [(int(setting), int(value)) for setting, value in zip(trial_coarse, trials)]
+    return int(coarse[last]), int(trim), int(centre_code), trials, [int(value) for value in found], kept
 
 
 def read_cycles(raw, rises, period, vdd):
-    """Capture times, the count at each capture, decisions that moved before the next edge, and the trim after each capture."""
+    """Capture times, the count at each capture, decisions that moved before the next edge, and the coarse setting and trim after each capture."""
     time = raw["time"]
     captures = measure.crossings(time, raw["v(clk_cnt)"], vdd / 2, rising=False)
     captures = captures[captures > rises[0]]
@@ -287,8 +303,9 @@ def read_cycles(raw, rises, period, vdd):
     q_at_capture = read_bits(raw, "q", COUNTED, captures + 20e-12, vdd)
     q_late = read_bits(raw, "q", COUNTED, late, vdd)
     held = np.any(q_at_capture != q_late, axis=0)
+    coarse = read_bus(raw, "coarse", 2, captures + 2e-9, vdd)
     trims = read_bus(raw, "trim", 5, captures + 2e-9, vdd)
-    return captures, q_at_capture.sum(axis=0), held, trims
+    return captures, q_at_capture.sum(axis=0), held, coarse, trims
 
 
 def counter_errors(raw, captures, counts, vdd):
@@ -313,10 +330,11 @@ def insertion_delays(raw, rises, vdd):
 def analyse_search(raw, clocks, vdd):
     """Search result, and td at zero pin skew in the cycle that ran at the chosen trim."""
     rises, _, _, period = schedule(clocks, "search")
-    captures, counts, held, trims = read_cycles(raw, rises, period, vdd)
-    trim, centre_code, trials, found, kept = search(trims, counts, 0)
+    captures, counts, held, coarse_settings, trims = read_cycles(raw, rises, period, vdd)
+    coarse, trim, centre_code, trials, found, kept = search(coarse_settings, trims, counts, 0)
     td = tree_td(raw, rises, vdd)
     return {
+        "coarse": coarse,
         "trim": trim,
         "centre_code": centre_code,
         "centre_td_ps": float(td[kept] * 1e12),
@@ -326,12 +344,13 @@ def analyse_search(raw, clocks, vdd):
     }
 
 
-def analyse_sweep(raw, clocks, vdd, skews_ps, trim):
-    """Code against td over the sweep at the held trim."""
+def analyse_sweep(raw, clocks, vdd, skews_ps, coarse, trim):
+    """Code against td over the sweep at the held coarse setting and trim."""
     rises, _, _, period = schedule(clocks, "sweep", skews_ps)
-    captures, counts, held, trims = read_cycles(raw, rises, period, vdd)
-    if np.any(trims != trim):
-        raise measure.MeasureError(f"the trim moved during the sweep from {trim}: {sorted(set(int(value) for value in trims))}")
+    captures, counts, held, coarse_settings, trims = read_cycles(raw, rises, period, vdd)
+    if np.any(trims != trim) or np.any(coarse_settings != coarse):
+        moved = sorted(set(zip(coarse_settings.tolist(), trims.tolist())))
+        raise measure.MeasureError(f"the setting moved during the sweep from coarse {coarse} trim {trim}: {moved}")
     td = tree_td(raw, rises, vdd)
 
     # the same at the leaf-buffer outputs, which the comparators kick as they decide
@@ -366,6 +385,7 @@ def analyse_sweep(raw, clocks, vdd, skews_ps, trim):
 def combine(searched, swept):
     """Figures of the whole transfer bench in the order of its report."""
     return {
+        "coarse": searched["coarse"],
         "trim": searched["trim"],
         "centre_code": searched["centre_code"],
         "centre_td_ps": searched["centre_td_ps"],
@@ -380,12 +400,12 @@ def combine(searched, swept):
 def analyse_lead(raw, clocks, vdd):
     """Both searches of the lead bench."""
     rises, _, resets, period = schedule(clocks, "lead")
-    _, counts, _, trims = read_cycles(raw, rises, period, vdd)
+    _, counts, _, coarse_settings, trims = read_cycles(raw, rises, period, vdd)
     figures = {}
-    results = [search(trims, counts, start) for start in resets]
-    for name, (trim, centre_code, trials, found, _) in zip(("short", "long"), results):
-        figures |= {f"trim_{name}": trim, f"centre_code_{name}": centre_code, f"trials_{name}": list(zip(trials, found))}
-    figures["lead_failures"] = sum(measure.search_failed(trim, centre_code) for trim, centre_code, *_ in results)
+    results = [search(coarse_settings, trims, counts, start) for start in resets]
+    for name, (coarse, trim, centre_code, trials, found, _) in zip(("short", "long"), results):
+        figures |= {f"coarse_{name}": coarse, f"trim_{name}": trim, f"centre_code_{name}": centre_code, f"trials_{name}": list(zip(trials, found))}
+    figures["lead_failures"] = sum(measure.search_failed(trim, centre_code) for _, trim, centre_code, *_ in results)
     return figures
 
 
@@ -430,8 +450,8 @@ def simulate(folder, name, text, deadline):
 def report(figures):
     """Print the search trials and the sweep as progress lines, and return the rest."""
     for key in [key for key in figures if key.startswith("trials")]:
-        for cycle, (trim, count) in enumerate(figures.pop(key)):
-            print(f"{key} cycle {cycle}: trim {trim} count {count}", file=sys.stderr)
+        for cycle, ((coarse, trim), count) in enumerate(figures.pop(key)):
+            print(f"{key} cycle {cycle}: coarse {coarse} trim {trim} count {count}", file=sys.stderr)
     for skew, td, td_buffer, code in figures.pop("sweep", []):
         print(f"sweep skew {skew:+.2f} ps: td {td:+.2f} ps at the tree leaves, {td_buffer:+.2f} ps at the leaf-buffer outputs, code {code}", file=sys.stderr)
     return figures
@@ -465,14 +485,17 @@ def main():
     searched = analyse_search(simulate(folder, "search", deck(clocks, vdd, header, netlist, "search"), deadline), clocks, vdd)
     report({"trials": searched.pop("trials")})
     if measure.search_failed(searched["trim"], searched["centre_code"]):
-        for name in ("trim", "centre_code", "centre_td_ps"):
+        for name in ("coarse", "trim", "centre_code", "centre_td_ps"):
             print(f"{name} = {searched[name]}")
-        raise SystemExit(f"trim search ended on {searched['trim']} with code {searched['centre_code']}: the delay buffer cannot centre the code")
+        raise SystemExit(f"trim search ended on coarse {searched['coarse']} trim {searched['trim']} with code {searched['centre_code']}:"
+                         " the delay buffer cannot centre the code")
 
-    # sweep around the td that the search left, with the trim held
-    trim, skews = sweep_plan(searched)
-    print(f"sweep: trim {trim} held, td {searched['centre_td_ps']:+.2f} ps at zero pin skew, pin skew {skews[0]:+.2f} to {skews[-1]:+.2f} ps in {len(skews)} steps", file=sys.stderr)
-    swept = analyse_sweep(simulate(folder, "sweep", deck(clocks, vdd, header, netlist, "sweep", skews, trim), deadline), clocks, vdd, skews, trim)
+    # sweep around the td that the search left, with the setting held
+    coarse, trim, skews = sweep_plan(searched)
+    print(f"sweep: coarse {coarse} trim {trim} held, td {searched['centre_td_ps']:+.2f} ps at zero pin skew,"
+          f" pin skew {skews[0]:+.2f} to {skews[-1]:+.2f} ps in {len(skews)} steps", file=sys.stderr)
+    sweep_deck = deck(clocks, vdd, header, netlist, "sweep", skews, coarse, trim)
+    swept = analyse_sweep(simulate(folder, "sweep", sweep_deck, deadline), clocks, vdd, skews, coarse, trim)
     report({"sweep": swept.pop("sweep")})
     print(f"sweep: td moves {swept.pop('gain'):.3f} ps for each ps of pin skew", file=sys.stderr)
     figures = combine(searched, swept)

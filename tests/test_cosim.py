@@ -26,10 +26,17 @@ POPCOUNT_VVP = "build/rtl/hopjit_popcount.vvp"
 EXPECTED_EARLY = [0, 0, 0, 63, 0, 63, 32, 31, 1, 45, 17, 62, 5, 0, 0, 50]
 EXPECTED_LATE = [0, 0, 63, 0, 63, 32, 31, 1, 45, 17, 62, 5, 0, 0, 50, 9]
 
-# Trim and done 9 ns into each cycle, with capture 0 at 15 ns
-EXPECTED_TRIM = [16, 16, 24, 20, 22, 21, 20, 21, 21, 21, 21, 21]
-EXPECTED_DONE = [0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1]
-EXPECTED_LOGIC_CODE = [0, 0, 63, 0, 61, 25, 43, 34, 25, 34, 0, 63]
+# Counts replayed into the search decks, one a cycle from 11 ns. The first is a wrong count that
+# capture 0 must ignore; the next nine follow a code of 9 trim + 60 coarse - 118 (clamped to 0..63)
+# as the search steps, and the last four change after the search is done.
+REPLAYED_COUNTS = [63, 2, 62, 63, 63, 38, 20, 29, 29, 38, 0, 63, 5, 45]
+
+# Coarse setting, trim and done 9 ns into each cycle, with capture 0 at 15 ns
+EXPECTED_COARSE = [2, 2, 3, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2]
+EXPECTED_TRIM = [0, 0, 0, 16, 8, 4, 2, 3, 3, 4, 3, 3, 3, 3]
+EXPECTED_DONE = [0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1]
+EXPECTED_LOGIC_CODE = [0, 0, 63, 2, 62, 63, 63, 38, 20, 29, 29, 38, 0, 63]
+CYCLES = len(EXPECTED_TRIM)
 
 
 def series(measures, name, length):
@@ -49,6 +56,29 @@ def cosim_copy(deck, destination, vvp):
     text = deck.read_text()
     assert f'sim_args=["{POPCOUNT_VVP}"]' in text
     destination.write_text(text.replace(f'sim_args=["{POPCOUNT_VVP}"]', f'sim_args=["{vvp}"]'))
+    return destination
+
+
+def replay(counts, start_ns=11, period_ns=10):
+    """PWL sources of the six decision groups (32, 16, 8, 4, 2 and 1 bits) for one count a cycle."""
+    lines = []
+    for bit in range(5, -1, -1):
+        points, level = ["0 0"], 0
+        for cycle, count in enumerate(counts):
+            new = (count >> bit) & 1
+            if new != level:
+                time = start_ns + cycle * period_ns
+                points += [f"{time}n {'{vdd}' if level else 0}", f"{time}.05n {'{vdd}' if new else 0}"]
+                level = new
+        lines.append(f"vgroup{bit} group{bit} 0 PWL({' '.join(points)})")
+    return "\n".join(lines)
+
+
+def replay_copy(deck, destination, counts):
+    """Copy a search deck with its decision groups replaying the given counts."""
+    text = deck.read_text()
+    assert text.count("* GROUPS\n") == 1, f"{deck.name} has no single GROUPS line"
+    destination.write_text(text.replace("* GROUPS\n", replay(counts) + "\n"))
     return destination
 
 
@@ -167,7 +197,7 @@ def test_trimsearch_icarus(tmp_path):
     result = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
     print(result.stdout)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "trimsearch_tb: 12 cases, 0 failures" in result.stdout
+    assert "trimsearch_tb: 14 cases, 0 failures" in result.stdout
     assert "trimsearch_tb: PASSED" in result.stdout
 
 
@@ -184,32 +214,46 @@ def test_trimsearch_testbench_catches_tie_rule(tmp_path):
     assert "FAIL tie:" in result.stdout
 
 
-def test_trimsearch_cosim(built):
-    print(f"\nrunning {TRIMSEARCH_DECK.name}", flush=True)
-    text = run_ngspice(TRIMSEARCH_DECK, ROOT)
+def test_replayed_groups_add_up_to_the_counts():
+    text = replay([63, 2, 40, 0])
+    print(text)
+    assert "vgroup5 group5 0 PWL(0 0 11n 0 11.05n {vdd} 21n {vdd} 21.05n 0 31n 0 31.05n {vdd} 41n {vdd} 41.05n 0)" in text
+    assert "vgroup1 group1 0 PWL(0 0 11n 0 11.05n {vdd} 31n {vdd} 31.05n 0)" in text
+    assert "vgroup3 group3 0 PWL(0 0 11n 0 11.05n {vdd} 21n {vdd} 21.05n 0 31n 0 31.05n {vdd} 41n {vdd} 41.05n 0)" in text
+
+
+def test_trimsearch_cosim(built, tmp_path):
+    deck = replay_copy(TRIMSEARCH_DECK, tmp_path / TRIMSEARCH_DECK.name, REPLAYED_COUNTS)
+    print(f"\nrunning {deck.name}", flush=True)
+    text = run_ngspice(deck, ROOT)
     check_cosim_log(text)
     measures = read_measures(text)
-    trim = as_codes(series(measures, "trim", 12))
-    done = as_codes(series(measures, "done", 12))
-    print(f"trim {trim}\ndone {done}")
+    coarse = as_codes(series(measures, "coarse", CYCLES))
+    trim = as_codes(series(measures, "trim", CYCLES))
+    done = as_codes(series(measures, "done", CYCLES))
+    print(f"coarse {coarse}\ntrim {trim}\ndone {done}")
+    assert coarse == EXPECTED_COARSE
     assert trim == EXPECTED_TRIM
     assert done == EXPECTED_DONE
-    assert max(series(measures, "off_rail", 12)) < 0.05
+    assert max(series(measures, "off_rail", CYCLES)) < 0.05
 
 
-def test_logic_cosim(built):
-    print(f"\nrunning {LOGIC_DECK.name}", flush=True)
-    text = run_ngspice(LOGIC_DECK, ROOT)
+def test_logic_cosim(built, tmp_path):
+    deck = replay_copy(LOGIC_DECK, tmp_path / LOGIC_DECK.name, REPLAYED_COUNTS)
+    print(f"\nrunning {deck.name}", flush=True)
+    text = run_ngspice(deck, ROOT)
     check_cosim_log(text)
     measures = read_measures(text)
-    code = as_codes(series(measures, "code", 12))
-    trim = as_codes(series(measures, "trim", 12))
-    done = as_codes(series(measures, "done", 12))
-    print(f"code {code}\ntrim {trim}\ndone {done}")
+    code = as_codes(series(measures, "code", CYCLES))
+    coarse = as_codes(series(measures, "coarse", CYCLES))
+    trim = as_codes(series(measures, "trim", CYCLES))
+    done = as_codes(series(measures, "done", CYCLES))
+    print(f"code {code}\ncoarse {coarse}\ntrim {trim}\ndone {done}")
     assert code == EXPECTED_LOGIC_CODE
+    assert coarse == EXPECTED_COARSE
     assert trim == EXPECTED_TRIM
     assert done == EXPECTED_DONE
-    assert max(series(measures, "off_rail", 12)) < 0.05
+    assert max(series(measures, "off_rail", CYCLES)) < 0.05
 
 
 def test_logic_instance_matches_deck():
@@ -217,7 +261,7 @@ def test_logic_instance_matches_deck():
     start = text.index("alogic [")
     deck_lines = text[start:text.index("+ delay=10p", start)].replace("\n+ ", " ").split()
     helper = logic_instance("build/rtl/hopjit_logic.vvp", clock="clk_cnt", reset="rst_n", q="q",
-                            code="code", trim="trim", done="done")
+                            code="code", coarse="coarse", trim="trim", done="done")
     helper_lines = helper.replace("\n+ ", " ").replace(" delay=10p", "").split()
     assert deck_lines == helper_lines
 

@@ -14,65 +14,97 @@ transfer = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(transfer)
 
 
-def run_search(code_of_trim, start=0, lead_in=0):
-    """Trims and counts as the search logic and a circuit with the given code(trim) would record them."""
-    trims, counts, trial, decided = [], [], 16, 0
+def run_search(code_of, start=0, lead_in=0):
+    """Coarse settings, trims and counts as the search logic and a circuit with the given code(coarse, trim) would record them."""
+    coarse, trim = transfer.RESET_SETTING
+    coarse_after, trims, counts, decided = [], [], [], 0
     for capture in range(transfer.SEARCH_CYCLES):
-        count = code_of_trim(trial)
+        count = code_of(coarse, trim)
         counts.append(count)
-        if 1 <= capture <= 5:
-            bit = 1 << (5 - capture)
+        if capture == 1:
+            coarse = 1 if count >= 32 else 3
+        elif capture == 2:
+            coarse = coarse & 2 if count >= 32 else coarse
+            trim = 16
+        elif 3 <= capture <= 7:
+            bit = 1 << (7 - capture)
             if count < 32:
                 decided |= bit
-            trial = decided | (bit >> 1) if capture < 5 else decided
-        elif capture == 6:
-            first = (trial, count)
-            trial = min(trial + 1, 31)
-        elif capture == 7:
-            trial = measure.search_result([first[0], trial], [first[1], count])[0]
-        trims.append(trial)
-    return np.array([16] * lead_in + trims), np.array([0] * lead_in + counts)
+            trim = decided | (bit >> 1) if capture < 7 else decided
+        elif capture == 8:
+            first = (trim, count)
+            trim = min(trim + 1, 31)
+        elif capture == 9:
+            trim = measure.search_result([first[0], trim], [first[1], count])[0]
+        coarse_after.append(coarse)
+        trims.append(trim)
+    lead = [transfer.RESET_SETTING[0]] * lead_in, [transfer.RESET_SETTING[1]] * lead_in, [0] * lead_in
+    return np.array(lead[0] + coarse_after), np.array(lead[1] + trims), np.array(lead[2] + counts)
+
+
+def linear(offset, slope, step):
+    """A code that rises by slope a trim step and by step a coarse step, clamped to 0..63."""
+    return lambda coarse, trim: int(min(63, max(0, offset + slope * trim + step * coarse)))
 
 
 def test_search_finds_the_centre_of_a_linear_code():
-    trims, counts = run_search(lambda trim: 3 * trim - 10)
-    assert transfer.search(trims, counts, 0)[:2] == (14, 32)
+    coarse, trims, counts = run_search(linear(-10, 3, 200))
+    assert transfer.search(coarse, trims, counts, 0)[:3] == (0, 14, 32)
+
+
+@pytest.mark.parametrize("offset, step, expected", [
+    (-60, 70, (1, 2, 28)), (-118, 60, (2, 3, 29)), (-300, 60, (3, 17, 33)), (-100, 150, (0, 15, 35)),
+])
+def test_search_sets_the_coarse_bits_first(offset, step, expected):
+    coarse, trims, counts = run_search(linear(offset, 9, step))
+    result = transfer.search(coarse, trims, counts, 0)
+    print(f"code 9 trim {step:+d} coarse {offset:+d}: trials {result[3]}, chose {result[:3]}")
+    assert result[:3] == expected
+    assert result[3][:2] == [transfer.RESET_SETTING, transfer.RESET_SETTING]
+    assert result[3][2] in ((1, 0), (3, 0)) and result[3][3] == (expected[0], 16)
 
 
 def test_search_of_a_late_phase():
-    trims, counts = run_search(lambda trim: 2 * trim + 5, lead_in=8)
-    assert transfer.search(trims, counts, 8)[:2] == (13, 31)
+    coarse, trims, counts = run_search(linear(5, 2, 100), lead_in=8)
+    assert transfer.search(coarse, trims, counts, 8)[:3] == (0, 13, 31)
 
 
 def test_search_at_the_ends():
-    trims, counts = run_search(lambda trim: 63)
-    assert transfer.search(trims, counts, 0)[:2] == (0, 63)
-    trims, counts = run_search(lambda trim: 0)
-    assert transfer.search(trims, counts, 0)[:2] == (31, 0)
+    coarse, trims, counts = run_search(linear(63, 0, 0))
+    assert transfer.search(coarse, trims, counts, 0)[:3] == (0, 0, 63)
+    coarse, trims, counts = run_search(linear(0, 0, 0))
+    assert transfer.search(coarse, trims, counts, 0)[:3] == (3, 31, 0)
 
 
 def test_search_that_never_left_reset_fails():
-    trims, counts = run_search(lambda trim: 2 * trim)
-    trims[:] = 0
-    with pytest.raises(measure.MeasureError):
-        transfer.search(trims, counts, 0)
+    coarse, trims, counts = run_search(linear(0, 2, 20))
+    trims[:] = 16
+    with pytest.raises(measure.MeasureError, match="never left reset"):
+        transfer.search(coarse, trims, counts, 0)
 
 
 def test_search_disagreeing_with_its_counts_fails():
-    trims, counts = run_search(lambda trim: 3 * trim - 10)
-    counts[7] = 60
-    with pytest.raises(measure.MeasureError):
-        transfer.search(trims, counts, 0)
+    coarse, trims, counts = run_search(linear(-10, 3, 200))
+    counts[9] = 60
+    with pytest.raises(measure.MeasureError, match="recorded counts"):
+        transfer.search(coarse, trims, counts, 0)
+
+
+def test_search_whose_coarse_setting_moves_in_the_fine_steps_fails():
+    coarse, trims, counts = run_search(linear(-118, 9, 60))
+    coarse[6] = 3
+    with pytest.raises(measure.MeasureError, match="coarse setting moved"):
+        transfer.search(coarse, trims, counts, 0)
 
 
 def test_search_keeps_the_cycle_that_ran_at_the_chosen_trim():
-    trims, counts = run_search(lambda trim: 3 * trim - 10)
-    trim, code, trials, found, kept = transfer.search(trims, counts, 0)
-    print(f"last trials {trials[6:]} counted {found[6:]}, kept cycle {kept}")
-    assert (trials[kept], found[kept]) == (trim, code)
-    trims, counts = run_search(lambda trim: 2 * trim + 5, lead_in=8)
-    trim, code, trials, found, kept = transfer.search(trims, counts, 8)
-    assert kept in (14, 15) and (trials[kept - 8], found[kept - 8]) == (trim, code)
+    coarse, trims, counts = run_search(linear(-10, 3, 200))
+    setting, trim, code, trials, found, kept = transfer.search(coarse, trims, counts, 0)
+    print(f"last trials {trials[8:]} counted {found[8:]}, kept cycle {kept}")
+    assert (trials[kept], found[kept]) == ((setting, trim), code)
+    coarse, trims, counts = run_search(linear(5, 2, 100), lead_in=8)
+    setting, trim, code, trials, found, kept = transfer.search(coarse, trims, counts, 8)
+    assert kept in (16, 17) and (trials[kept - 8], found[kept - 8]) == ((setting, trim), code)
 
 
 def test_search_schedule_holds_the_lead():
@@ -159,34 +191,42 @@ def test_sweep_from_a_garbled_centre_fails(centre):
 
 
 def test_sweep_plan_from_the_search_figures():
-    trim, skews = transfer.sweep_plan({"trim": 7, "centre_code": 29, "centre_td_ps": -7.5})
-    assert trim == 7 and skews == transfer.sweep_skews(-7.5)
+    coarse, trim, skews = transfer.sweep_plan({"coarse": 2, "trim": 7, "centre_code": 29, "centre_td_ps": -7.5})
+    assert (coarse, trim) == (2, 7) and skews == transfer.sweep_skews(-7.5)
 
 
 @pytest.mark.parametrize("result, message", [
     (None, "no result"),
-    ({}, "lacks trim, centre_code, centre_td_ps"),
-    ({"trim": 7, "centre_code": 29}, "lacks centre_td_ps"),
-    ({"trim": 32, "centre_code": 29, "centre_td_ps": -7.5}, "not a code"),
-    ({"trim": "7", "centre_code": 29, "centre_td_ps": -7.5}, "not a code"),
-    ({"trim": 7, "centre_code": 29, "centre_td_ps": float("nan")}, "no td at zero pin skew"),
+    ({}, "lacks coarse, trim, centre_code, centre_td_ps"),
+    ({"coarse": 1, "trim": 7, "centre_code": 29}, "lacks centre_td_ps"),
+    ({"trim": 7, "centre_code": 29, "centre_td_ps": -7.5}, "lacks coarse"),
+    ({"coarse": 1, "trim": 32, "centre_code": 29, "centre_td_ps": -7.5}, "trim 32, not a code"),
+    ({"coarse": 1, "trim": "7", "centre_code": 29, "centre_td_ps": -7.5}, "not a code"),
+    ({"coarse": 4, "trim": 7, "centre_code": 29, "centre_td_ps": -7.5}, "coarse 4, not a code from 0 to 3"),
+    ({"coarse": True, "trim": 7, "centre_code": 29, "centre_td_ps": -7.5}, "coarse True"),
+    ({"coarse": 1, "trim": 7, "centre_code": 29, "centre_td_ps": float("nan")}, "no td at zero pin skew"),
 ])
 def test_sweep_plan_from_a_missing_or_garbled_search_fails(result, message):
     with pytest.raises(measure.MeasureError, match=message):
         transfer.sweep_plan(result)
 
 
-def test_sweep_deck_holds_the_trim_and_the_search_deck_does_not():
+def test_sweep_deck_holds_the_setting_and_the_search_deck_does_not():
     clocks = transfer.clock_params()
     netlist = ROOT / "spice" / "hopjit_core.spice"
-    swept = transfer.deck(clocks, 1.2, "header.spice", netlist, "sweep", transfer.sweep_skews(0.0), 13)
+    swept = transfer.deck(clocks, 1.2, "header.spice", netlist, "sweep", transfer.sweep_skews(0.0), 2, 13)
     searched = transfer.deck(clocks, 1.2, "header.spice", netlist, "search")
-    held = {line.split()[0]: line.split()[-1] for line in swept.splitlines() if line.startswith("vtrim")}
-    assert held == {"vtrim0": "1.2", "vtrim1": "0", "vtrim2": "1.2", "vtrim3": "1.2", "vtrim4": "0"}
-    assert "rtrim0 trimsrc0 trim0 1k" in searched and "vtrim0" not in searched
+    held = {line.split()[0]: line.split()[-1] for line in swept.splitlines() if line.startswith(("vtrim", "vcoarse"))}
+    assert held == {"vcoarse0": "0", "vcoarse1": "1.2",
+                    "vtrim0": "1.2", "vtrim1": "0", "vtrim2": "1.2", "vtrim3": "1.2", "vtrim4": "0"}
+    assert "rtrim0 trimsrc0 trim0 1k" in searched and "rcoarse1 coarsesrc1 coarse1 1k" in searched
+    assert "vtrim0" not in searched and "vcoarse0" not in searched
+    assert "coarse0 coarse1 clk_adc" in searched
     assert "xtop.xcore.lr5" in swept and "xtop.xcore.lr5" not in searched
     with pytest.raises(SystemExit):
-        transfer.deck(clocks, 1.2, "header.spice", netlist, "search", trim=13)
+        transfer.deck(clocks, 1.2, "header.spice", netlist, "search", coarse=1, trim=13)
+    with pytest.raises(SystemExit):
+        transfer.deck(clocks, 1.2, "header.spice", netlist, "sweep", transfer.sweep_skews(0.0), None, 13)
 
 
 def test_lead_schedule_searches_at_both_ends():

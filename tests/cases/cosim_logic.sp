@@ -7,25 +7,8 @@ Counter and trim search in one d_cosim instance
 vclk clk_cnt_a 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 vrst rst_n_a 0 PWL(0 0 12n 0 12.05n {vdd})
 
-* Decision groups of 32, 16, 8, 4, 2 and 1 bits
-* Replay the counts of a code of 9 trim - 155 (clamped to 0..63) as the search steps.
-vgroup5 group5 0 PWL(0 0 11n 0 11.05n {vdd} 21n {vdd} 21.05n 0 31n 0 31.05n {vdd}
-+ 41n {vdd} 41.05n 0 51n 0 51.05n {vdd} 71n {vdd} 71.05n 0 81n 0 81.05n {vdd}
-+ 91n {vdd} 91.05n 0 101n 0 101.05n {vdd} 111n {vdd} 111.05n 0)
-vgroup4 group4 0 PWL(0 0 11n 0 11.05n {vdd} 21n {vdd} 21.05n 0 31n 0 31.05n {vdd}
-+ 51n {vdd} 51.05n 0 71n 0 71.05n {vdd} 81n {vdd} 81.05n 0 101n 0 101.05n {vdd}
-+ 111n {vdd} 111.05n 0)
-vgroup3 group3 0 PWL(0 0 11n 0 11.05n {vdd} 21n {vdd} 21.05n 0 31n 0 31.05n {vdd}
-+ 61n {vdd} 61.05n 0 71n 0 71.05n {vdd} 81n {vdd} 81.05n 0 101n 0 101.05n {vdd}
-+ 111n {vdd} 111.05n 0)
-vgroup2 group2 0 PWL(0 0 11n 0 11.05n {vdd} 21n {vdd} 21.05n 0 31n 0 31.05n {vdd}
-+ 41n {vdd} 41.05n 0 101n 0 101.05n {vdd} 111n {vdd} 111.05n 0)
-vgroup1 group1 0 PWL(0 0 11n 0 11.05n {vdd} 21n {vdd} 21.05n 0 51n 0 51.05n {vdd}
-+ 71n {vdd} 71.05n 0 81n 0 81.05n {vdd} 91n {vdd} 91.05n 0 101n 0 101.05n {vdd}
-+ 111n {vdd} 111.05n 0)
-vgroup0 group0 0 PWL(0 0 11n 0 11.05n {vdd} 21n {vdd} 21.05n 0 31n 0 31.05n {vdd}
-+ 61n {vdd} 61.05n 0 71n 0 71.05n {vdd} 81n {vdd} 81.05n 0 101n 0 101.05n {vdd}
-+ 111n {vdd} 111.05n 0)
+* Decision groups of 32, 16, 8, 4, 2 and 1 bits, written in by the test from the counts it replays
+* GROUPS
 
 * Bridge into the logic
 actl [clk_cnt_a rst_n_a] [clk_cnt rst_n] bridge_in
@@ -45,75 +28,99 @@ alogic [clk_cnt rst_n q62 q61 q60 q59 q58 q57 q56 q55 q54 q53 q52 q51 q50 q49 q4
 + q47 q46 q45 q44 q43 q42 q41 q40 q39 q38 q37 q36 q35 q34 q33 q32 q31 q30 q29 q28
 + q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7
 + q6 q5 q4 q3 q2 q1 q0]
-+ [code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 done] hopjit_logic
++ [code5 code4 code3 code2 code1 code0 coarse1 coarse0 trim4 trim3 trim2 trim1 trim0 done] hopjit_logic
 .model hopjit_logic d_cosim simulation="ivlng" sim_args=["build/rtl/hopjit_logic.vvp"]
 + delay=10p
 
 * Bridge out of the logic
-aout [code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 done]
-+ [c5 c4 c3 c2 c1 c0 t4 t3 t2 t1 t0 done_out] bridge_out
+aout [code5 code4 code3 code2 code1 code0 coarse1 coarse0 trim4 trim3 trim2 trim1 trim0 done]
++ [c5 c4 c3 c2 c1 c0 k1 k0 t4 t3 t2 t1 t0 done_out] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
 
 .control
 set num_threads=1
-tran 10p 120n
+tran 10p 140n
 let code = (32*v(c5) + 16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) / vdd
 let trim = (16*v(t4) + 8*v(t3) + 4*v(t2) + 2*v(t1) + v(t0)) / vdd
+let coarse_setting = (2*v(k1) + v(k0)) / vdd
 let finished = v(done_out) / vdd
 * Sum each bit's distance from its nearer rail, which is vdd/2 for an unknown bit.
 let half = vdd / 2
-let off_rail = 12*half - abs(v(c5)-half) - abs(v(c4)-half) - abs(v(c3)-half)
+let off_rail = 14*half - abs(v(c5)-half) - abs(v(c4)-half) - abs(v(c3)-half)
 + - abs(v(c2)-half) - abs(v(c1)-half) - abs(v(c0)-half)
++ - abs(v(k1)-half) - abs(v(k0)-half)
 + - abs(v(t4)-half) - abs(v(t3)-half) - abs(v(t2)-half)
 + - abs(v(t1)-half) - abs(v(t0)-half) - abs(v(done_out)-half)
 meas tran code_c00 find code at=9n
+meas tran coarse_c00 find coarse_setting at=9n
 meas tran trim_c00 find trim at=9n
 meas tran done_c00 find finished at=9n
 meas tran off_rail_c00 find off_rail at=9n
 meas tran code_c01 find code at=19n
+meas tran coarse_c01 find coarse_setting at=19n
 meas tran trim_c01 find trim at=19n
 meas tran done_c01 find finished at=19n
 meas tran off_rail_c01 find off_rail at=19n
 meas tran code_c02 find code at=29n
+meas tran coarse_c02 find coarse_setting at=29n
 meas tran trim_c02 find trim at=29n
 meas tran done_c02 find finished at=29n
 meas tran off_rail_c02 find off_rail at=29n
 meas tran code_c03 find code at=39n
+meas tran coarse_c03 find coarse_setting at=39n
 meas tran trim_c03 find trim at=39n
 meas tran done_c03 find finished at=39n
 meas tran off_rail_c03 find off_rail at=39n
 meas tran code_c04 find code at=49n
+meas tran coarse_c04 find coarse_setting at=49n
 meas tran trim_c04 find trim at=49n
 meas tran done_c04 find finished at=49n
 meas tran off_rail_c04 find off_rail at=49n
 meas tran code_c05 find code at=59n
+meas tran coarse_c05 find coarse_setting at=59n
 meas tran trim_c05 find trim at=59n
 meas tran done_c05 find finished at=59n
 meas tran off_rail_c05 find off_rail at=59n
 meas tran code_c06 find code at=69n
+meas tran coarse_c06 find coarse_setting at=69n
 meas tran trim_c06 find trim at=69n
 meas tran done_c06 find finished at=69n
 meas tran off_rail_c06 find off_rail at=69n
 meas tran code_c07 find code at=79n
+meas tran coarse_c07 find coarse_setting at=79n
 meas tran trim_c07 find trim at=79n
 meas tran done_c07 find finished at=79n
 meas tran off_rail_c07 find off_rail at=79n
 meas tran code_c08 find code at=89n
+meas tran coarse_c08 find coarse_setting at=89n
 meas tran trim_c08 find trim at=89n
 meas tran done_c08 find finished at=89n
 meas tran off_rail_c08 find off_rail at=89n
 meas tran code_c09 find code at=99n
+meas tran coarse_c09 find coarse_setting at=99n
 meas tran trim_c09 find trim at=99n
 meas tran done_c09 find finished at=99n
 meas tran off_rail_c09 find off_rail at=99n
 meas tran code_c10 find code at=109n
+meas tran coarse_c10 find coarse_setting at=109n
 meas tran trim_c10 find trim at=109n
 meas tran done_c10 find finished at=109n
 meas tran off_rail_c10 find off_rail at=109n
 meas tran code_c11 find code at=119n
+meas tran coarse_c11 find coarse_setting at=119n
 meas tran trim_c11 find trim at=119n
 meas tran done_c11 find finished at=119n
 meas tran off_rail_c11 find off_rail at=119n
+meas tran code_c12 find code at=129n
+meas tran coarse_c12 find coarse_setting at=129n
+meas tran trim_c12 find trim at=129n
+meas tran done_c12 find finished at=129n
+meas tran off_rail_c12 find off_rail at=129n
+meas tran code_c13 find code at=139n
+meas tran coarse_c13 find coarse_setting at=139n
+meas tran trim_c13 find trim at=139n
+meas tran done_c13 find finished at=139n
+meas tran off_rail_c13 find off_rail at=139n
 .endc
 
 .end
