@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import adc, calibration, compensation, reconstruction, spectrum, tdc
+from . import adc, calibration, compensation, reconstruction, spectrum, tdc, trim
 
 PERIOD_PS = 10_000.0
 JITTER_PS = 3.0
@@ -34,6 +34,7 @@ class Result:
     spectrum_after_db: np.ndarray
     table: np.ndarray
     ceiling_table: np.ndarray
+    centre_error_ps: float = float("nan")
 
 
 def _check_record(samples, checkpoints):
@@ -246,13 +247,16 @@ def simulate(offset_mean_ps, offset_sigma_ps, noise_ps, seed, samples=SAMPLES, c
     drawn offsets including their mean. The table carries the conversion gain of eq. 36,
     about 1.12 at fi/fs = 0.38 with M = 7, so it reads that much wider than td. Result.ceiling_db
     is the gain of a table of the conditional mean of td for each code over the same record,
-    with the same conversion gain, measured on the same last window.
+    with the same conversion gain, measured on the same last window. Result.centre_error_ps is
+    the distance of the static td from the code's centre after the trim search.
     """
     offsets = draw(offset_mean_ps, offset_sigma_ps, noise_ps, seed, samples, checkpoints)
 
-    # centre td on the mean offset
-    # The trim search of the circuit centres the code at td = 0, so the model converts td
-    # relative to the mean of the drawn offsets.
-    result = run(offsets - offsets.mean(), noise_ps, seed, samples, checkpoints, gear=gear)
+    # start where an averaged trim search leaves td
+    # Each trial of the search counts 256 cycles, each carrying 3 ps of sampling jitter, and the
+    # static td that it leaves is a constant offset of the TDC for the whole record.
+    td, centre_error = trim.settle(offsets, noise_ps, seed, cycle=False, jitter_ps=JITTER_PS)
+    result = run(offsets - td, noise_ps, seed, samples, checkpoints, gear=gear)
     result.offsets_ps = offsets
+    result.centre_error_ps = centre_error
     return result
