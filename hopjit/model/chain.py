@@ -68,8 +68,11 @@ def conversion_gain(frequency=FREQUENCY):
     return -omega / (2 * compensation.fc(compensation.HALF_TAPS, omega))
 
 
-def _record(offsets_ps, noise_ps, seed, samples, frequency, jitter_ps, chunk, reconstruct):
-    """td (ps), codes, Di, g = Du / eu and Dr - Di of successive chunks of one record."""
+def _record(offsets_ps, noise_ps, seed, samples, frequency, jitter_ps, chunk, reconstruct, cycle=False):
+    """td (ps), codes, Di, g = Du / eu and Dr - Di of successive chunks of one record.
+
+    td is the sampling jitter eps[k], or with cycle set the cycle jitter eps[k] - eps[k-1] (eq. 37).
+    """
     sampling = np.random.default_rng([seed, 1])
     comparing = np.random.default_rng([seed, 2])
     margin, half = reconstruction.HALF_TAPS, compensation.HALF_TAPS
@@ -89,8 +92,10 @@ def _record(offsets_ps, noise_ps, seed, samples, frequency, jitter_ps, chunk, re
         di = adc.quantize(adc.tone(indices, bins, WINDOW, jitter / PERIOD_PS, phase=phase))
         del indices
 
-        # digitize the skew of the sampling edge against the clean reference edge
+        # digitize the skew of the sampling edge against the reference edge
         td = jitter[margin:margin + length]
+        if cycle:
+            td = td - jitter[margin - 1:margin + length - 1]
         codes = tdc.convert(0.0, td, offsets_ps, noise_ps, comparing)
 
         # form Du and g = Du / eu (eq. 17), and Dr - Di (eq. 23)
