@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from hopjit import model
-from hopjit.model import calibration, reconstruction, spectrum, tdc
+from hopjit.model import calibration, reconstruction, spectrum, tdc, trim
 
 UNIFORM = np.arange(63) - 31.0
 
@@ -355,6 +355,15 @@ def test_both_updates_run_side_by_side_on_one_record():
     assert both["fixed"].snr_gain_db == pytest.approx(alone.snr_gain_db, abs=1e-9)
     assert both["gear"].ceiling_db == both["fixed"].ceiling_db == pytest.approx(alone.ceiling_db, abs=1e-9)
     assert both["gear"].snr_gain_db > both["fixed"].snr_gain_db
+
+
+def test_simulate_starts_from_the_averaged_search():
+    result = model.simulate(0.27, 5.41, 0.703, 2, samples=2**20, checkpoints=(2**20,))
+    td, error = trim.settle(result.offsets_ps, 0.703, 2, cycle=False)
+    print(f"tt offsets and noise, seed 2: the averaged search leaves td {td:+.3f} ps, {error:+.3f} ps from the centre;"
+          f" simulate reports {result.centre_error_ps:+.3f} ps, gain {result.snr_gain_db:.2f} dB after 1 M samples")
+    assert result.centre_error_ps == error
+    assert abs(error) <= trim.STEP_PS
 
 
 @pytest.mark.parametrize("arguments, keywords", [

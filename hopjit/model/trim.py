@@ -30,11 +30,16 @@ def expected_code(td_ps, offsets_ps, spread_ps):
     return sum(unit.cdf((td_ps - offset) / spread_ps) for offset in np.asarray(offsets_ps, float))
 
 
+def _check_offsets(offsets_ps):
+    offsets_ps = np.asarray(offsets_ps, float)
+    if offsets_ps.shape != (tdc.COMPARATORS,) or not np.all(np.isfinite(offsets_ps)):
+        raise ValueError(f"the trim search needs {tdc.COMPARATORS} finite offsets, not {offsets_ps.size}")
+    return offsets_ps
+
+
 def centre_ps(offsets_ps, spread_ps):
     """Static td at which the mean code is 31.5, by bisection."""
-    offsets_ps = np.asarray(offsets_ps, float)
-    if offsets_ps.size != tdc.COMPARATORS:
-        raise ValueError(f"the centre needs {tdc.COMPARATORS} offsets, not {offsets_ps.size}")
+    offsets_ps = _check_offsets(offsets_ps)
     low = offsets_ps.min() - 10 * spread_ps - 1
     high = offsets_ps.max() + 10 * spread_ps + 1
     for _ in range(60):
@@ -89,6 +94,7 @@ def start_ps(offsets_ps, rng, step_ps=STEP_PS):
 
 def settle(offsets_ps, noise_ps, seed, cycle=False, jitter_ps=3.0, cycles=AVERAGED):
     """Static td that an averaged search leaves from a start drawn with seed, and its error from the centre."""
+    offsets_ps = _check_offsets(offsets_ps)
     rng = np.random.default_rng([seed, 3])
     start = start_ps(offsets_ps, rng)
     _, td = search(start, offsets_ps, noise_ps, rng, cycles, jitter_ps, cycle)
