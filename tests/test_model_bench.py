@@ -270,6 +270,24 @@ class Finished:
         self.snr_before_db, self.snr_after_db = 62.9, 62.9 + gains[-1]
         self.snr_gain_db = gains[-1]
         self.ceiling_db = ceiling
+        self.centre_error_ps = -1.2
+        self.offsets_ps = np.arange(63) - 31.0
+        self.frequency = np.linspace(0, 0.5, 9)
+        self.spectrum_before_db = self.spectrum_after_db = np.zeros(9)
+        self.table = self.ceiling_table = np.zeros(64)
+
+
+class JitteryFinished(Finished):
+    def __init__(self, gains):
+        super().__init__(gains, ceiling=8.2)
+        self.predicted_db = 8.1
+        self.b = 0.86
+        self.tdc_error_ps = 0.45
+        self.centre_error_ps = 0.7
+
+
+def both(gains, jittery_gains=(7.6, 7.7, 7.7)):
+    return {**bench.figures(Finished(gains), 0.3, 5.4, {"noise_estimate_ps": 0.7}), **bench.jittery_figures(JitteryFinished(jittery_gains))}
 
 
 @pytest.mark.parametrize("gains, settled", [
@@ -279,12 +297,12 @@ class Finished:
     ((18.0, 18.4, 17.8), False),
 ])
 def test_bench_refuses_a_gain_still_moving(gains, settled):
-    values = bench.figures(Finished(gains), 0.3, 5.4, {"noise_estimate_ps": 0.7})
+    values = both(gains)
     print(f"gains {gains} dB: last doubling {values['gain_last_doubling_db']:+.2f} dB, ceiling {values['ceiling_db']} dB")
     assert values["gain_last_doubling_db"] == pytest.approx(gains[2] - gains[1])
     assert values["ceiling_db"] == 18.0
-    assert list(values)[:8] == ["snr_gain_db", "snr_before_db", "snr_after_db", "gain_2m_db", "gain_4m_db", "gain_8m_db",
-                                "gain_last_doubling_db", "ceiling_db"]
+    assert list(values)[:9] == ["snr_gain_db", "snr_before_db", "snr_after_db", "gain_2m_db", "gain_4m_db", "gain_8m_db",
+                                "gain_last_doubling_db", "ceiling_db", "centre_error_ps"]
     if settled:
         bench.check_settled(values)
     else:
@@ -292,8 +310,63 @@ def test_bench_refuses_a_gain_still_moving(gains, settled):
             bench.check_settled(values)
 
 
+@pytest.mark.parametrize("gains, settled", [
+    ((7.6, 7.7, 7.7), True),
+    ((7.0, 7.3, 7.75), True),
+    ((5.1, 6.6, 7.7), False),
+    ((7.6, 8.0, 7.4), False),
+])
+def test_bench_refuses_a_scenario_2_gain_still_moving(gains, settled):
+    values = both((18.0, 18.1, 18.3), gains)
+    print(f"scenario 2 gains {gains} dB: last doubling {values['jittery_last_doubling_db']:+.2f} dB")
+    assert values["jittery_last_doubling_db"] == pytest.approx(gains[2] - gains[1])
+    assert values["jittery_gain_db"] == gains[2]
+    assert values["jittery_gain_2m_db"] == gains[0] and values["jittery_gain_4m_db"] == gains[1]
+    assert list(values)[-10:] == ["jittery_gain_db", "jittery_gain_2m_db", "jittery_gain_4m_db", "jittery_gain_8m_db",
+                                  "jittery_last_doubling_db", "jittery_predicted_db", "jittery_ceiling_db", "jittery_b",
+                                  "jittery_tdc_error_ps", "jittery_centre_error_ps"]
+    assert values["centre_error_ps"] == -1.2 and values["jittery_centre_error_ps"] == 0.7
+    if settled:
+        bench.check_settled(values)
+    else:
+        with pytest.raises(bench.SettlingError) as caught:
+            bench.check_settled(values)
+        print(caught.value)
+        assert "scenario 2" in str(caught.value) and "scenario 1" not in str(caught.value)
+
+
+def test_bench_refuses_figures_without_scenario_2():
+    values = bench.figures(Finished((18.0, 18.1, 18.3)), 0.3, 5.4, {"noise_estimate_ps": 0.7})
+    with pytest.raises(bench.SettlingError):
+        bench.check_settled(values)
+
+
 def test_bench_refuses_a_missing_gain():
     result = Finished((18.0, 18.1, 18.3))
     result.gains_db = result.gains_db[1:]
     with pytest.raises(comparators.ComparatorError):
         bench.figures(result, 0.3, 5.4, {"noise_estimate_ps": 0.7})
+    jittery = JitteryFinished((7.6, 7.7, 7.7))
+    jittery.gains_db = jittery.gains_db[:2]
+    with pytest.raises(comparators.ComparatorError):
+        bench.jittery_figures(jittery)
+
+
+def test_bench_refuses_a_non_finite_scenario_2_figure():
+    for name in ("predicted_db", "b", "centre_error_ps"):
+        jittery = JitteryFinished((7.6, 7.7, 7.7))
+        setattr(jittery, name, float("nan"))
+        with pytest.raises(comparators.ComparatorError) as caught:
+            bench.jittery_figures(jittery)
+        print(f"{name} not finite: {caught.value}")
+
+
+def test_saved_arrays_of_both_scenarios(tmp_path):
+    values = both((18.0, 18.1, 18.3), (7.6, 7.7, 7.9))
+    path = tmp_path / "model.npz"
+    bench.save(path, Finished((18.0, 18.1, 18.3)), JitteryFinished((7.6, 7.7, 7.9)), list(range(1, 41)), np.zeros(40), values)
+    with np.load(path) as data:
+        assert list(data["gain_samples"]) == list(data["jittery_gain_samples"]) == [2**21, 2**22, 2**23]
+        assert list(data["jittery_gains_db"]) == [7.6, 7.7, 7.9]
+        assert float(data["jittery_gain_db"]) == 7.9
+        assert float(data["jittery_b"]) == 0.86
