@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """hopjit model plots"""
-# Draws the comparator offsets and the spectra before and after correction from the model bench's
-# run folders of a signoff run. scripts/convergence.py draws the convergence plot.
+# Draws the comparator offsets, the spectra before and after correction and the gain of both
+# scenarios against samples from the model bench's run folders of a signoff run.
+# scripts/convergence.py draws the plot of the fixed step against the gear start.
 
 import pathlib
 import sys
@@ -61,6 +62,29 @@ def plot_spectra(results, name, output):
     plotting.finish(figure, axes, output)
 
 
+def plot_scenarios(results, output):
+    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=110)
+    colours = dict(zip(CORNERS, ("tab:blue", "tab:red", "tab:green")))
+    for name, data in results.items():
+        if "jittery_gain_samples" not in data:
+            raise SystemExit(f"{name}: model.npz holds no scenario 2 gains")
+        corner = name.split("_sample_")[0]
+        style = "-" if name.endswith("_sample_1") else ":"
+        label = name.replace("_sample_", " sample ")
+        axes.plot(data["gain_samples"] / 2**20, data["gain_db"], style, marker="o", markersize=3,
+                  color=colours[corner], label=f"{label}, clean clock")
+        axes.plot(data["jittery_gain_samples"] / 2**20, data["jittery_gains_db"], style, marker="s", markersize=3,
+                  color=colours[corner], alpha=0.6, label=f"{label}, jittery clock")
+
+    # label the axes
+    axes.set_xscale("log", base=2)
+    axes.set_xticks([2, 4, 8], ["2 M", "4 M", "8 M"])
+    axes.set_xlabel("samples since the table was cleared (M = 2^20)")
+    axes.set_ylabel("SNR gain (dB)")
+    axes.set_title(f"model, scenarios 1 and 2 of each run, {NOISE_LABEL}", fontsize=8)
+    plotting.finish(figure, axes, output)
+
+
 def main():
     runs = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/hopjit/spec/model")
     folder = pathlib.Path(sys.argv[2] if len(sys.argv) > 2 else "doc")
@@ -68,6 +92,7 @@ def main():
     print(f"read {', '.join(results)}")
     plot_offsets(results, folder / "offsets.png")
     plot_spectra(results, "tt_sample_1", folder / "spectra.png")
+    plot_scenarios(results, folder / "scenarios.png")
 
 
 if __name__ == "__main__":
