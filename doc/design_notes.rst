@@ -156,6 +156,9 @@ Window start at ff_hot
 Correction does not see the comparator's sizing
    A planted circuit fault had to move the SNR gain under 10 dB. The model gains at least 10 dB for any offset sigma from 1 to 72 ps, and with comparator noise up to about 4 ps, because the table calibrates whatever steps the offsets give. Three leaf-buffer slips were run through the model bench at ss_cold on a copy of the project: a 0.9/0.48 um pMOS (a faster edge) moved the Step sigma by only 8% at tt and ff_hot, a 0.6/1.2 um pMOS gave sigma 11.2 to 13.2 ps, noise 1.29 ps and a gain of 12.2 to 13.3 dB, and a 0.3/1.2 um pMOS gave sigma 14.6 to 16.4 ps, noise 1.9 ps and 10.7 to 11.6 dB. A 0.3/1.6 um pMOS put an offset beyond the step deck's bisection range of plus and minus 60 ps, so the bench failed before the gain fell. These gains were read with the fixed step at 8 M samples, before the gear start, and have not been rerun with it. A fault aimed at the Agreement row would rerun two whole-circuit transfer samples at tt, about 45 CPU minutes, which the CI budget does not hold. The model bench therefore also holds the offset sigma of its own 40-sample run to the Step row's 3 to 12 ps at ss_cold (row ``model_offset_sigma``), because the model must be built from a comparator that meets its specification. The planted fault ``tails_minimum_size`` draws both tails at 0.15/0.13 um, and on the step bench at ss_cold it widened the 40-sample sigma from 7.6 to 14.8 ps.
 
+Scenario 2 table stalled on the paper's low-pass
+   In scenario 2 the table holds the cycle jitter, fitted from y = e1[k] g[k-1] - e2[k-1] g[k] against h = g[k] g[k-1]. JE2 sees sample k through equation 41 of the stochastic-TDC jitter-compensation paper (section VI), so its error is JE1's plus hr[1] T(m) g[k], and the residual y - T h is y0 - T (h + hr[1] g[k]^2). The paper's low-pass correlates that residual with h and so converges at E[h (h + hr[1] g[k]^2)]. On a 1 ps TDC with no noise, seed 1 and 4 M samples, that came to 0.8% of E[h^2] at fi/fs = 0.38 (hr[1] = 0.935, cos 2 pi 0.38 = -0.73), and the fixed point solved per entry over the record lay 76 ps rms from the conditional means of the cycle jitter. Without JE2 the entries' slope was 0.8% of the conversion gain, because the neighbour tap cancels the cycle jitter there. The table is now fitted on r = h + hr[1] (g[k]^2 + g[k-1]^2) / 2, the part of the regressor that is symmetric in g[k] and g[k-1]. Its fixed point is the same, because the other part averages out against it. On the same record the slope came within 0.2% of the conversion gain of equation 36. The entries also carry a common offset of about 1.7 ps, which the reconstruction filter's ripple leaves through x[k] g[k-1] - x[k-1] g[k], a constant for a tone, and which shifts every sample's correction alike.
+
 Benches
 -------
 
