@@ -54,11 +54,11 @@ def core():
 
 def top():
     qs = " ".join(f"q{i}" for i in range(COUNTED))
-    ports = f"clk_ref clk_in trim0 trim1 trim2 trim3 trim4 clk_adc clk_cnt {qs} vdda vddc vss"
+    ports = f"clk_ref clk_in trim0 trim1 trim2 trim3 trim4 coarse0 coarse1 clk_adc clk_cnt {qs} vdda vddc vss"
     lines = [HEADER.format(title="hopjit analog top"), f".subckt hopjit_top {ports}"]
     lines += ["* receivers, equal loads", "xrxr clk_ref rr vdda vss hopjit_rx", "xrxs clk_in rs vdda vss hopjit_rx", ""]
     lines += ["* sampling clock", "xbias vbn vbp vdda vss hopjit_bias",
-              "xvdb rs smp trim0 trim1 trim2 trim3 trim4 vbn vbp vdda vss hopjit_vdb", ""]
+              "xvdb rs smp trim0 trim1 trim2 trim3 trim4 coarse0 coarse1 vbn vbp vdda vss hopjit_vdb", ""]
     lines += ["* output drivers, one on each path to keep the loads equal",
               "xdrvcnt rr clk_cnt vdda vss hopjit_outbuf", "xdrvadc smp clk_adc vdda vss hopjit_outbuf", ""]
     lines += ["* estimated wire from each clock's last stage to its tree's root driver (tb/loads.inc)",
