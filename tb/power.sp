@@ -23,15 +23,17 @@ vin insrc 0 pwl(
 + {82n-lead_ps*1p+-9p} 0 {82n-lead_ps*1p+-9p+edge_ps*1p} {vdd} {82n-lead_ps*1p+-9p+5n} {vdd} {82n-lead_ps*1p+-9p+5n+edge_ps*1p} 0)
 rin insrc clk_in {source_ohm}
 
-* trim at mid-scale
+* coarse 1 and trim 16, the setting of the nominal lead at tt
 vtrimhi trimhi 0 {vdd}
 rtrim4 trimhi trim4 1k
 rtrim3 0 trim3 1k
 rtrim2 0 trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
+rcoarse1 0 coarse1 1k
+rcoarse0 trimhi coarse0 1k
 
-xtop clk_ref clk_in trim0 trim1 trim2 trim3 trim4 clk_adc clk_cnt q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 vdda vddc 0 hopjit_top
+xtop clk_ref clk_in trim0 trim1 trim2 trim3 trim4 coarse0 coarse1 clk_adc clk_cnt q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 vdda vddc 0 hopjit_top
 
 * loads: ADC sampler, counter clock tree, counter capture pins
 cadc clk_adc 0 20f

@@ -54,7 +54,7 @@ def bench_deck(header, netlist, extra, bias, vdd):
 vdda vdda 0 {{vdd}}
 vsense vdda vddbias 0
 
-* receiver input held at one level, trim at the centre code
+* receiver input held at one level, coarse 1 and trim 16 as for the nominal lead at tt
 vclk clk 0 {{level * vdd}}
 xrx clk in vdda 0 hopjit_rx
 rtrim0 0 trim0 1k
@@ -62,10 +62,12 @@ rtrim1 0 trim1 1k
 rtrim2 0 trim2 1k
 rtrim3 0 trim3 1k
 rtrim4 vdda trim4 1k
+rcoarse0 vdda coarse0 1k
+rcoarse1 0 coarse1 1k
 
 * bias and delay buffer, sampling tree root and clk_adc buffer
 {INSTANCE} vbn vbp vddbias 0 {bias}
-xvdb in out trim0 trim1 trim2 trim3 trim4 vbn vbp vdda 0 hopjit_vdb
+xvdb in out trim0 trim1 trim2 trim3 trim4 coarse0 coarse1 vbn vbp vdda 0 hopjit_vdb
 xdrv out root vdda 0 hopjit_drv
 cwire root 0 260f
 xleaves root leafout vdda 0 hopjit_leaf m=64

@@ -14,16 +14,18 @@ vclk src 0 pwl(0 0 25p 0 4.975n 0 5.025n {vdd} 9.975n {vdd} 10.025n 0) r=25p td=
 rclk src clk 100
 xrx clk in vdda 0 hopjit_rx
 
-* trim at the centre code, each bit through 1 kOhm
+* coarse 1 and trim 16, the setting of the nominal lead at tt, each bit through 1 kOhm
 rtrim0 0 trim0 1k
 rtrim1 0 trim1 1k
 rtrim2 0 trim2 1k
 rtrim3 0 trim3 1k
 rtrim4 vdda trim4 1k
+rcoarse0 vdda coarse0 1k
+rcoarse1 0 coarse1 1k
 
 * bias on its own supply branch, and the delay buffer it feeds
 xbias vbn vbp vddbias 0 hopjit_bias
-xvdb in out trim0 trim1 trim2 trim3 trim4 vbn vbp vdda 0 hopjit_vdb
+xvdb in out trim0 trim1 trim2 trim3 trim4 coarse0 coarse1 vbn vbp vdda 0 hopjit_vdb
 
 * estimated wire from the buffer's output to the root driver and the clk_adc buffer
 csmp out 0 15f
