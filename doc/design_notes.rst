@@ -79,7 +79,7 @@ Coarse select slower than the units it switched
    The first coarse range put tristate-inverter multiplexers after the restoring inverter, with units of 0.3 um inverters. At ff, -40 C, 1.32 V with bcs resistors the select alone added 136 ps at coarse 0, and one unit took 92 ps, because each tristate drives through two series devices and the output one carried out's 25 fF. Two merge gates replace the multiplexers, a NAND that passes the later rising edge of the direct path and of the coarse0 unit and a NOR that does the same on the inverted clock for coarse1. A unit that is off is held at the level that lets the direct path through. With 12 um series pMOS on out, coarse 0 adds 49 ps to the delay at trim 0 at ff, -40 C, 1.32 V and 113 ps at ss, 85 C, 1.08 V (trim bench, against the buffer without the coarse range). Placing the merges ahead of the starved stage instead added more, because the NOR then drove the starved inverter's input.
 
 Coarse unit longer than the fine span at ss, -40 C, 1.08 V
-   With units of 54 ps at ff, -40 C, 1.32 V, a coarse step at ss, -40 C, 1.08 V took 130 to 138 ps against a fine span of 131 ps, so trim 31 of one setting fell 7.4 ps short of trim 0 of the next. Full-swing gates slow down 2.45 times from the fast corner to that point, while the starved stage's span there is near its smallest, because the bias current rises at the cold corner. A poly resistor in each unit did not help (1.9 times between the same points, most of it from the gates), because the resistor's own temperature coefficient is negative. The trim loads and plate drivers are now a ninth larger (0.3 um a unit), and the units are sized to about 113 ps at that point and 47 ps at the fast one, which leaves the overlap 18 ps with bcs resistors and the fine trim's largest step at 6.5 ps.
+   With units of 54 ps at ff, -40 C, 1.32 V, a coarse step at ss, -40 C, 1.08 V took 130 to 138 ps against a fine span of 131 ps, so trim 31 of one setting fell 7.4 ps short of trim 0 of the next. Full-swing gates slow down 2.45 times from the fast corner to that point, while the starved stage's span there is near its smallest, because the bias current rises at the cold corner. A poly resistor in each unit did not help (1.9 times between the same points, most of it from the gates), because the resistor's own temperature coefficient is negative. The trim loads and plate drivers are now a ninth larger (0.3 um a unit), and the units are sized to about 113 ps at that point and 47 ps at the fast one, which leaves the overlap 18.2 ps there with bcs resistors. The fine trim's largest step is then 7.77 ps, at ff, 85 C, 1.32 V with wcs resistors.
 
 Trim bench CPU time with the coarse range
    The coarse gates add 26 devices to the trim bench's 64, and the coarse settings six edges to its 32, so the run took 75% longer with a 20 ps largest step. Most of its time points were the idle steps between edges at that limit. Against a run with a 5 ps largest step, 20 ps and 100 ps moved the 32 delays by at most 1.32 and 1.26 ps, so the bench now takes 100 ps steps.
