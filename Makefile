@@ -36,8 +36,9 @@ layout:
 	signoff extract signoff/hopjit_core.toml hopjit_core -D tree_netlist= --to build/extracted/magic --out build/signoff/hopjit_core.magic
 	$(PYTHON) layout/tree_rc.py build/extracted/magic/hopjit_core.spice build/extracted/hopjit_core_rc.spice
 
-# pytest exits 5 when it collects nothing, which must not pass as a green run
-PYTEST = $(PYTHON) -m pytest -v tests; status=$$?; \
+# pytest exits 5 when it collects nothing, which must not pass as a green run. -rx lists the test
+# cases that fail and stand as listed misses (strict xfail), with the figure each one reached.
+PYTEST = $(PYTHON) -m pytest -v -rx tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; exit $$status
 
 test: all

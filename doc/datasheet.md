@@ -25,10 +25,11 @@ The decision is held through the falling edges whatever their order, so the duty
 | Port | Direction | Description |
 |---|---|---|
 | clk_ref | input | clean reference clock, 100 MHz, 50% duty, 50 ps edges through 100 ohm as characterized |
-| clk_in | input | clock from which the sampling clock is made. Its rising edge must lead clk_ref by 160 ps, and any lead from 149 to 171 ps can be centred by the trim. |
-| trim[4:0] | input | delay-buffer trim, static, binary, trim4 is the MSB |
+| clk_in | input | clock from which the sampling clock is made. Its rising edge must lead clk_ref by 323 ps nominal, and any lead from 267 to 379 ps can be centred by the coarse range and the trim. |
+| coarse[1:0] | input | coarse delay range of the delay buffer, static, binary, coarse1 is the MSB. Each step adds 46 to 114 ps over the corners. |
+| trim[4:0] | input | fine delay-buffer trim, static, binary, trim4 is the MSB. Each step adds 3.4 to 7.8 ps over the corners. |
 | rst_n | input | counter reset, active low, asserted asynchronously, released 3 ns at most after a rising edge of clk_cnt |
-| clk_adc | output | sampling clock for the ADC, a copy of the clock that feeds the sampling tree, characterized into 20 fF |
+| clk_adc | output | sampling clock for the ADC, a copy of the clock that feeds the sampling tree, characterized into 20 fF. Only its rising edge passes the coarse range, so its high phase is shorter than clk_in's by the coarse delay (at most 0.34 ns at coarse 3). |
 | code[5:0] | output | number of comparators that saw the reference first, registered on the falling edge of clk_cnt one cycle after the capture |
 | vdda | supply | receivers, bias, delay buffer, tree drivers and leaf buffers |
 | vddc | supply | comparator array |
@@ -44,18 +45,21 @@ The comparators draw their current in spikes, so vddc must be decoupled and rout
 | supply, vdda = vddc = vddd | 1.08 to 1.32 V |  |
 | temperature | -40 to 85 C |  |
 | clock frequency | 100 MHz | the counter closes at 10 ns with 5% derate |
-| lead of clk_in over clk_ref | 149 to 171 ps | 160 ps nominal |
+| lead of clk_in over clk_ref | 267 to 379 ps | 323 ps nominal |
 | td range judged | -30 to +30 ps | at the tree leaves, after trim |
 
 ## Trim procedure
 
-The trim absorbs the delay of the sampling path and the systematic part of the comparators' offset, and it must be set at power-up at each operating point. With clk_in applied at its nominal lead and no external skew, you search the trim for the code nearest 31.5:
+The coarse range and the trim absorb the delay of the sampling path, the lead of clk_in and the systematic part of the comparators' offset, and they must be set at power-up at each operating point. With clk_in applied at its lead and no external skew, you search them for the code nearest 31.5:
 
 1. Hold rst_n low for at least one cycle, then release it, and discard the first code.
-2. Find the trim bit by bit from the MSB, starting at 16. Set the bit under test, run one cycle at that trim, and read its code one cycle later. Keep the bit when the code is below 32, because a higher trim delays the sampling clock and raises the code.
-3. Read the code at the trim that the five steps leave and at that trim plus one, and keep whichever lies closer to 31.5.
+2. With the trim at 0, find the coarse bits from the MSB, starting at coarse 2. Set the bit under test, run a trial at that setting, and keep the bit when the mean code of the trial is below 31.5, because a later sampling clock raises the code.
+3. Set the trim to 16 and find its five bits from the MSB in the same way, with the coarse bits held.
+4. Run a trial at the trim that the five steps leave and at that trim plus one, and keep whichever reads closer to 31.5.
 
-A search that ends on trim 0 or 31 more than 8 codes from the centre has run out of reach, and the lead of clk_in must be corrected. The transfer bench runs the same search on the whole circuit before every sweep, reading the decisions at each capture (`tb/hopjit_trimsearch.sv`), and the lead bench runs it at 149 and 171 ps.
+Each trial counts the codes of 256 cycles. A code carries the jitter of its own cycle, which is 3 ps rms in the clean-reference case and 4.24 ps rms with a jittery clock, against fine steps of 3.4 to 7.8 ps. With one cycle a trial, the model's search missed the centre by more than 3.5 ps in 24% of start-ups with a clean reference and in 29% with a jittery clock, while 256 cycles bring the jitter's share of a trial to 0.2 to 0.27 ps and kept every miss within 3.32 ps (200 start-ups at the ff_hot offsets in `tests/test_jittery.py`). The coarse bits are tried at trim 0 because each coarse step is shorter than the fine range above it, so the fine search can always reach the next coarse setting.
+
+A search that ends on trim 0 or 31 more than 8 codes from the centre has run out of reach, and the lead of clk_in must be corrected. The transfer bench runs the same search on the whole circuit before every sweep (`tb/hopjit_trimsearch.sv`), reading the decisions at each capture, and the lead bench runs it at 267 and 379 ps. Their clocks carry no jitter, so each trial there is one cycle.
 
 ## Back-end calibration
 
