@@ -54,6 +54,8 @@ cadc clk_adc 0 50f
 
 * The default reltol put about 1 ps of noise on single trim steps. A largest step of 100 ps left
 * the delays as close to a 5 ps run as 20 ps did (within 1.3 ps), and pays for the coarse edges.
+* Against reltol 1e-5 with a 5 ps limit at ff with wcs, the fine steps moved by at most 0.35 ps
+* and the coarse steps and their overlap by at most 2.3 ps.
 .option reltol=1e-4
 
 .control

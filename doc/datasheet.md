@@ -218,7 +218,7 @@ The sigma changes by a factor of 2.79 between the two crossings, because the lea
 
 ## Step control
 
-Every timing bench runs with reltol 1e-4. The transfer and lead decks add trtol 1 and a 200 ps step limit (ngspice would lower trtol to 1 by itself in these decks, because they hold XSPICE devices; they write it so as not to rest on that rule), the comparator benches trtol 1 and a 50 ps limit, and the skew deck a 2 ps limit. One pair of runs for each bench, the bench's own step control against a tighter one at ss_cold, shows how far its figure moves. The pairs come from runs made while the comparator and core were designed, and they were not rerun on the commit named above. The model bench's 40 comparator runs use the step bench's deck and its step control. Looser controls that would have saved CPU time moved td too far: trtol 7 by up to 2.8 ps and trap integration by 0.56 ps (`doc/design_notes.rst`).
+Every timing bench runs with reltol 1e-4. The transfer and lead decks add trtol 1 and a 200 ps step limit (ngspice would lower trtol to 1 by itself in these decks, because they hold XSPICE devices; they write it so as not to rest on that rule), the comparator benches trtol 1 and a 50 ps limit, the trim deck a 100 ps limit, and the skew deck a 2 ps limit. One pair of runs for each bench, the bench's own step control against a tighter one, shows how far its figure moves, and each move stays within a tenth of the step that its row judges (a tenth of the 8 ps fine step for the trim's fine rows, of the 46 ps smallest coarse step for its coarse rows). The pairs come from runs made while the comparator and core were designed, and they were not rerun on the commit named above. The model bench's 40 comparator runs use the step bench's deck and its step control. Looser controls that would have saved CPU time moved td too far: trtol 7 by up to 2.8 ps and trap integration by 0.56 ps (`doc/design_notes.rst`).
 
 | bench | tighter control | figure | largest move |
 |---|---|---|---|
@@ -227,6 +227,7 @@ Every timing bench runs with reltol 1e-4. The transfer and lead decks add trtol 
 | step | reltol 1e-5, 10 ps limit; 40 samples, schematic | offset | 0.14 ps |
 | decision | the same | offset, settling | 0.00 ps, 1 ps |
 | skew (drawn core) | 1 ps step limit against 2 ps | spread | 0.05 ps |
+| trim | reltol 1e-5, 5 ps limit; ff with wcs, the four supply and temperature points, on the coarse range's circuit | fine steps, reach margins, coarse steps and overlap | 0.35 ps, 0.44 ps, 1.6 ps and 2.3 ps |
 
 ## Crossed corners
 
