@@ -8,7 +8,7 @@ Each comparator is a StrongARM latch with a split tail. Tail R is switched by th
 clk_ref --[rx]---------------------------[H-tree ref]--> 64 leaves --+
                  \__ clk_cnt                                         |  64 x tcmp   q[62:0]
 clk_in  --[rx]--[vdb + bias]--+---------[H-tree smp]--> 64 leaves --+------------------> [popcount] --> code[5:0]
-           trim[4:0] ---^     +--> clk_adc                                      clk_cnt --^
+  coarse[1:0], trim[4:0] ^     +--> clk_adc                                      clk_cnt --^
 ```
 
 td is the arrival of the sampling edge at the array minus the arrival of the reference edge, read at the tree leaves ahead of the leaf buffers, where no comparator's decision kicks the clocks. A comparator outputs 1 when the reference edge wins, so the code rises with td. The 64th leaf carries a dummy comparator whose output is loaded but not counted, so every leaf sees the same load.
@@ -98,7 +98,7 @@ make convergence # the fixed step and the gear start of the table over 128 M mod
 
 ## Status
 
-Every row of the specification is built and met, with the comparator array and its trees drawn and extracted, and the drawn core signs off. All four planted faults are caught: a jog on one leaf net (Skew), a comparator precharged through its own leaf (hold errors), tails drawn at the kit's minimum size (the model's offset sigma) and a leaf dropped from the counter's adder tree (counter bench). Two items stand on `signoff/pending`: the case of a jittery external clock, which is later work, and the clock path's layout, because the receivers, bias, delay buffer and output buffers are not drawn yet, so Power and the Code rows come from the extracted core with the clock path on its schematic.
+Every row of the specification is built and met, with the comparator array and its trees drawn and extracted, and the drawn core signs off. All four planted faults are caught: a jog on one leaf net (Skew), a comparator precharged through its own leaf (hold errors), tails drawn at the kit's minimum size (the model's offset sigma) and a leaf dropped from the counter's adder tree (counter bench). The case of a jittery external clock is built in the model, with its own row (`jittery_clock`, at least 6 dB), and the delay buffer has a coarse range (coarse[1:0]) that widens the lead window which the trim can centre from 22 ps to 112 ps (267 to 379 ps). One item stands on `signoff/pending`: the clock path's layout, because the receivers, bias, delay buffer and output buffers are not drawn yet, so Power and the Code rows come from the extracted core with the clock path on its schematic.
 
 The comparator was given margin with power the design did not use. A q driver behind the set-reset latch and a faster latch bring the decision to 1.40 ns at the slowest corner against the 2.5 ns limit (extracted), at 0.69 mW for the four blocks (core extracted), both from the CI run named above. The offset sigma still changes by a factor of 2.79 between ff, 1.32 V, -40 C and ss, 1.08 V, 85 C, because the leaf edge follows the tree's root edge, so the design target of 3.6 to 10 ps over 200 samples at both crossings is missed at the second (10.56 ps, extracted, from `make montecarlo` on 36e7f07 in `doc/montecarlo.rst`, whose comparator, leaf buffers and loads are those of the present design). With the gear start of the calibration table the model's SNR gain has converged by 2 M samples and lies within 0.1 dB of the ceiling that the offsets and the comparator noise allow, and it meets the 16 dB stretch at every corner (model, CI run named above).
 

@@ -84,6 +84,16 @@ The table starts from zeros. With the gear start the model's gain after 2 M samp
 
 The model bench prints the gain after 2, 4 and 8 M samples, the change over the last doubling, and the ceiling, which is the gain of a table holding the conditional mean of td for each code over the same record, times the conversion gain, on the same last window. It fails when the gain moved by more than 0.5 dB from 4 to 8 M samples. The Performance section gives these figures at every corner.
 
+## Jittery external clock
+
+When no clean reference is available, clk_ref can be made from clk_in itself through a passive delay line of one period plus the lead, 10.323 ns at 100 MHz and the nominal lead. This is the second scenario of the stochastic-TDC jitter-compensation paper, section VI. Each reference edge then arrives the lead after the clk_in edge of the next cycle, and the code measures the cycle jitter of clk_in, tau[k] = eps[k] - eps[k-1] (equation 37), which is 4.24 ps rms when clk_in carries 3 ps rms of white jitter. The line must add no jitter of its own, because the back end reads any jitter it adds as jitter of the clock. A line of one period less the lead puts each reference edge ahead of its clk_in edge, td near twice the lead (about +640 ps), and the code at 63 in every cycle.
+
+The line's error adds to the lead, so its delay must lie between 10.267 and 10.379 ns, the lead window, which is 0.54% of its length either way. The trim search at power-up cancels the error within that window. A drift of the line after the search moves td by the same amount, and the table follows a slow drift, but the code moves off its centre. You should therefore rerun the search whenever the line may have drifted by more than one fine step (about 6 ps, 0.06% of its length), for example after a change of board temperature.
+
+The back end follows section VI of the paper. The table holds the cycle jitter of each code (equation 39) and is calibrated by two jitter estimators. The first reconstructs Dr[k] from the samples around k. The second reconstructs Dr[k-1], with its neighbour Di[k] replaced by the interpolated sample Di[k] + T(m) Du[k] / eps_u of equation 41, which moves that sample by the table's own estimate of tau. With e1 and e2 the errors Dr - Di of the two estimators and g[k] = Du[k] / eps_u, each sample updates the entry of its code with y = e1[k] g[k-1] - e2[k-1] g[k] against the regressor r = g[k] g[k-1] + hr[1] (g[k]^2 + g[k-1]^2) / 2, hr[1] being the reconstruction filter's first tap, by the same weighted update and gear start as in the clean-reference case. Nothing is divided by Du. The paper's low-pass would correlate y with g[k] g[k-1] alone, which on this filter converges at under 1% of its step (`doc/design_notes.rst`). A lossy accumulator turns the table's output into the absolute jitter, eps_hat[k] = T(m[k]) + b eps_hat[k-1] (equation 38), and the compensation filter corrects Di[k] with eps_hat[k] as before.
+
+b is set by equation 44 from the clock's jitter and the TDC's own error, the rms error of a table of exact conditional means of tau for each code. That error is about 0.43 to 0.45 ps at ss_cold, which gives b near 0.86, and equation 43 then predicts a gain near 8 dB, against about 10 dB for an ideal TDC of uniform 1 ps steps. The Performance section gives the model's gain at every corner beside that prediction. A b of that size makes the accumulator amplify the table's own noise about 2 times in rms, so the finer the TDC, the longer the table must average. With uniform 0.25 ps steps and b = 0.97 the model reached only 10.6 dB after 8 M samples, against the paper's 16 dB, and stands as a listed miss of `tests/test_jittery.py`.
+
 ## Performance
 
 Every figure below comes from one run of `.ci/run` on a fresh clone of commit cff67a7 (2026-12-20), with fixed seeds throughout. The view column says what was simulated:
