@@ -8,7 +8,7 @@ Each comparator is a StrongARM latch with a split tail. Tail R is switched by th
 clk_ref --[rx]---------------------------[H-tree ref]--> 64 leaves --+
                  \__ clk_cnt                                         |  64 x tcmp   q[62:0]
 clk_in  --[rx]--[vdb + bias]--+---------[H-tree smp]--> 64 leaves --+------------------> [popcount] --> code[5:0]
-  coarse[1:0], trim[4:0] ^     +--> clk_adc                                      clk_cnt --^
+  coarse[1:0], trim[4:0]^      +--> clk_adc                                      clk_cnt --^
 ```
 
 td is the arrival of the sampling edge at the array minus the arrival of the reference edge, read at the tree leaves ahead of the leaf buffers, where no comparator's decision kicks the clocks. A comparator outputs 1 when the reference edge wins, so the code rises with td. The 64th leaf carries a dummy comparator whose output is loaded but not counted, so every leaf sees the same load.
