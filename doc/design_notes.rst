@@ -84,6 +84,9 @@ Coarse unit longer than the fine span at ss, -40 C, 1.08 V
 Trim bench CPU time with the coarse range
    The coarse gates add 26 devices to the trim bench's 64, and the coarse settings six edges to its 32, so the run took 75% longer with a 20 ps largest step. Most of its time points were the idle steps between edges at that limit. Against a run with a 5 ps largest step, 20 ps and 100 ps moved the 32 delays by at most 1.32 and 1.26 ps, so the bench now takes 100 ps steps.
 
+Lead searches ended on trim 0 at two crossings
+   With the coarse bits tried at trim 0, the lead bench at 267 ps ended on coarse 3, trim 0 at ff, -40 C, 1.32 V with bcs resistors, and on coarse 1, trim 0 at ff, 85 C, 1.08 V. In both the centre lay between trims 0 and 1 of the coarse setting that the search had chosen, because a coarse setting is kept whenever its trim 0 is still early, and the bench's circuit has no mismatch, so it counts 0 or 63 and the search was counted as out of reach. The coarse bits are now tried at trim 2, so the fine search ends at least two steps above trim 0, and the overlap row asks that trim 31 of each setting reach trim 2 of the next.
+
 Layout
 ------
 

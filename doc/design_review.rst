@@ -140,7 +140,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - E8
      - In the second scenario a delay line of one period less the lead puts td near +320 ps and the code at 63 in every cycle, and with a 22 ps lead window the line must be exact to about 0.1%.
      - serious
-     - One period plus the lead, and a coarse range of three steps (coarse[1:0]) after the starved stage, made of full-swing gates that pass the rising edge only. The search sets the coarse bits at trim 0 and then the fine bits. The trim bench puts the window at 267 to 379 ps (112 ps) at every sign-off point and crossing, with 15 ps kept for path mismatch at each end and the smallest coarse overlap 18.2 ps (ss with bcs, -40 C, 1.08 V).
+     - One period plus the lead, and a coarse range of three steps (coarse[1:0]) after the starved stage, made of full-swing gates that pass the rising edge only. The search sets the coarse bits at trim 2 and then the fine bits. The trim bench puts the window at 267 to 379 ps (112 ps) at every sign-off point and crossing, with 15 ps kept for path mismatch at each end.
      - trim rows ``trim_reach_down``, ``trim_reach_up``, ``coarse_monotonic`` and ``coarse_overlap`` at the four supply and temperature points of each corner, the lead bench at 267 and 379 ps, and the datasheet's delay-line tolerance.
    * - E9
      - A trim search that reads one cycle per trial sees 3 ps (first scenario) or 4.24 ps (second scenario) of jitter against trim steps of 3.6 to 5.8 ps, and misses the centre by more than 3.5 ps in about one start-up in three.

@@ -29,14 +29,15 @@ module hopjit_trimsearch (
     endfunction
 
     // Step the search on each capture
-    // The coarse bits are tried at trim 0, so that the fine range above the chosen coarse setting
-    // reaches the next one, and the fine bits are then searched from 16.
+    // The coarse bits are tried at trim 2, so that the fine range of the chosen coarse setting
+    // reaches the next one and the fine search ends at least two steps above its lowest trim.
+    // The fine bits are then searched from 16.
     always_ff @(negedge clk_cnt or negedge rst_n) begin
         if (!rst_n) begin
             capture   <= '0;
             coarse    <= 2'b10;
             trial_bit <= 5'b10000;
-            trim      <= 5'd0;
+            trim      <= 5'd2;
             trim_sar  <= '0;
             count_a   <= '0;
             done      <= 1'b0;

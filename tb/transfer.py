@@ -35,7 +35,7 @@ TD_STEP_MAX = 3e-12
 FIRST_EDGE_NS = 2.0
 
 # Coarse setting and trim that the search logic leaves in reset
-RESET_SETTING = (2, 0)
+RESET_SETTING = (2, 2)
 RESET_NS = 1.0
 
 # Refuse a sweep longer than the fixed one it replaced (33 steps), which only a centre far outside
@@ -202,7 +202,8 @@ vrst rstsrc 0 pwl({reset_pwl(rises, resets, vdd)})
 {cosim.bridges(vdd)}
 abridge_in [clk_cnt rstsrc {qs}] [dclk drst {digital_q}] adc_in
 {cosim.logic_instance(LOGIC.name)}
-abridge_out [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcoarse0 dcoarse1 dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 ddone] [code0 code1 code2 code3 code4 code5 coarsesrc0 coarsesrc1 trimsrc0 trimsrc1 trimsrc2 trimsrc3 trimsrc4 done] dac_out
+abridge_out [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 ddone] [code0 code1 code2 code3 code4 code5 done] dac_out
+abridge_setting [dcoarse0 dcoarse1 dtrim0 dtrim1 dtrim2 dtrim3 dtrim4] [coarsesrc0 coarsesrc1 trimsrc0 trimsrc1 trimsrc2 trimsrc3 trimsrc4] dac_setting
 {trim_drive(vdd, coarse, trim)}
 {chr(10).join(f"ccode{bit} code{bit} 0 1f" for bit in range(6))}
 cdone done 0 1f
@@ -269,7 +270,7 @@ def read_bus(raw, name, width, times, vdd):
 def search(coarse, trims, counts, start):
     """Trials and result of the search that starts at cycle start; coarse[k] and trims[k] are held after capture k.
 
-    The search logic tries the coarse bits at trim 0, then the fine bits from 16, then the trim
+    The search logic tries the coarse bits at trim 2, then the fine bits from 16, then the trim
     it found against the next one. The last item is the cycle that ran at the chosen setting and
     counted the chosen code.
     """

@@ -141,6 +141,9 @@ let value = high[3]
 echo "coarse3_trim31_ps = $&value"
 
 * coarse steps at both trim ends, and the overlap of each setting with the next
+* The search tries the coarse bits at trim 2, so each setting must reach the next one's trim 2.
+* The fine stage sits ahead of the coarse gates, so trim 2 adds the same delay at every setting.
+let lift = delay[2] - delay[0]
 let coarse_min = 1e9
 let coarse_max = -1e9
 let overlap = 1e9
@@ -156,8 +159,8 @@ while setting < 4
   if vecmax(steps) > coarse_max
     let coarse_max = vecmax(steps)
   end
-  if high[below] - low[setting] < overlap
-    let overlap = high[below] - low[setting]
+  if high[below] - low[setting] - lift < overlap
+    let overlap = high[below] - low[setting] - lift
   end
   let setting = setting + 1
 end

@@ -29,13 +29,13 @@ EXPECTED_LATE = [0, 0, 63, 0, 63, 32, 31, 1, 45, 17, 62, 5, 0, 0, 50, 9]
 # Counts replayed into the search decks, one a cycle from 11 ns. The first is a wrong count that
 # capture 0 must ignore; the next nine follow a code of 9 trim + 60 coarse - 118 (clamped to 0..63)
 # as the search steps, and the last four change after the search is done.
-REPLAYED_COUNTS = [63, 2, 62, 63, 63, 38, 20, 29, 29, 38, 0, 63, 5, 45]
+REPLAYED_COUNTS = [63, 20, 63, 63, 63, 38, 20, 29, 29, 38, 0, 63, 5, 45]
 
 # Coarse setting, trim and done 9 ns into each cycle, with capture 0 at 15 ns
 EXPECTED_COARSE = [2, 2, 3, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2]
-EXPECTED_TRIM = [0, 0, 0, 16, 8, 4, 2, 3, 3, 4, 3, 3, 3, 3]
+EXPECTED_TRIM = [2, 2, 2, 16, 8, 4, 2, 3, 3, 4, 3, 3, 3, 3]
 EXPECTED_DONE = [0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1]
-EXPECTED_LOGIC_CODE = [0, 0, 63, 2, 62, 63, 63, 38, 20, 29, 29, 38, 0, 63]
+EXPECTED_LOGIC_CODE = [0, 0, 63, 20, 63, 63, 63, 38, 20, 29, 29, 38, 0, 63]
 CYCLES = len(EXPECTED_TRIM)
 
 
@@ -197,7 +197,7 @@ def test_trimsearch_icarus(tmp_path):
     result = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
     print(result.stdout)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "trimsearch_tb: 14 cases, 0 failures" in result.stdout
+    assert "trimsearch_tb: 15 cases, 0 failures" in result.stdout
     assert "trimsearch_tb: PASSED" in result.stdout
 
 
@@ -272,6 +272,8 @@ def test_bridges_set_thresholds_and_delays():
     assert "in_low=0.54 in_high=0.54" in text
     assert "rise_delay=10p fall_delay=10p" in text
     assert "out_high=1.08" in text and "t_rise=20p t_fall=20p" in text
+    assert "dac_out dac_bridge out_low=0 out_high=1.08 out_undef=0.54" in text
+    assert "dac_setting dac_bridge out_low=0 out_high=1.08 out_undef=0 " in text
 
 
 def test_logic_instance_refuses_a_capital_in_its_path():

@@ -54,6 +54,7 @@ def test_search_finds_the_centre_of_a_linear_code():
 
 @pytest.mark.parametrize("offset, step, expected", [
     (-60, 70, (1, 2, 28)), (-118, 60, (2, 3, 29)), (-300, 60, (3, 17, 33)), (-100, 150, (0, 15, 35)),
+    (-150, 60, (2, 7, 33)),
 ])
 def test_search_sets_the_coarse_bits_first(offset, step, expected):
     coarse, trims, counts = run_search(linear(offset, 9, step))
@@ -61,7 +62,7 @@ def test_search_sets_the_coarse_bits_first(offset, step, expected):
     print(f"code 9 trim {step:+d} coarse {offset:+d}: trials {result[3]}, chose {result[:3]}")
     assert result[:3] == expected
     assert result[3][:2] == [transfer.RESET_SETTING, transfer.RESET_SETTING]
-    assert result[3][2] in ((1, 0), (3, 0)) and result[3][3] == (expected[0], 16)
+    assert result[3][2] in ((1, 2), (3, 2)) and result[3][3] == (expected[0], 16)
 
 
 def test_search_of_a_late_phase():
@@ -222,6 +223,7 @@ def test_sweep_deck_holds_the_setting_and_the_search_deck_does_not():
     assert "rtrim0 trimsrc0 trim0 1k" in searched and "rcoarse1 coarsesrc1 coarse1 1k" in searched
     assert "vtrim0" not in searched and "vcoarse0" not in searched
     assert "coarse0 coarse1 clk_adc" in searched
+    assert "abridge_setting [dcoarse0 dcoarse1 dtrim0" in searched and "] dac_setting" in searched
     assert "xtop.xcore.lr5" in swept and "xtop.xcore.lr5" not in searched
     with pytest.raises(SystemExit):
         transfer.deck(clocks, 1.2, "header.spice", netlist, "search", coarse=1, trim=13)

@@ -57,13 +57,13 @@ module trimsearch_tb;
         @(posedge clk_cnt);
         rst_n = 1'b0;
         #2;
-        check(name, coarse === 2'd2 && trim === 5'd0 && done === 1'b0,
+        check(name, coarse === 2'd2 && trim === 5'd2 && done === 1'b0,
               $sformatf("reset gives coarse %0d trim %0d done %b", coarse, trim, done));
         @(posedge clk_cnt);
         #1 rst_n = 1'b1;
 
         // Drive a wrong count before capture 0, which must be ignored.
-        q = ones(63 - code_of(2'd2, 5'd0));
+        q = ones(63 - code_of(2'd2, 5'd2));
 
         for (int k = 0; k < 10; k++) begin
             @(negedge clk_cnt);
@@ -80,7 +80,7 @@ module trimsearch_tb;
                  trace[6][6:5], trace[6][4:0], trace[7][6:5], trace[7][4:0],
                  trace[8][6:5], trace[8][4:0], trace[9][6:5], trace[9][4:0],
                  expected_coarse, expected);
-        check(name, trace[0] === {2'd2, 5'd0}, $sformatf("coarse %0d trim %0d after capture 0",
+        check(name, trace[0] === {2'd2, 5'd2}, $sformatf("coarse %0d trim %0d after capture 0",
                                                         trace[0][6:5], trace[0][4:0]));
         check(name, coarse === 2'(expected_coarse) && trim === 5'(expected),
               $sformatf("chose %0d/%0d, expected %0d/%0d", coarse, trim, expected_coarse, expected));
@@ -98,7 +98,7 @@ module trimsearch_tb;
 
     // Check the search trace of a coarse setting of 1 step by step
     task automatic run_trace(input string name);
-        logic [6:0] expected [10] = '{{2'd2, 5'd0}, {2'd1, 5'd0}, {2'd1, 5'd16}, {2'd1, 5'd8},
+        logic [6:0] expected [10] = '{{2'd2, 5'd2}, {2'd1, 5'd2}, {2'd1, 5'd16}, {2'd1, 5'd8},
                                       {2'd1, 5'd4}, {2'd1, 5'd2}, {2'd1, 5'd3}, {2'd1, 5'd2},
                                       {2'd1, 5'd3}, {2'd1, 5'd2}};
 
@@ -139,7 +139,7 @@ module trimsearch_tb;
         end
         #2 rst_n = 1'b0;
         #1;
-        check(name, coarse === 2'd2 && trim === 5'd0 && done === 1'b0,
+        check(name, coarse === 2'd2 && trim === 5'd2 && done === 1'b0,
               $sformatf("reset mid-search gives coarse %0d trim %0d done %b", coarse, trim, done));
         $display("  %-14s reset mid-search gives coarse %0d trim %0d done %b", name, coarse, trim, done);
     endtask
@@ -158,6 +158,7 @@ module trimsearch_tb;
         run_case("tie",          -141,  3,  60, 2, 17);
         run_case("flat_32",        32,  0,   0, 0,  0);
         run_case("steep",        -415, 33,  33, 3, 11);
+        run_case("coarse_edge",  -150,  9,  60, 2,  7);
         run_trace("trace_coarse1");
         run_restart("restart");
         run_case("after_restart", -118, 9,  60, 2,  3);

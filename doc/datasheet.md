@@ -53,11 +53,11 @@ The comparators draw their current in spikes, so vddc must be decoupled and rout
 The coarse range and the trim absorb the delay of the sampling path, the lead of clk_in and the systematic part of the comparators' offset, and they must be set at power-up at each operating point. With clk_in applied at its lead and no external skew, you search them for the code nearest 31.5:
 
 1. Hold rst_n low for at least one cycle, then release it, and discard the first code.
-2. With the trim at 0, find the coarse bits from the MSB, starting at coarse 2. Set the bit under test, run a trial at that setting, and keep the bit when the mean code of the trial is below 31.5, because a later sampling clock raises the code.
+2. With the trim at 2, find the coarse bits from the MSB, starting at coarse 2. Set the bit under test, run a trial at that setting, and keep the bit when the mean code of the trial is below 31.5, because a later sampling clock raises the code.
 3. Set the trim to 16 and find its five bits from the MSB in the same way, with the coarse bits held.
 4. Run a trial at the trim that the five steps leave and at that trim plus one, and keep whichever reads closer to 31.5.
 
-Each trial counts the codes of 256 cycles. A code carries the jitter of its own cycle, which is 3 ps rms in the clean-reference case and 4.24 ps rms with a jittery clock, against fine steps of 3.4 to 7.8 ps. With one cycle a trial, the model's search missed the centre by more than 3.5 ps in 24% of start-ups with a clean reference and in 29% with a jittery clock, while 256 cycles bring the jitter's share of a trial to 0.2 to 0.27 ps and kept every miss within 3.32 ps (200 start-ups at the ff_hot offsets in `tests/test_jittery.py`). The coarse bits are tried at trim 0 because each coarse step is shorter than the fine range above it, so the fine search can always reach the next coarse setting.
+Each trial counts the codes of 256 cycles. A code carries the jitter of its own cycle, which is 3 ps rms in the clean-reference case and 4.24 ps rms with a jittery clock, against fine steps of 3.4 to 7.8 ps. With one cycle a trial, the model's search missed the centre by more than 3.5 ps in 24% of start-ups with a clean reference and in 29% with a jittery clock, while 256 cycles bring the jitter's share of a trial to 0.2 to 0.27 ps and kept every miss within 3.32 ps (200 start-ups at the ff_hot offsets in `tests/test_jittery.py`). The coarse bits are tried at trim 2 because each coarse step is shorter than the fine range above it, so the fine search can always reach trim 2 of the next coarse setting, and a lead near the bottom of a coarse setting ends the fine search at least two steps above trim 0 rather than on it.
 
 A search that ends on trim 0 or 31 more than 8 codes from the centre has run out of reach, and the lead of clk_in must be corrected. The transfer bench runs the same search on the whole circuit before every sweep (`tb/hopjit_trimsearch.sv`), reading the decisions at each capture, and the lead bench runs it at 267 and 379 ps. Their clocks carry no jitter, so each trial there is one cycle.
 
