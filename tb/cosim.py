@@ -47,13 +47,13 @@ def logic_instance(vvp, clock="dclk", reset="drst", q="dq", code="dcode", coarse
     )
 
 
-def check_cosim_log(text):
-    """Raise CosimError unless the log shows a clean transient run."""
+def check_cosim_log(text, transient=True):
+    """Raise CosimError unless the log shows a clean run, with a finished transient unless transient is false."""
     for line in text.splitlines():
         for pattern in FAILURE_PATTERNS:
             if pattern.search(line):
                 raise CosimError(f"ngspice reported: {line.strip()}")
-    if not TRANSIENT_DONE.search(text):
+    if transient and not TRANSIENT_DONE.search(text):
         raise CosimError("ngspice log holds no finished transient")
 
 

@@ -47,6 +47,9 @@ LOGIC = ROOT / "build" / "rtl" / "hopjit_logic.vvp"
 # Stop a hung run inside the bench's 110 minutes, so that its log tail is reported
 NGSPICE_MINUTES = 100
 
+# ngspice's report of an operating point that no stepping method found
+OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|Transient op failed", re.IGNORECASE)
+
 # The model and the transistors are compared at typical only, as the agreement row is.
 AGREEMENT_CORNER = "tt"
 
@@ -433,14 +436,55 @@ def compare_with_model(folder, judged, corner):
     return {"offset_sigma_ps": sigma, **agreement(*judged, sigma)}
 
 
-def simulate(folder, name, text, deadline):
-    """Write and run one deck within the bench's time, and return its waveforms."""
+def operating_point_deck(text):
+    """The same circuit with Sparse in place of KLU, solving only its operating point into op.raw."""
+    start, stop = text.index(".control"), text.index(".endc")
+    control = ".option sparse\n.control\nset num_threads=1\nop\nset filetype=binary\nwrite op.raw all\nquit\n"
+    return text[:start] + control + text[stop:]
+
+
+def nodeset(raw):
+    """.nodeset lines for the analog top's nodes and the q pins at a solved operating point.
+
+    KLU can't take a nodeset on a node that has no matrix element of its own, such as a bridge
+    output, so only the circuit's own nodes are set.
+    """
+    names = [name for name in raw if name.startswith(("v(xtop.", "v(q")) and "#" not in name]
+    if not names:
+        raise measure.MeasureError("the operating point holds no node of the analog top")
+    return ".nodeset\n" + "\n".join(f"+ {name}={float(raw[name][0]):.6g}" for name in names) + "\n"
+
+
+def with_nodeset(text, lines):
+    """The deck with .nodeset lines ahead of its control block."""
+    start = text.index(".control")
+    return text[:start] + "* operating point solved with Sparse\n" + lines + text[start:]
+
+
+def run_deck(folder, name, text, deadline):
+    """Write and run one deck within the bench's time, and return its log."""
     (folder / f"{name}.sp").write_text(text)
     print(f"running ngspice on {name}.sp", file=sys.stderr, flush=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = cosim.run_ngspice(folder / f"{name}.sp", folder, timeout=max(60, deadline - time.monotonic()))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / f"{name}.log").write_text(log)
+    return log
+
+
+def simulate(folder, name, text, deadline):
+    """Write and run one deck within the bench's time, and return its waveforms.
+
+    KLU has no absolute pivot tolerance, and at ss_cold sample 1 its operating point of the whole
+    circuit failed in every stepping method, where Sparse solved it by gmin stepping. When the
+    operating point fails, Sparse solves it alone and the deck is run again from its node voltages.
+    """
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = run_deck(folder, name, text, deadline)
+    if OPERATING_POINT_FAILED.search(log):
+        print(f"{name}: the operating point failed with KLU; solving it with Sparse", file=sys.stderr, flush=True)
+        cosim.check_cosim_log(run_deck(folder, f"{name}_op", operating_point_deck(text), deadline), transient=False)
+        lines = nodeset(rawfile.read(folder / "op.raw"))
+        log = run_deck(folder, name, with_nodeset(text, lines), deadline)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cosim.check_cosim_log(log)
     used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"{name}: ngspice CPU time {used:.0f} s", file=sys.stderr, flush=True)

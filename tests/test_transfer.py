@@ -320,3 +320,41 @@ def test_insertion_delay_without_an_edge_in_a_cycle_fails():
     raw = {"time": time, "v(xtop.rr)": ramps(time, [2.1e-9])}
     with pytest.raises(measure.MeasureError, match="0 rising crossings of v\\(xtop.rr\\)"):
         transfer.arrivals(raw, "v(xtop.rr)", 0.6, rises, rising=True)
+
+
+def test_operating_point_deck_solves_with_sparse_alone():
+    clocks = transfer.clock_params()
+    netlist = ROOT / "spice" / "hopjit_core.spice"
+    searched = transfer.deck(clocks, 1.08, "header.spice", netlist, "search")
+    solved = transfer.operating_point_deck(searched)
+    print(solved[solved.index(".option sparse"):])
+    assert solved.count(".control") == 1 and ".option sparse\n.control" in solved
+    assert "\nop\n" in solved and "write op.raw all" in solved
+    assert "tran 10p" not in solved and "tran 10p" in searched
+    assert solved[:solved.index(".option sparse")] == searched[:searched.index(".control")]
+
+
+def test_nodeset_takes_the_tops_nodes_only():
+    raw = {"time": np.array([0.0]), "v(xtop.rr)": np.array([1.08]), "v(q5)": np.array([0.0]),
+           "v(xtop.xcore.x1.n#noi)": np.array([0.3]), "v(coarsesrc0)": np.array([0.0]), "i(vdda)": np.array([1e-3])}
+    lines = transfer.nodeset(raw)
+    print(lines)
+    assert lines.splitlines() == [".nodeset", "+ v(xtop.rr)=1.08", "+ v(q5)=0"]
+    with pytest.raises(measure.MeasureError, match="no node of the analog top"):
+        transfer.nodeset({"time": np.array([0.0]), "v(coarsesrc0)": np.array([0.0])})
+
+
+def test_nodeset_goes_ahead_of_the_control_block():
+    text = "title\nr1 a 0 1k\n.control\ntran 1p 1n\n.endc\n.end\n"
+    joined = transfer.with_nodeset(text, ".nodeset\n+ v(xtop.a)=1\n")
+    assert joined.index(".nodeset") < joined.index(".control") and joined.count(".control") == 1
+
+
+@pytest.mark.parametrize("line, failed", [
+    ("Error: Transient op failed, timestep too small", True),
+    ("Error: The operating point could not be simulated successfully.", True),
+    ("Note: Dynamic gmin stepping completed", False),
+    ("Initial Transient Solution", False),
+])
+def test_failed_operating_point_is_recognised(line, failed):
+    assert bool(transfer.OPERATING_POINT_FAILED.search(line)) == failed
