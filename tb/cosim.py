@@ -24,11 +24,19 @@ MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def bridges(vdd):
-    """Bridge models named adc_in and dac_out, with thresholds at vdd/2."""
+    """Bridge models named adc_in, dac_out and dac_setting, with thresholds at vdd/2.
+
+    dac_setting drives the delay buffer's coarse and trim pins, and puts an unknown bit at 0 rather
+    than at vdd/2. The search logic's outputs are unknown until its reset, and mid-rail coarse pins
+    put chains of gates at mid-rail in the operating point. At ss_cold sample 1 KLU could not start
+    from Sparse's operating point with the pins at mid-rail, and could with them at 0.
+    """
     return (
         f".model adc_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} "
         "rise_delay=10p fall_delay=10p\n"
         f".model dac_out dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
+        "t_rise=20p t_fall=20p\n"
+        f".model dac_setting dac_bridge out_low=0 out_high={vdd:g} out_undef=0 "
         "t_rise=20p t_fall=20p"
     )
 

@@ -205,7 +205,8 @@ vrst rstsrc 0 pwl({reset_pwl(rises, resets, vdd)})
 {cosim.bridges(vdd)}
 abridge_in [clk_cnt rstsrc {qs}] [dclk drst {digital_q}] adc_in
 {cosim.logic_instance(LOGIC.name)}
-abridge_out [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcoarse0 dcoarse1 dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 ddone] [code0 code1 code2 code3 code4 code5 coarsesrc0 coarsesrc1 trimsrc0 trimsrc1 trimsrc2 trimsrc3 trimsrc4 done] dac_out
+abridge_out [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 ddone] [code0 code1 code2 code3 code4 code5 done] dac_out
+abridge_setting [dcoarse0 dcoarse1 dtrim0 dtrim1 dtrim2 dtrim3 dtrim4] [coarsesrc0 coarsesrc1 trimsrc0 trimsrc1 trimsrc2 trimsrc3 trimsrc4] dac_setting
 {trim_drive(vdd, coarse, trim)}
 {chr(10).join(f"ccode{bit} code{bit} 0 1f" for bit in range(6))}
 cdone done 0 1f

@@ -273,6 +273,7 @@ def test_bridges_set_thresholds_and_delays():
     assert "rise_delay=10p fall_delay=10p" in text
     assert "out_high=1.08" in text and "t_rise=20p t_fall=20p" in text
     assert "dac_out dac_bridge out_low=0 out_high=1.08 out_undef=0.54" in text
+    assert "dac_setting dac_bridge out_low=0 out_high=1.08 out_undef=0 " in text
 
 
 def test_logic_instance_refuses_a_capital_in_its_path():

@@ -223,7 +223,7 @@ def test_sweep_deck_holds_the_setting_and_the_search_deck_does_not():
     assert "rtrim0 trimsrc0 trim0 1k" in searched and "rcoarse1 coarsesrc1 coarse1 1k" in searched
     assert "vtrim0" not in searched and "vcoarse0" not in searched
     assert "coarse0 coarse1 clk_adc" in searched
-    assert "dcoarse0 dcoarse1 dtrim0" in searched and "coarsesrc0 coarsesrc1 trimsrc0" in searched
+    assert "abridge_setting [dcoarse0 dcoarse1 dtrim0" in searched and "trimsrc4] dac_setting" in searched
     assert "xtop.xcore.lr5" in swept and "xtop.xcore.lr5" not in searched
     with pytest.raises(SystemExit):
         transfer.deck(clocks, 1.2, "header.spice", netlist, "search", coarse=1, trim=13)
