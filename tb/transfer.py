@@ -444,22 +444,25 @@ def operating_point_deck(text):
     return text[:start] + control + text[stop:]
 
 
-def nodeset(raw):
-    """.nodeset lines for the analog top's nodes and the q pins at a solved operating point.
+def initial_conditions(raw):
+    """.ic lines for the analog top's nodes and the q pins at a solved operating point.
 
-    KLU can't take a nodeset on a node that has no matrix element of its own, such as a bridge
-    output, so only the circuit's own nodes are set.
+    Nodes inside a device model and the bridge outputs are left to the first time step.
     """
     names = [name for name in raw if name.startswith(("v(xtop.", "v(q")) and "#" not in name]
     if not names:
         raise measure.MeasureError("the operating point holds no node of the analog top")
-    return ".nodeset\n" + "\n".join(f"+ {name}={float(raw[name][0]):.6g}" for name in names) + "\n"
+    return ".ic\n" + "\n".join(f"+ {name}={float(raw[name][0]):.6g}" for name in names) + "\n"
 
 
-def with_nodeset(text, lines):
-    """The deck with .nodeset lines ahead of its control block."""
+def from_initial_conditions(text, lines):
+    """The deck started from .ic lines with uic, in place of its own operating point."""
     start = text.index(".control")
-    return text[:start] + "* operating point solved with Sparse\n" + lines + text[start:]
+    tran = re.search(r"^tran .*$", text[start:], re.M)
+    if not tran:
+        raise measure.MeasureError("the deck holds no tran line to start from initial conditions")
+    stop = start + tran.end()
+    return text[:start] + "* operating point solved with Sparse\n" + lines + text[start:stop] + " uic" + text[stop:]
 
 
 def run_deck(folder, name, text, deadline):
@@ -476,15 +479,16 @@ def simulate(folder, name, text, deadline):
 
     KLU has no absolute pivot tolerance, and at ss_cold sample 1 its operating point of the whole
     circuit failed in every stepping method, where Sparse solved it by gmin stepping. When the
-    operating point fails, Sparse solves it alone and the deck is run again from its node voltages.
+    operating point fails, Sparse solves it alone and the deck is run again with KLU, starting its
+    transient from those node voltages.
     """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = run_deck(folder, name, text, deadline)
     if OPERATING_POINT_FAILED.search(log):
         print(f"{name}: the operating point failed with KLU; solving it with Sparse", file=sys.stderr, flush=True)
         cosim.check_cosim_log(run_deck(folder, f"{name}_op", operating_point_deck(text), deadline), transient=False)
-        lines = nodeset(rawfile.read(folder / "op.raw"))
-        log = run_deck(folder, name, with_nodeset(text, lines), deadline)
+        lines = initial_conditions(rawfile.read(folder / "op.raw"))
+        log = run_deck(folder, name, from_initial_conditions(text, lines), deadline)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cosim.check_cosim_log(log)
     used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime

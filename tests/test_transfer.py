@@ -334,20 +334,27 @@ def test_operating_point_deck_solves_with_sparse_alone():
     assert solved[:solved.index(".option sparse")] == searched[:searched.index(".control")]
 
 
-def test_nodeset_takes_the_tops_nodes_only():
+def test_initial_conditions_take_the_tops_nodes_only():
     raw = {"time": np.array([0.0]), "v(xtop.rr)": np.array([1.08]), "v(q5)": np.array([0.0]),
            "v(xtop.xcore.x1.n#noi)": np.array([0.3]), "v(coarsesrc0)": np.array([0.0]), "i(vdda)": np.array([1e-3])}
-    lines = transfer.nodeset(raw)
+    lines = transfer.initial_conditions(raw)
     print(lines)
-    assert lines.splitlines() == [".nodeset", "+ v(xtop.rr)=1.08", "+ v(q5)=0"]
+    assert lines.splitlines() == [".ic", "+ v(xtop.rr)=1.08", "+ v(q5)=0"]
     with pytest.raises(measure.MeasureError, match="no node of the analog top"):
-        transfer.nodeset({"time": np.array([0.0]), "v(coarsesrc0)": np.array([0.0])})
+        transfer.initial_conditions({"time": np.array([0.0]), "v(coarsesrc0)": np.array([0.0])})
 
 
-def test_nodeset_goes_ahead_of_the_control_block():
-    text = "title\nr1 a 0 1k\n.control\ntran 1p 1n\n.endc\n.end\n"
-    joined = transfer.with_nodeset(text, ".nodeset\n+ v(xtop.a)=1\n")
-    assert joined.index(".nodeset") < joined.index(".control") and joined.count(".control") == 1
+def test_deck_starts_from_the_initial_conditions():
+    clocks = transfer.clock_params()
+    netlist = ROOT / "spice" / "hopjit_core.spice"
+    searched = transfer.deck(clocks, 1.08, "header.spice", netlist, "search")
+    started = transfer.from_initial_conditions(searched, ".ic\n+ v(xtop.rr)=1\n")
+    tran = [line for line in started.splitlines() if line.startswith("tran ")]
+    print(tran)
+    assert len(tran) == 1 and tran[0].endswith(" 200p uic")
+    assert started.index(".ic") < started.index(".control") and started.count(".control") == 1
+    with pytest.raises(measure.MeasureError, match="no tran line"):
+        transfer.from_initial_conditions("title\n.control\nop\n.endc\n", ".ic\n")
 
 
 @pytest.mark.parametrize("line, failed", [

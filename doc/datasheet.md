@@ -249,11 +249,24 @@ Every timing bench runs with reltol 1e-4. The transfer and lead decks add trtol 
 | step | sigma of 40 samples | ss, 1.08 V, 85 C | 10.86 ps | 3 to 12 ps |
 | step | sigma of 40 samples | ff, 1.32 V, -40 C | 4.08 ps | 3 to 12 ps |
 | startup | settling after the 100 us ramp | ss with bcs | 0.7 us | at most 5 us |
-| trim | largest step | ff with wcs, 85 C, 1.32 V | 7.01 ps | at most 8 ps |
-| trim | reach above the lead's delay | ss with bcs, -40 C, 1.32 V | 9.61 ps | at least 0 ps |
 | decision | history | ss, 1.32 V, -40 C | 0.255 ps | at most 0.5 ps |
 
-The decision takes at most 1.40 ns at every corner and crossing, so the 2.0 ns target of the design is met everywhere. The 200-sample sigma at the two extreme crossings is in the Monte Carlo section above. At ss, 1.08 V and 85 C the search for the shortest lead ended on trim 2, near the end of the fine range.
+The decision takes at most 1.40 ns at every corner and crossing, so the 2.0 ns target of the design is met everywhere. The 200-sample sigma at the two extreme crossings is in the Monte Carlo section above.
+
+The coarse range changed the delay buffer after that run, so the trim, lead and startup benches were run again at the six crossings on commit fe3b9fb, with `signoff sim tb/crossed.toml` (the clock path on its schematic, the core extracted). Every row is met. The trim rows at the 24 supply and temperature points of the crossings, and the lead bench at the two ends of the window, gave these figures:
+
+| bench | row | worst crossing | figure | limit |
+|---|---|---|---|---|
+| trim | largest fine step | ff with wcs, 85 C, 1.32 V | 7.77 ps | at most 8 ps |
+| trim | smallest fine step | ss with bcs, -40 C, 1.32 V | 3.44 ps | at least 0.5 ps |
+| trim | delay at coarse 0, trim 0 below the shortest lead's, less 15 ps | ss, 85 C, 1.08 V | 3.84 ps | at least 0 ps |
+| trim | delay at coarse 3, trim 31 above the longest lead's, plus 15 ps | ff, -40 C, 1.32 V | 3.46 ps | at least 0 ps |
+| trim | smallest coarse step | ff with wcs, -40 C, 1.32 V | 45.6 ps | at least 0.5 ps |
+| trim | trim 31 of each coarse setting above trim 2 of the next | ss with bcs, -40 C, 1.08 V | 10.0 ps | at least 0 ps |
+| lead | searches out of reach at 267 and 379 ps | every crossing | 0 | 0 |
+| startup | settling after the 100 us ramp | ss with bcs | 0.7 us | at most 5 us |
+
+The shortest lead ended on coarse 0, trim 1 at ss, 1.08 V, 85 C, and the longest on coarse 3, trim 27 at ff, 1.32 V, -40 C, which are the two ends of the window. The largest fine step has 2.9% of room, because the trim loads were made a ninth larger so that the fine range of each coarse setting reaches the next one at ss, -40 C, 1.08 V with bcs resistors (`doc/design_notes.rst`).
 
 ## Verification
 
