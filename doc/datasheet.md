@@ -253,7 +253,7 @@ Every timing bench runs with reltol 1e-4. The transfer and lead decks add trtol 
 
 The decision takes at most 1.40 ns at every corner and crossing, so the 2.0 ns target of the design is met everywhere. The 200-sample sigma at the two extreme crossings is in the Monte Carlo section above.
 
-The coarse range changed the delay buffer after that run, so the trim, lead and startup benches were run again at the six crossings on commit fe3b9fb, with `signoff sim tb/crossed.toml` (the clock path on its schematic, the core extracted). Every row is met. The trim rows at the 24 supply and temperature points of the crossings, and the lead bench at the two ends of the window, gave these figures:
+The coarse range changed the delay buffer after that run, so the trim and lead benches were run again at the six crossings on commit fe3b9fb and the startup bench on 65d50a2, whose delay buffer is the same, with `signoff sim tb/crossed.toml` (the clock path on its schematic, the core extracted). Every row is met. The trim rows at the 24 supply and temperature points of the crossings, and the lead bench at the two ends of the window, gave these figures:
 
 | bench | row | worst crossing | figure | limit |
 |---|---|---|---|---|
