@@ -130,7 +130,7 @@ Whole circuit
 -------------
 
 No operating point at ss_cold sample 1
-   With the coarse range in the delay buffer, ngspice draws the core's mismatch after 26 more devices, so each sample of the whole circuit is a new draw. At ss_cold sample 1 the transfer bench's search deck stopped before its first time point, because KLU found no operating point by direct iteration, gmin stepping, source stepping or the transient operating point, each time reporting a singular matrix (first at a PSP internal node of a leaf buffer, then at a latch node or a tree node). KLU has no absolute pivot tolerance. A larger gmin, a relative pivot of 1e-2, longer stepping, a shunt on every node, a nodeset on every latch and a finer transient operating point all failed, while Sparse solved it by dynamic gmin stepping in 89 s. When the operating point fails, the transfer and lead benches now solve it alone with Sparse and run the deck again with KLU from those node voltages as a nodeset. That rerun still failed, with every node voltage undefined, while the search logic's unknown outputs held the coarse pins at mid-rail, and found the operating point once the bridges put unknown coarse and trim bits at 0.
+   With the coarse range in the delay buffer, ngspice draws the core's mismatch after 26 more devices, so each sample of the whole circuit is a new draw. At ss_cold sample 1 the transfer bench's search deck stopped before its first time point, because KLU found no operating point by direct iteration, gmin stepping, source stepping or the transient operating point, each time reporting a singular matrix (first at a PSP internal node of a leaf buffer, then at a latch node or a tree node). KLU has no absolute pivot tolerance. A larger gmin, a relative pivot of 1e-2, longer stepping, a shunt on every node, a nodeset on every latch and a finer transient operating point all failed, while Sparse solved it by dynamic gmin stepping in 89 s. A rerun with KLU from Sparse's node voltages as a nodeset failed too, with every node voltage undefined. When the operating point fails, the transfer and lead benches now solve it alone with Sparse and run the deck again with KLU from those node voltages as initial conditions (``uic``), which skips KLU's own operating point. On that sample the search then ran through, with no hold change and no counter error. The bridges also put the search logic's unknown coarse and trim bits at 0 rather than at mid-rail, so that the operating point holds no gate chain of the coarse range at mid-rail.
 
 Trim search never left reset
    The first whole-circuit run held trim at 0 and found no comparator set in any cycle. Icarus sees no negedge of a reset that is already low at time 0, so the search and counter registers stayed unknown and the outputs never moved. The bench now starts rst_n high and pulls it low after time 0, and the analysis fails when the search logic does not hold 16 after its first capture.

@@ -28,8 +28,7 @@ def bridges(vdd):
 
     dac_setting drives the delay buffer's coarse and trim pins, and puts an unknown bit at 0 rather
     than at vdd/2. The search logic's outputs are unknown until its reset, and mid-rail coarse pins
-    put chains of gates at mid-rail in the operating point. At ss_cold sample 1 KLU could not start
-    from Sparse's operating point with the pins at mid-rail, and could with them at 0.
+    would put the coarse range's chains of gates at mid-rail in the operating point.
     """
     return (
         f".model adc_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} "
