@@ -38,6 +38,9 @@ FIRST_EDGE_NS = 2.0
 RESET_SETTING = (2, 2)
 RESET_NS = 1.0
 
+# Cycles that run ahead of the sweep's first judged step
+SWEEP_WARMUP = 1
+
 # Refuse a sweep longer than the fixed one it replaced (33 steps), which only a centre far outside
 # the judged range would need.
 SWEEP_STEPS_MAX = 33
@@ -122,9 +125,11 @@ def schedule(clocks, mode, skews_ps=()):
     elif mode == "sweep":
         # The run ends on the last sweep step: a cycle after it would only show the counter's
         # output for that step, which the captures of the other steps check already.
+        # The first step runs twice, and its first cycle is not judged: the first edge after the
+        # operating point came 0.5 to 5.8 ps late at the array with the coarse range in the buffer.
         if len(skews_ps) < 2:
             raise measure.MeasureError("a sweep needs two or more pin skews")
-        advances = [lead - skew * 1e-12 for skew in skews_ps]
+        advances = [lead - skew * 1e-12 for skew in [skews_ps[0]] * SWEEP_WARMUP + list(skews_ps)]
         resets = [0]
     elif mode == "lead":
         advances = [clocks["lead_min_ps"] * 1e-12] * SEARCH_CYCLES + [clocks["lead_max_ps"] * 1e-12] * SEARCH_CYCLES
@@ -355,6 +360,11 @@ def analyse_sweep(raw, clocks, vdd, skews_ps, coarse, trim):
     if np.any(trims != trim) or np.any(coarse_settings != coarse):
         moved = sorted(set(zip(coarse_settings.tolist(), trims.tolist())))
         raise measure.MeasureError(f"the setting moved during the sweep from coarse {coarse} trim {trim}: {moved}")
+    errors = counter_errors(raw, captures, counts, vdd)
+    hold_changes = int(held.sum())
+
+    # drop the warm-up cycles
+    rises, counts, held = rises[SWEEP_WARMUP:], counts[SWEEP_WARMUP:], held[SWEEP_WARMUP:]
     td = tree_td(raw, rises, vdd)
 
     # the same at the leaf-buffer outputs, which the comparators kick as they decide
@@ -372,8 +382,8 @@ def analyse_sweep(raw, clocks, vdd, skews_ps, coarse, trim):
     return {
         "code_span": measure.code_span(judged_codes),
         "code_decreases": measure.code_decreases(judged_codes) + int(held[inside].sum()),
-        "hold_changes": int(held.sum()),
-        "counter_errors": counter_errors(raw, captures, counts, vdd),
+        "hold_changes": hold_changes,
+        "counter_errors": errors,
         "td_first_ps": float(td[inside[0]] * 1e12),
         "td_last_ps": float(td[inside[-1]] * 1e12),
         "td_step_max_ps": largest * 1e12,

@@ -122,9 +122,11 @@ def test_sweep_schedule_advances_clk_in_by_the_lead_less_the_skew():
     skews = transfer.sweep_skews(-7.5)
     rises, advances, resets, _ = transfer.schedule(clocks, "sweep", skews)
     assert resets == [0]
-    # the run ends on the last sweep step
-    assert len(rises) == len(skews)
-    assert advances[0] == pytest.approx((clocks["lead_ps"] - skews[0]) * 1e-12)
+    # a warm-up cycle at the first step, and the run ends on the last sweep step
+    assert transfer.SWEEP_WARMUP == 1
+    assert len(rises) == len(skews) + 1
+    assert advances[0] == advances[1] == pytest.approx((clocks["lead_ps"] - skews[0]) * 1e-12)
+    assert advances[2] == pytest.approx((clocks["lead_ps"] - skews[1]) * 1e-12)
     assert advances[-1] == pytest.approx((clocks["lead_ps"] - skews[-1]) * 1e-12)
 
 
@@ -169,7 +171,7 @@ def test_sweep_keeps_its_margin_for_every_centre_in_the_range():
 
 def test_sweep_costs_no_more_cycles_than_the_fixed_one():
     for centre_ps in np.arange(-20, 20.1, 0.7):
-        assert transfer.SEARCH_CYCLES + len(transfer.sweep_skews(centre_ps)) < 41
+        assert transfer.SEARCH_CYCLES + transfer.SWEEP_WARMUP + len(transfer.sweep_skews(centre_ps)) < 41
 
 
 def test_sweep_around_a_centre_past_the_range():

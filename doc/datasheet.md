@@ -92,7 +92,23 @@ The line's error adds to the lead, so its delay must lie between 10.267 and 10.3
 
 The back end follows section VI of the paper. The table holds the cycle jitter of each code (equation 39) and is calibrated by two jitter estimators. The first reconstructs Dr[k] from the samples around k. The second reconstructs Dr[k-1], with its neighbour Di[k] replaced by the interpolated sample Di[k] + T(m) Du[k] / eps_u of equation 41, which moves that sample by the table's own estimate of tau. With e1 and e2 the errors Dr - Di of the two estimators and g[k] = Du[k] / eps_u, each sample updates the entry of its code with y = e1[k] g[k-1] - e2[k-1] g[k] against the regressor r = g[k] g[k-1] + hr[1] (g[k]^2 + g[k-1]^2) / 2, hr[1] being the reconstruction filter's first tap, by the same weighted update and gear start as in the clean-reference case. Nothing is divided by Du. The paper's low-pass would correlate y with g[k] g[k-1] alone, which on this filter converges at under 1% of its step (`doc/design_notes.rst`). A lossy accumulator turns the table's output into the absolute jitter, eps_hat[k] = T(m[k]) + b eps_hat[k-1] (equation 38), and the compensation filter corrects Di[k] with eps_hat[k] as before.
 
-b is set by equation 44 from the clock's jitter and the TDC's own error, the rms error of a table of exact conditional means of tau for each code. That error is about 0.43 to 0.45 ps at ss_cold, which gives b near 0.86, and equation 43 then predicts a gain near 8 dB, against about 10 dB for an ideal TDC of uniform 1 ps steps. The Performance section gives the model's gain at every corner beside that prediction. A b of that size makes the accumulator amplify the table's own noise about 2 times in rms, so the finer the TDC, the longer the table must average. With uniform 0.25 ps steps and b = 0.97 the model reached only 10.6 dB after 8 M samples, against the paper's 16 dB, and stands as a listed miss of `tests/test_jittery.py`.
+b is set by equation 44 from the clock's jitter and the TDC's own error, the rms error of a table of exact conditional means of tau for each code. That error is about 0.43 to 0.45 ps at ss_cold, which gives b near 0.86, and equation 43 then predicts a gain near 8 dB, against about 10 dB for an ideal TDC of uniform 1 ps steps. The table below gives the model's gain at every corner beside that prediction. A b of that size makes the accumulator amplify the table's own noise about 2 times in rms, so the finer the TDC, the longer the table must average. With uniform 0.25 ps steps and b = 0.97 the model reached only 10.6 dB after 8 M samples, against the paper's 16 dB, and stands as a listed miss of `tests/test_jittery.py`.
+
+The model bench runs this case on the same 63 offsets, noise estimate and seed as the clean-reference case, after an averaged trim search on the cycle jitter. The figures come from the CI run named under Performance (model, built from the extracted comparator's 40-sample run at each corner). Two numbers in a cell are the two mismatch samples.
+
+| Figure | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|
+| SNR gain after 8 M samples (row `jittery_clock`, at least 6 dB) | 8.12, 8.44 dB | 7.69, 7.94 dB | 7.60, 8.29 dB | model |
+| gain predicted by equation 43 | 8.37, 8.80 dB | 7.90, 8.13 dB | 7.80, 8.54 dB | model |
+| gain of a table of exact conditional means, same accumulator | 8.42, 8.85 dB | 7.97, 8.23 dB | 7.88, 8.62 dB | model |
+| change of the gain from 4 to 8 M samples | -0.02, -0.04 dB | -0.01, +0.13 dB | -0.04, +0.07 dB | model |
+| TDC's own error on the cycle jitter | 0.408, 0.371 ps | 0.450, 0.429 ps | 0.461, 0.392 ps | model |
+| b from equation 44 | 0.873, 0.884 | 0.861, 0.867 | 0.858, 0.878 | model |
+| centre error left by the averaged trim search | -2.60, -1.24 ps | -2.79, -1.33 ps | -2.53, -1.21 ps | model |
+
+The gain lies 0.2 to 0.36 dB under equation 43's prediction and within 0.35 dB of the table of exact conditional means. The plot gives the gain of both cases against the samples since the table was cleared, for every corner and sample of the same run.
+
+![scenarios](scenarios.png)
 
 ## Performance
 
@@ -129,18 +145,19 @@ td is read at the tree leaves ahead of the leaf buffers, where no comparator's k
 | Counter: setup and hold slack, fast Liberty corner | not negative | 1.662, 0.266 ns | | | routed |
 | Counter: detailed-routing violations | 0 | 0 | | | routed |
 
-The Correction stretch of 16 dB is met at every corner, and each gain lies within 0.1 dB of its ceiling, the gain of a table of exact conditional means over the same record. The stretch row gates nothing. The model's other figures are these.
+The Correction stretch of 16 dB is met at every corner, and each gain lies within 0.1 dB of its ceiling, the gain of a table of exact conditional means over the same record. The model starts from the td that an averaged trim search leaves (Trim procedure), not from an exact centre, and a centre error near -2.7 ps costs about 0.6 to 1.2 dB against the exact centre of the previous runs. The stretch row gates nothing. The model's other figures are these.
 
 | Figure | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|
 | SNR before correction | 62.89, 62.89 dB | 62.89, 62.89 dB | 62.89, 62.89 dB | model |
-| SNR after correction | 82.70, 82.64 dB | 80.33, 80.35 dB | 83.06, 83.55 dB | model |
-| SNR gain after 2 M samples | 19.78, 19.76 dB | 17.42, 17.46 dB | 20.16, 20.65 dB | model |
-| SNR gain after 4 M samples | 19.82, 19.72 dB | 17.47, 17.46 dB | 20.16, 20.64 dB | model |
-| change of the gain from 4 to 8 M samples | -0.01, +0.03 dB | -0.03, +0.00 dB | +0.01, +0.01 dB | model |
+| SNR after correction | 81.78, 82.47 dB | 79.73, 80.31 dB | 81.87, 83.34 dB | model |
+| SNR gain after 2 M samples | 18.86, 19.56 dB | 16.83, 17.42 dB | 18.95, 20.46 dB | model |
+| SNR gain after 4 M samples | 18.90, 19.57 dB | 16.85, 17.40 dB | 18.97, 20.46 dB | model |
+| change of the gain from 4 to 8 M samples | -0.01, +0.00 dB | -0.01, +0.02 dB | +0.01, -0.02 dB | model |
 | offset mean of the model bench's 40-sample run | -1.56, -1.59 ps | -2.12, -2.19 ps | -1.11, -1.19 ps | extracted |
 | offset sigma of the model bench's 40-sample run (row model_offset_sigma at ss_cold, 3 to 12 ps) | 6.41, 5.01 ps | 9.69, 7.53 ps | 4.78, 4.05 ps | extracted |
 | comparator noise, estimate from .noise | 0.616, 0.619 ps | 0.854, 0.841 ps | 0.528, 0.502 ps | extracted |
+| centre error left by the averaged trim search, from which the model starts | -2.66, -1.26 ps | -2.86, -1.34 ps | -2.57, -1.23 ps | model |
 
 The model bench draws its 40 comparator seeds from the row's sample seed (1001 to 1040 for sample 1, 2001 to 2040 for sample 2), so its offset sigma differs from the Step row's, which uses seeds 1 to 40.
 
@@ -157,10 +174,12 @@ The project's own rows hold the cases of the design review and the delay buffer'
 | td at zero external skew after the search | | -2.74, -5.00 ps | -2.16, -6.58 ps | -3.38, -3.95 ps | core extracted |
 | kick: change of the leaf-buffer pair delay over the judged sweep | | 5.7, 5.6 ps | 5.4, 5.2 ps | 9.8, 9.8 ps | core extracted |
 | latest comparator clock input after clk_cnt's tap, over the judged sweep | | 0.486, 0.489 ns | 0.690, 0.696 ns | 0.400, 0.402 ns | core extracted |
-| largest trim step | at most 8 ps | 5.63 ps | 5.67 ps | 5.83 ps | schematic |
-| smallest trim step | at least 0.5 ps | 3.51 ps | 3.54 ps | 3.55 ps | schematic |
-| reach below the typical centre, less 15 ps | at least 0 | 22.3 ps | 9.8 ps | 29.2 ps | schematic |
-| reach above the typical centre, less 15 ps | at least 0 | 24.3 ps | 29.5 ps | 20.2 ps | schematic |
+| largest fine trim step | at most 8 ps | 6.35 ps | 6.31 ps | 6.53 ps | schematic |
+| smallest fine trim step | at least 0.5 ps | 3.99 ps | 3.97 ps | 3.95 ps | schematic |
+| delay at coarse 0, trim 0 below the shortest lead's, less 15 ps | at least 0 | 37.5 ps | 3.8 ps | 60.3 ps | schematic |
+| delay at coarse 3, trim 31 above the longest lead's, plus 15 ps | at least 0 | 44.3 ps | 93.0 ps | 3.5 ps | schematic |
+| smallest and largest coarse step | at least 0.5 ps | 56.0, 92.2 ps | 67.0, 114.4 ps | 46.1, 72.8 ps | schematic |
+| trim 31 of each coarse setting above trim 2 of the next | at least 0 | 46.8 ps | 21.7 ps | 61.0 ps | schematic |
 | trim at the shortest and longest lead (149 ps, 171 ps), no mismatch | not 0 or 31 | 10, 15 | 6, 12 | 8, 12 | core extracted |
 | decisions lost while the leaves fall 0.5 ns apart, both orders | 0 | 0 | 0 | 0 | extracted |
 | offset after a previous 0 less after a previous 1 | at most 0.5 ps | 0.245 ps | 0.140 ps | 0.195 ps | extracted |
