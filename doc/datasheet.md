@@ -112,7 +112,7 @@ The gain lies 0.2 to 0.36 dB under equation 43's prediction and within 0.35 dB o
 
 ## Performance
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit cff67a7 (2026-12-20), with fixed seeds throughout. The view column says what was simulated:
+The figures below come from one run of `.ci/run` on a fresh clone of commit 5219fe8 (2026-12-21), with fixed seeds throughout. In that run the transfer bench stopped on its own check at three samples (Verification), so its rows are read from the same run's waveforms by the analysis of 91c7308, which does not judge the sweep's first step, and ss_cold sample 1 has no transfer figure. The view column says what was simulated:
 
 - *extracted* is the drawn comparator, leaf buffers and core, with Magic's capacitance and the trees' drawn resistance,
 - *core extracted* is the whole circuit with the extracted core and the clock path (receivers, bias, delay buffer, output buffers) on its schematic, because the clock path is not drawn,
@@ -124,19 +124,19 @@ td is read at the tree leaves ahead of the leaf buffers, where no comparator's k
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| Code: codes spanned over td of +-30 ps | at least 45 | 63, 63 | 63, 63 | 63, 63 | core extracted |
-| td judged, first to last step within +-30 ps | | -28.0 to 28.5, -28.2 to 28.3 ps | -27.7 to 29.9, -27.5 to 27.8 ps | -29.0 to 29.4, -29.0 to 29.3 ps | core extracted |
-| largest td step within +-30 ps | at most 3 ps | 2.54, 2.59 ps | 2.61, 2.72 ps | 2.59, 2.61 ps | core extracted |
-| Code: steps at which the code falls | 0 | 0, 0 | 0, 0 | 0, 0 | core extracted |
+| Code: codes spanned over td of +-30 ps | at least 45 | 63, 63 | not read, 63 | 63, 63 | core extracted |
+| td judged, first to last step within +-30 ps | | -28.4 to 28.5, -28.5 to 28.1 ps | not read, -28.1 to 29.2 ps | -29.1 to 29.5, -29.0 to 29.5 ps | core extracted |
+| largest td step within +-30 ps | at most 3 ps | 2.59, 2.56 ps | not read, 2.70 ps | 2.62, 2.70 ps | core extracted |
+| Code: steps at which the code falls | 0 | 0, 0 | not read, 0 | 0, 0 | core extracted |
 | Step: time-offset sigma, 40 samples | 3 to 12 ps | 6.41 ps | 9.38 ps | 5.18 ps | extracted |
 | Skew: spread of the arrival difference over 63 leaves | at most 3 ps | 0.330 ps | 0.419 ps | 0.282 ps | extracted |
 | Decision: settling after the later edge at 5 ps from the offset | at most 2.5 ns | 0.75 ns | 1.40 ns | 0.52 ns | extracted |
-| Power of the four blocks at 100 MHz | at most 4 mW | 0.695 mW |  |  | core extracted |
+| Power of the four blocks at 100 MHz | at most 4 mW | 0.772 mW |  |  | core extracted |
 | Start-up of the bias after a supply ramp | at most 5 us | 0 us | 0 us | 0 us | schematic |
 | Bias loop phase margin at the follower's gate | at least 45 degrees | 83.4 | 80.0 | 92.0 | schematic |
-| Correction: SNR gain after 8 M samples | at least 10 dB (16 dB stretch) | 19.81, 19.74 dB | 17.44, 17.46 dB | 20.17, 20.66 dB | model |
-| Correction ceiling: a table of exact conditional means | | 19.90, 19.84 dB | 17.50, 17.51 dB | 20.27, 20.78 dB | model |
-| Agreement: model span between codes 16 and 47 against the transistors' | within 30%, mean of two samples | 6.72% (11.86, 1.58) | | | model against core extracted |
+| Correction: SNR gain after 8 M samples | at least 10 dB (16 dB stretch) | 18.89, 19.58 dB | 16.84, 17.42 dB | 18.98, 20.45 dB | model |
+| Correction ceiling: a table of exact conditional means | | 18.96, 19.66 dB | 16.90, 17.47 dB | 19.05, 20.54 dB | model |
+| Agreement: model span between codes 16 and 47 against the transistors' | within 30%, mean of two samples | 3.80% (6.87, 0.73) | | | model against core extracted |
 | Counter: codes that differ from the reference count | 0 | 0 | | | RTL |
 | Counter: vectors compared | at least 10,000 | 10,645 | | | RTL |
 | Counter: output bits unknown after reset | 0 | 0 | | | RTL |
@@ -169,11 +169,11 @@ The project's own rows hold the cases of the design review and the delay buffer'
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| trim chosen by the search | | 13, 14 | 9, 11 | 10, 11 | core extracted |
-| code at zero external skew after the search | | 26, 28 | 34, 30 | 22, 23 | core extracted |
-| td at zero external skew after the search | | -2.74, -5.00 ps | -2.16, -6.58 ps | -3.38, -3.95 ps | core extracted |
-| kick: change of the leaf-buffer pair delay over the judged sweep | | 5.7, 5.6 ps | 5.4, 5.2 ps | 9.8, 9.8 ps | core extracted |
-| latest comparator clock input after clk_cnt's tap, over the judged sweep | | 0.486, 0.489 ns | 0.690, 0.696 ns | 0.400, 0.402 ns | core extracted |
+| coarse setting and trim chosen by the search | | 1/16, 2/4 | not read, 0/17 | 3/3, 3/4 | core extracted |
+| code at zero external skew after the search | | 30, 41 | not read, 25 | 21, 19 | core extracted |
+| td at zero external skew after the search | | -2.10, -0.87 ps | not read, -6.04 ps | -3.24, -3.78 ps | core extracted |
+| kick: change of the leaf-buffer pair delay over the judged sweep | | 5.7, 5.6 ps | not read, 5.3 ps | 9.9, 10.0 ps | core extracted |
+| latest comparator clock input after clk_cnt's tap, over the judged sweep | | 0.491, 0.485 ns | not read, 0.691 ns | 0.403, 0.399 ns | core extracted |
 | largest fine trim step | at most 8 ps | 6.35 ps | 6.31 ps | 6.53 ps | schematic |
 | smallest fine trim step | at least 0.5 ps | 3.99 ps | 3.97 ps | 3.95 ps | schematic |
 | delay at coarse 0, trim 0 below the shortest lead's, less 15 ps | at least 0 | 37.5 ps | 3.8 ps | 60.3 ps | schematic |
@@ -184,7 +184,7 @@ The project's own rows hold the cases of the design review and the delay buffer'
 | decisions lost while the leaves fall 0.5 ns apart, both orders | 0 | 0 | 0 | 0 | extracted |
 | offset after a previous 0 less after a previous 1 | at most 0.5 ps | 0.245 ps | 0.140 ps | 0.195 ps | extracted |
 | bias current after the ramp over its live operating point | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic |
-| co-simulated counter code against the count of q | 0 cycles | 0 | 0 | 0 | core extracted |
+| co-simulated counter code against the count of q | 0 cycles | 0, 0 | not read, 0 | 0, 0 | core extracted |
 
 ## Plots
 
