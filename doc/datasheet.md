@@ -188,7 +188,7 @@ The project's own rows hold the cases of the design review and the delay buffer'
 
 ## Plots
 
-Each plot is drawn by a committed script from the run folders of the run named above: `scripts/plot_transfer.py` draws the transfer curve at the top of this page from the transfer logs, and `scripts/plot_model.py` draws the offsets and the spectra below from the model bench's `model.npz` files (`make plots`). The convergence plot is drawn by `scripts/convergence.py` from its own model run (`make convergence`).
+Each plot is drawn by a committed script from the run folders of a CI run (`make plots`). `scripts/plot_model.py` draws the offsets, the spectra and the two scenarios' convergence from the model bench's `model.npz` files of the run of 5219fe8. `scripts/plot_transfer.py` draws the transfer curve at the top of this page from the transfer logs, and that curve is still the one of the CI run of cff67a7, before the coarse range, because the transfer bench of the run of 5219fe8 stopped at three samples. The convergence plot is drawn by `scripts/convergence.py` from its own model run (`make convergence`).
 
 The histogram gives the 40 offsets of one loaded comparator (sample 1 of each corner), from which the model draws its 63 comparators.
 
