@@ -45,7 +45,7 @@ Each ngspice run has one thread, and signoff runs at most 8 at a time on the 8 c
 | bench | what it simulates | one run |
 |---|---|---|
 | transfer | whole circuit with the extracted core and the counter, a 10-cycle trim search (102 ns) and then a 29-step sweep with the setting held (292 ns), one sample; at tt also the 40-sample comparator run of the agreement | 2966 to 3424 s by its own count, of which 862 to 965 s for the search and 2103 to 2368 s for the sweep; 3703 s at ss_cold sample 1, whose operating point was solved with Sparse for both decks |
-| lead | whole circuit, two 10-cycle trim searches (202 ns) | see below |
+| lead | whole circuit, two 10-cycle trim searches (202 ns) | 1465 to 1567 s by its own count |
 | power | whole circuit, 9 cycles | 458 s |
 | model | 40 comparator runs of the step deck, the noise estimate, and both scenarios of the model over 8 M samples, one sample | 306 to 350 s by its own count, of which 19 to 25 s for the clean-reference model and 21 to 26 s for the jittery-clock model |
 | step | drawn comparator and leaf buffers, 10-step bisection, one sample | 5 to 10 s |
@@ -96,7 +96,7 @@ make convergence # the fixed step and the gear start of the table over 128 M mod
 
 ## Status
 
-Every row of the specification is built and met, with the comparator array and its trees drawn and extracted, and the drawn core signs off. All four planted faults are caught: a jog on one leaf net (Skew), a comparator precharged through its own leaf (hold errors), tails drawn at the kit's minimum size (the model's offset sigma) and a leaf dropped from the counter's adder tree (counter bench). The case of a jittery external clock is built in the model, with its own row (`jittery_clock`, at least 6 dB, met with 7.60 to 8.44 dB in the CI run of 5219fe8, model), and the delay buffer has a coarse range (coarse[1:0]) that widens the lead window which the trim can centre from 22 ps to 112 ps (267 to 379 ps, trim bench on the schematic at every sign-off point and crossing, lead bench at every crossing on fe3b9fb). The CI run of 5219fe8 did not pass: the transfer bench stopped at tt sample 1 and ss_cold sample 2, because the first sweep step, the first cycle after the operating point, came 2.4 and 5.8 ps late. Commit 91c7308 runs that step twice and judges the second, and read that way the waveforms of the same run gave 63 codes with no decrease in every sample, but `.ci/run` has not been run on it. One item stands on `signoff/pending`: the clock path's layout, because the receivers, bias, delay buffer and output buffers are not drawn yet, so Power and the Code rows come from the extracted core with the clock path on its schematic.
+Every row of the specification is built and met, with the comparator array and its trees drawn and extracted, and the drawn core signs off. All four planted faults are caught: a jog on one leaf net (Skew), a comparator precharged through its own leaf (hold errors), tails drawn at the kit's minimum size (the model's offset sigma) and a leaf dropped from the counter's adder tree (counter bench). The case of a jittery external clock is built in the model, with its own row (`jittery_clock`, at least 6 dB, met with 7.60 to 8.44 dB in the CI run of 5219fe8, model), and the delay buffer has a coarse range (coarse[1:0]) that widens the lead window which the trim can centre from 22 ps to 112 ps (267 to 379 ps, trim bench on the schematic at every sign-off point and crossing, lead bench at every crossing on fe3b9fb). The CI run of 5219fe8 did not pass: the transfer bench stopped at tt sample 1 and ss_cold sample 2, because the first sweep step, the first cycle after the operating point, came 2.4 and 5.8 ps late. At ss_cold sample 1 KLU found no operating point, and the transient started from Sparse's operating point had two disturbed cycles, which one warm-up cycle does not cover. Commit 91c7308 runs the first step twice and judges the second, and read that way the waveforms of the same run gave 63 codes with no decrease in the five other samples, but `.ci/run` has not been run on it and ss_cold sample 1 is not fixed. Every other row of that run passed, pytest passed 280 tests with 3 listed misses, the drawn core signed off, and each planted fault failed its row. The run took 90.2 minutes and 521 CPU minutes (user 31050 s, system 195 s). One item stands on `signoff/pending`: the clock path's layout, because the receivers, bias, delay buffer and output buffers are not drawn yet, so Power and the Code rows come from the extracted core with the clock path on its schematic.
 
 The comparator was given margin with power the design did not use. A q driver behind the set-reset latch and a faster latch bring the decision to 1.40 ns at the slowest corner against the 2.5 ns limit (extracted), at 0.69 mW for the four blocks (core extracted), both from the CI run named above. The offset sigma still changes by a factor of 2.79 between ff, 1.32 V, -40 C and ss, 1.08 V, 85 C, because the leaf edge follows the tree's root edge, so the design target of 3.6 to 10 ps over 200 samples at both crossings is missed at the second (10.56 ps, extracted, from `make montecarlo` on 36e7f07 in `doc/montecarlo.rst`, whose comparator, leaf buffers and loads are those of the present design). With the gear start of the calibration table the model's SNR gain has converged by 2 M samples and lies within 0.1 dB of the ceiling that the offsets and the comparator noise allow, and it meets the 16 dB stretch at every corner (model, CI run named above).
 

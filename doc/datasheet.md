@@ -180,7 +180,7 @@ The project's own rows hold the cases of the design review and the delay buffer'
 | delay at coarse 3, trim 31 above the longest lead's, plus 15 ps | at least 0 | 44.3 ps | 93.0 ps | 3.5 ps | schematic |
 | smallest and largest coarse step | at least 0.5 ps | 56.0, 92.2 ps | 67.0, 114.4 ps | 46.1, 72.8 ps | schematic |
 | trim 31 of each coarse setting above trim 2 of the next | at least 0 | 46.8 ps | 21.7 ps | 61.0 ps | schematic |
-| trim at the shortest and longest lead (149 ps, 171 ps), no mismatch | not 0 or 31 | 10, 15 | 6, 12 | 8, 12 | core extracted |
+| coarse setting and trim at the shortest and longest lead (267 ps, 379 ps), no mismatch | not trim 0 or 31 | 1/4, 2/13 | 0/4, 1/4 | 2/2, 3/12 | core extracted |
 | decisions lost while the leaves fall 0.5 ns apart, both orders | 0 | 0 | 0 | 0 | extracted |
 | offset after a previous 0 less after a previous 1 | at most 0.5 ps | 0.245 ps | 0.140 ps | 0.195 ps | extracted |
 | bias current after the ramp over its live operating point | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic |
@@ -300,6 +300,6 @@ Four planted faults, each a patch applied to a copy of the project, must make th
 | tails_minimum_size | both comparator tails drawn at 0.15/0.13 um | offset sigma of the model bench's 40-sample run at ss_cold (`model_offset_sigma`, 3 to 12 ps) | 14.84 and 16.08 ps in the two samples |
 | popcount_dropped_leaf | one decision dropped from the counter's adder tree | Counter bench failures | 5348 of 10,645 codes wrong |
 
-In the run named above both configurations ended with SIGNOFF PASS, and each planted fault failed its row. Under `tails_minimum_size` two comparators of sample 2 lay beyond plus and minus 60 ps of pin skew, and the step deck's second bisection pass found their offsets of -42.6 and -45.0 ps at the tree leaves.
+In the run named above pytest passed 280 tests with 3 listed misses, the drawn core's configuration ended with SIGNOFF PASS, and each planted fault failed its row with the figures in the table. The whole IP's configuration ended with SIGNOFF FAIL, because the transfer bench gave no value at three of its six samples. At tt sample 1 and ss_cold sample 2 the first sweep step, the first cycle after the operating point, read 2.4 and 5.8 ps late, so td did not rise at every step, and at ss_cold sample 1 KLU found no operating point, and the transient started from Sparse's operating point had two disturbed cycles (`doc/design_notes.rst`). Commit 91c7308 judges the sweep from its second cycle, but it has not been run in CI, and ss_cold sample 1 is not fixed yet. Every other row passed. Under `tails_minimum_size` two comparators of sample 2 lay beyond plus and minus 60 ps of pin skew, and the step deck's second bisection pass found their offsets of -42.6 and -45.0 ps at the tree leaves.
 
 The Correction row itself cannot serve as the model's fault, because the table calibrates whatever steps the offsets give (with the fixed step the gain stayed above 10 dB for any offset sigma from 1 to 72 ps). The model is instead held to be built from a comparator that meets the Step row, on its own 40-sample run at the corner where the spread is widest.
