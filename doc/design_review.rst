@@ -90,7 +90,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - D5
      - The bias current rises about 1.5 times from 85 C to -40 C, and the locked corners pair temperature with process in the helpful direction only. At ff and -40 C the trim could not reach up (margin -18.1 ps), and the lead bench ended its search on trim 31 with code 0.
      - serious
-     - The trim's reach rows hold at both ends of temperature and supply at every process corner (``at`` on the rows). The 1.1 um input nMOS of the delay buffer, not its starving device, set the ramp at ss and 1.08 V. A 4.4 um input, trim loads 1.8 times larger and a 6/2 um restoring inverter leave at least 9.1 ps each way. The lead is now 160 ps, and its range 149 to 171 ps, which the resistor crossings narrow.
+     - The trim's reach rows hold at both ends of temperature and supply at every process corner (``at`` on the rows). The 1.1 um input nMOS of the delay buffer, not its starving device, set the ramp at ss and 1.08 V. A 4.4 um input, trim loads 1.8 times larger and a 6/2 um restoring inverter leave at least 9.1 ps each way. The lead was then 160 ps, and its range 149 to 171 ps, which the resistor crossings narrow. The coarse range of E8 later moved it to 323 ps and the range to 267 to 379 ps.
      - trim bench with ``at = {temp = [-40, 85], vdd = [1.08, 1.32]}``, and the crossed-corner runs in ``doc/crossed_corners.rst``.
    * - D6
      - The bias holds a negative loop and a positive loop through the mirror. Broken anywhere but the follower's gate, a loop with gain above one stays closed and a Bode margin means nothing, and an L-C break strips the gate capacitance from the dominant node.

@@ -100,6 +100,6 @@ Every row of the specification is built and met, with the comparator array and i
 
 The comparator was given margin with power the design did not use. A q driver behind the set-reset latch and a faster latch bring the decision to 1.40 ns at the slowest corner against the 2.5 ns limit (extracted), at 0.69 mW for the four blocks (core extracted), both from the CI run named above. The offset sigma still changes by a factor of 2.79 between ff, 1.32 V, -40 C and ss, 1.08 V, 85 C, because the leaf edge follows the tree's root edge, so the design target of 3.6 to 10 ps over 200 samples at both crossings is missed at the second (10.56 ps, extracted, from `make montecarlo` on 36e7f07 in `doc/montecarlo.rst`, whose comparator, leaf buffers and loads are those of the present design). With the gear start of the calibration table the model's SNR gain has converged by 2 M samples and lies within 0.1 dB of the ceiling that the offsets and the comparator noise allow, and it meets the 16 dB stretch at every corner (model, CI run named above).
 
-The bias mirror was widened so that the bias keeps its headroom at ss, -40 C, 1.08 V with bcs resistors, which brings the start-up after a 100 us ramp there from 4.88 us (`make crossed` on 97df99e) to 0.7 us (`make crossed` on 8acf273, `doc/crossed_corners.rst`), both on the schematic. The CI budget of 40 minutes and 200 CPU minutes is missed on this machine, with 59.4 minutes and 353 CPU minutes (CPU time above).
+The bias mirror was widened so that the bias keeps its headroom at ss, -40 C, 1.08 V with bcs resistors, which brings the start-up after a 100 us ramp there from 4.88 us (`make crossed` on 97df99e) to 0.7 us (`make crossed` on 8acf273, `doc/crossed_corners.rst`), both on the schematic. The CI budget of 40 minutes and 200 CPU minutes is missed on this machine, with 59.4 minutes and 353 CPU minutes in the run of cff67a7 and 90.2 minutes and 521 CPU minutes in the run of 5219fe8 (CPU time above).
 
 Two first-cut targets of the plan are missed on purpose, and `doc/design_notes.rst` gives the reasons. The delay buffer takes about 150 ps at the centre trim at tt against a target of 100 ps (schematic, from its design runs in `doc/design_notes.rst`, not from the CI run), with one starved stage and a bias whose current rises at the cold corner rather than tracking inverter drive, because that is what keeps its reach inside the 8 ps LSB at every corner. The leaf edge is slower than the plan's 80 to 120 ps (225 ps 10 to 90 % at tt, extracted, decision bench of the CI run named above), because the leaf buffers' pMOS is long and large to keep their own mismatch out of the offset.
