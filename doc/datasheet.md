@@ -106,7 +106,7 @@ The model bench runs this case on the same 63 offsets, noise estimate and seed a
 | b from equation 44 | 0.873, 0.884 | 0.861, 0.867 | 0.858, 0.878 | model |
 | centre error left by the averaged trim search | -2.60, -1.24 ps | -2.79, -1.33 ps | -2.53, -1.21 ps | model |
 
-The gain lies 0.2 to 0.36 dB under equation 43's prediction and within 0.35 dB of the table of exact conditional means. The plot gives the gain of both cases against the samples since the table was cleared, for every corner and sample of the same run.
+The gain lies 0.19 to 0.36 dB under equation 43's prediction and 0.28 to 0.41 dB under the table of exact conditional means. The plot gives the gain of both cases against the samples since the table was cleared, for every corner and sample of the same run.
 
 ![scenarios](scenarios.png)
 
