@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The paper's table update divides by a filter output that crosses zero twice a period, so the calibrated SNR was 26 to 60 dB worse than without calibration. The plain reconstruction filter ripples by 1.9% at 0.38.
      - serious
      - Normalized LMS update of the table without the division, 8 M samples, and windowed reconstruction coefficients.
-     - model bench, gain at 2, 4 and 8 M samples at every corner; model tests of the block update against the per-sample form, and of a uniform 1 ps TDC that gains at least 10 dB after 8 M samples.
+     - model bench, gain at 2, 4 and 8 M samples at every corner; model tests of the block update against the per-sample form, and of a uniform 1 ps TDC that gains at least 10 dB after 8 M samples. The jittery-clock model keeps its update free of any division too (a regression of e1[k] g[k-1] - e2[k-1] g[k] on a symmetric product of g[k] and g[k-1]), covered by the row ``jittery_clock`` and ``tests/test_jittery.py``.
    * - R7
      - The CPU budget assumed too few Newton iterations per simulated ns and too few planted faults.
      - minor
