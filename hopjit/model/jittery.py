@@ -19,22 +19,11 @@ PRIOR = 0.25
 
 
 @dataclass
-class Result:
-    snr_before_db: float
-    snr_after_db: float
-    snr_gain_db: float
-    gains_db: list
-    predicted_db: float
-    ceiling_db: float
-    b: float
-    tdc_error_ps: float
-    offsets_ps: np.ndarray
-    frequency: np.ndarray
-    spectrum_before_db: np.ndarray
-    spectrum_after_db: np.ndarray
-    table: np.ndarray
-    ceiling_table: np.ndarray
-    centre_error_ps: float = float("nan")
+class Result(chain.Result):
+    """Scenario 1's figures, with equation 43's prediction, b (eq. 44) and the TDC's own error."""
+    predicted_db: float = float("nan")
+    b: float = float("nan")
+    tdc_error_ps: float = float("nan")
 
 
 def optimal_b(jitter_rms, error_rms):
