@@ -33,6 +33,10 @@ PIN_STEP_PS = 3.2
 TD_LIMIT = 30e-12
 TD_STEP_MAX = 3e-12
 FIRST_EDGE_NS = 2.0
+# A transient started from Sparse's operating point with uic runs this long with quiet clocks before
+# its first edge: at ss_cold sample 1 the first two cycles after a start at 2 ns read td 161.3 and
+# 123.1 ps at one setting, and after a start at 42 ns 116.6 and 116.3 ps, with every later cycle within 0.1 ps.
+SETTLE_NS = 40.0
 
 # Coarse setting and trim that the search logic leaves in reset
 RESET_SETTING = (2, 2)
@@ -115,8 +119,11 @@ def sweep_plan(result):
     return int(result["coarse"]), int(result["trim"]), sweep_skews(result["centre_td_ps"])
 
 
-def schedule(clocks, mode, skews_ps=()):
-    """Rising edge of clk_ref, advance of clk_in and reset releases, cycle by cycle."""
+def schedule(clocks, mode, skews_ps=(), settle_ns=0.0):
+    """Rising edge of clk_ref, advance of clk_in and reset releases, cycle by cycle.
+
+    settle_ns delays every edge and the reset, for a transient that starts from initial conditions.
+    """
     period = clocks["period_ns"] * 1e-9
     lead = clocks["lead_ps"] * 1e-12
     if mode == "search":
@@ -136,12 +143,12 @@ def schedule(clocks, mode, skews_ps=()):
         resets = [0, SEARCH_CYCLES]
     else:
         raise SystemExit(f"unknown mode {mode}: search, sweep or lead")
-    rises = [FIRST_EDGE_NS * 1e-9 + cycle * period for cycle in range(len(advances))]
+    rises = [(settle_ns + FIRST_EDGE_NS) * 1e-9 + cycle * period for cycle in range(len(advances))]
     return rises, advances, resets, period
 
 
 def reset_pwl(rises, resets, vdd):
-    """rst_n low before each search; it starts high because Icarus sees no negedge of a reset that starts low."""
+    """rst_n low before each search, from 2 ns ahead of its first edge; it starts high because Icarus sees no negedge of a reset that starts low."""
     points = [f"0 {vdd}"]
     for start in resets:
         low = rises[start] - FIRST_EDGE_NS * 1e-9 + 0.2e-9
@@ -164,8 +171,8 @@ def trim_drive(vdd, coarse=None, trim=None):
     return "\n".join(lines)
 
 
-def deck(clocks, vdd, header, netlist, mode, skews_ps=(), coarse=None, trim=None):
-    rises, advances, resets, period = schedule(clocks, mode, skews_ps)
+def deck(clocks, vdd, header, netlist, mode, skews_ps=(), coarse=None, trim=None, settle_ns=0.0):
+    rises, advances, resets, period = schedule(clocks, mode, skews_ps, settle_ns)
     edge, half = clocks["edge_ps"] * 1e-12, period / 2
     reference = pwl([(rise, rise + half) for rise in rises], vdd, edge)
     sampling = pwl([(rise - advance, rise - advance + half) for rise, advance in zip(rises, advances)], vdd, edge)
@@ -484,26 +491,34 @@ def run_deck(folder, name, text, deadline):
     return log
 
 
-def simulate(folder, name, text, deadline):
+def simulate(folder, name, build, deadline):
     """Write and run one deck within the bench's time, and return its waveforms.
 
-    KLU has no absolute pivot tolerance, and at ss_cold sample 1 its operating point of the whole
-    circuit failed in every stepping method, where Sparse solved it by gmin stepping. When the
-    operating point fails, Sparse solves it alone and the deck is run again with KLU, starting its
-    transient from those node voltages.
+    build(settle_ns) gives the deck's text. KLU has no absolute pivot tolerance, and at ss_cold
+    sample 1 its operating point of the whole circuit failed in every stepping method, where Sparse
+    solved it by gmin stepping. When the operating point fails, Sparse solves it alone, and the
+    deck runs again with KLU as {name}_ic, starting its transient from those node voltages and
+    holding every edge SETTLE_NS later. The failed log stays beside it. The waveforms come back
+    with SETTLE_NS taken off their time axis, so that they read as a deck started at its own
+    operating point.
     """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = build(0.0)
     log = run_deck(folder, name, text, deadline)
+    shift = 0.0
     if OPERATING_POINT_FAILED.search(log):
         print(f"{name}: the operating point failed with KLU; solving it with Sparse", file=sys.stderr, flush=True)
         cosim.check_cosim_log(run_deck(folder, f"{name}_op", operating_point_deck(text), deadline), transient=False)
         lines = initial_conditions(rawfile.read(folder / "op.raw"))
-        log = run_deck(folder, name, from_initial_conditions(text, lines), deadline)
+        log = run_deck(folder, f"{name}_ic", from_initial_conditions(build(SETTLE_NS), lines), deadline)
+        shift = SETTLE_NS * 1e-9
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cosim.check_cosim_log(log)
     used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"{name}: ngspice CPU time {used:.0f} s", file=sys.stderr, flush=True)
-    return rawfile.read(folder / f"{name}.raw")
+    raw = rawfile.read(folder / f"{name}.raw")
+    raw["time"] = raw["time"] - shift
+    return raw
 
 
 def report(figures):
@@ -535,13 +550,14 @@ def main():
     print(f"{mode}: corner {corner} seed {os.environ.get('SIGNOFF_SEED')} vdd {vdd}", file=sys.stderr)
 
     if mode == "lead":
-        raw = simulate(folder, "lead", deck(clocks, vdd, header, netlist, "lead"), deadline)
+        raw = simulate(folder, "lead", lambda settle: deck(clocks, vdd, header, netlist, "lead", settle_ns=settle), deadline)
         for name, value in report(analyse_lead(raw, clocks, vdd)).items():
             print(f"{name} = {value}")
         return
 
     # search at zero pin skew, then stop if it ran out of reach
-    searched = analyse_search(simulate(folder, "search", deck(clocks, vdd, header, netlist, "search"), deadline), clocks, vdd)
+    searched = analyse_search(simulate(folder, "search", lambda settle: deck(clocks, vdd, header, netlist, "search", settle_ns=settle), deadline),
+                              clocks, vdd)
     report({"trials": searched.pop("trials")})
     if measure.search_failed(searched["trim"], searched["centre_code"]):
         for name in ("coarse", "trim", "centre_code", "centre_td_ps"):
@@ -553,7 +569,10 @@ def main():
     coarse, trim, skews = sweep_plan(searched)
     print(f"sweep: coarse {coarse} trim {trim} held, td {searched['centre_td_ps']:+.2f} ps at zero pin skew,"
           f" pin skew {skews[0]:+.2f} to {skews[-1]:+.2f} ps in {len(skews)} steps", file=sys.stderr)
-    sweep_deck = deck(clocks, vdd, header, netlist, "sweep", skews, coarse, trim)
+
+    def sweep_deck(settle):
+        return deck(clocks, vdd, header, netlist, "sweep", skews, coarse, trim, settle)
+
     swept = analyse_sweep(simulate(folder, "sweep", sweep_deck, deadline), clocks, vdd, skews, coarse, trim)
     report({"sweep": swept.pop("sweep")})
     print(f"sweep: td moves {swept.pop('gain'):.3f} ps for each ps of pin skew", file=sys.stderr)

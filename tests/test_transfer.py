@@ -359,6 +359,50 @@ def test_deck_starts_from_the_initial_conditions():
         transfer.from_initial_conditions("title\n.control\nop\n.endc\n", ".ic\n")
 
 
+def test_settled_deck_holds_every_edge_and_the_reset_later():
+    clocks = transfer.clock_params()
+    plain = transfer.schedule(clocks, "lead")
+    settled = transfer.schedule(clocks, "lead", settle_ns=transfer.SETTLE_NS)
+    assert np.allclose(np.array(settled[0]) - np.array(plain[0]), transfer.SETTLE_NS * 1e-9, rtol=0, atol=1e-18)
+    assert settled[1:] == plain[1:]
+    first = transfer.reset_pwl(settled[0], settled[2], 1.2).split()
+    print(first[:6])
+    assert float(first[2]) == pytest.approx((transfer.SETTLE_NS + 0.2) * 1e-9)
+    netlist = ROOT / "spice" / "hopjit_core.spice"
+    text = transfer.deck(clocks, 1.2, "header.spice", netlist, "search", settle_ns=transfer.SETTLE_NS)
+    stop = settled[0][transfer.SEARCH_CYCLES - 1] + settled[3]
+    assert f"tran 10p {stop:.6e} 0 200p" in text
+
+
+def test_failed_operating_point_reruns_settled_and_keeps_the_failed_log(monkeypatch, tmp_path):
+    runs = []
+
+    def run_deck(folder, name, text, deadline):
+        runs.append((name, text))
+        return "Error: Transient op failed, timestep too small" if name == "search" else "ok"
+
+    def read(path):
+        if path.name == "op.raw":
+            return {"time": np.array([0.0]), "v(xtop.rr)": np.array([1.08])}
+        return {"time": np.array([0.0, 40e-9, 45e-9]), "v(clk_cnt)": np.zeros(3)}
+
+    monkeypatch.setattr(transfer, "run_deck", run_deck)
+    monkeypatch.setattr(transfer.rawfile, "read", read)
+    monkeypatch.setattr(transfer.cosim, "check_cosim_log", lambda log, transient=True: None)
+    settles = []
+
+    def build(settle):
+        settles.append(settle)
+        return f"deck settled {settle}\n.control\ntran 10p 1e-7 0 200p\n.endc\n"
+
+    raw = transfer.simulate(tmp_path, "search", build, 0)
+    print([name for name, _ in runs], settles)
+    assert [name for name, _ in runs] == ["search", "search_op", "search_ic"]
+    assert settles == [0.0, transfer.SETTLE_NS]
+    assert runs[2][1].startswith(f"deck settled {transfer.SETTLE_NS}") and " 200p uic" in runs[2][1]
+    assert raw["time"] == pytest.approx([-40e-9, 0.0, 5e-9], abs=1e-18)
+
+
 @pytest.mark.parametrize("line, failed", [
     ("Error: Transient op failed, timestep too small", True),
     ("Error: The operating point could not be simulated successfully.", True),
