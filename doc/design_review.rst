@@ -136,7 +136,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The sign-off used 193.5 of the 200 CPU minutes that keep a 2-core machine inside CI's 120 minutes, and a model fault on the Correction row, coarse trim cycles and a second scenario would add about 25 CPU minutes.
      - serious
      - The model fault reruns one short row at ss_cold (two model runs), and the sweep that follows the centre takes 39 cycles in two transients where one transient took 42. The budget is still missed. The CI run of cff67a7 took 59.4 minutes and 353 CPU minutes on this machine, which runs 1.6 to 2.1 times slower than the machine of the 6d859a7 run (the same lead bench took 826 s here against 481 to 514 s there), and each whole-circuit cycle costs about 17% more than on 6d859a7 because the q drivers and the wider latch add 15% to the core's devices.
-     - CPU time of every bench on one core, recorded in the README from the CI run, and the lead, model and flow benches of 6d859a7 and of the present design run side by side. The coarse search adds two cycles to each transfer search and four to each lead run, and the second scenario about 23 s to each model run. These additions were not paid for, and the CI run of 5219fe8 took the transfer samples to 337 CPU minutes on a machine that ran the unchanged decision bench about 35% slower than in the run of cff67a7.
+     - CPU time of every bench on one core, recorded in the README from the CI run, and the lead, model and flow benches of 6d859a7 and of the present design run side by side. The coarse search adds two cycles to each transfer search and four to each lead run, and the second scenario about 23 s to each model run. These additions were not paid for, and the CI run of 5219fe8 took the transfer samples to 337 CPU minutes on a machine that ran the unchanged decision bench about 35% slower than in the run of cff67a7. The CI run of 68e2b97, which also repeats the first sweep step, took 86.3 minutes and 508 CPU minutes, 327 of them in the transfer samples.
    * - E8
      - In the second scenario a delay line of one period less the lead puts td near +320 ps and the code at 63 in every cycle, and with a 22 ps lead window the line must be exact to about 0.1%.
      - serious

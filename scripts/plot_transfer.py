@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import plotting  # noqa: E402
 
-PLAN = re.compile(r"^sweep: trim \d+ held, .* in (\d+) steps$", re.M)
+PLAN = re.compile(r"^sweep: coarse \d+ trim \d+ held, .* in (\d+) steps$", re.M)
 SWEEP = re.compile(r"^sweep skew ([-+\d.]+) ps: td ([-+\d.]+) ps at the tree leaves, [-+\d.]+ ps at the leaf-buffer outputs, code (\d+)$", re.M)
 
 

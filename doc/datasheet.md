@@ -112,7 +112,7 @@ The gain lies 0.19 to 0.36 dB under equation 43's prediction and 0.28 to 0.41 dB
 
 ## Performance
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 5219fe8 (2026-12-21), with fixed seeds throughout. In that run the transfer bench stopped on its own check at three samples (Verification), so its rows are read from the same run's waveforms by the analysis of 91c7308, which does not judge the sweep's first step, and ss_cold sample 1 has no transfer figure. The view column says what was simulated:
+The figures below come from one run of `.ci/run` on a fresh clone of commit 68e2b97 (2026-12-21), with fixed seeds throughout, in which both configurations ended with SIGNOFF PASS. The view column says what was simulated:
 
 - *extracted* is the drawn comparator, leaf buffers and core, with Magic's capacitance and the trees' drawn resistance,
 - *core extracted* is the whole circuit with the extracted core and the clock path (receivers, bias, delay buffer, output buffers) on its schematic, because the clock path is not drawn,
@@ -120,14 +120,14 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit 5219
 - *model* is the Python model, built from a 40-sample run of the extracted comparator at the same corner and from its noise estimate,
 - *RTL* and *routed* are the counter's logic simulation and its placed and routed standard cells.
 
-td is read at the tree leaves ahead of the leaf buffers, where no comparator's kick reaches, and averaged over the 64 leaf pairs. The transfer bench runs the trim search in one transient and the sweep in a second, with the trim held at the code the search found. The coupled tree pair passes only 0.71 to 0.78 of a pin skew to the array, so the pin skews are placed from the td that the search left at zero pin skew, in 3.2 ps steps, until a gain of 0.71 carries td 1.5 ps past both ends of plus and minus 30 ps (29 steps for any centre within plus and minus 30 ps). The bench judges the steps whose td lies within plus and minus 30 ps, and fails when td does not reach past both ends or a step between them exceeds 3 ps. Two numbers in a cell are the two mismatch samples.
+td is read at the tree leaves ahead of the leaf buffers, where no comparator's kick reaches, and averaged over the 64 leaf pairs. The transfer bench runs the trim search in one transient and the sweep in a second, with the trim held at the code the search found. The coupled tree pair passes only 0.71 to 0.78 of a pin skew to the array, so the pin skews are placed from the td that the search left at zero pin skew, in 3.2 ps steps, until a gain of 0.71 carries td 1.5 ps past both ends of plus and minus 30 ps (29 steps for any centre within plus and minus 30 ps). The sweep runs its first step twice and judges the second, because the first cycle after the operating point came up to 5.8 ps late (`doc/design_notes.rst`). The bench judges the steps whose td lies within plus and minus 30 ps, and fails when td does not reach past both ends or a step between them exceeds 3 ps. Two numbers in a cell are the two mismatch samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| Code: codes spanned over td of +-30 ps | at least 45 | 63, 63 | not read, 63 | 63, 63 | core extracted |
-| td judged, first to last step within +-30 ps | | -28.4 to 28.5, -28.5 to 28.1 ps | not read, -28.1 to 29.2 ps | -29.1 to 29.5, -29.0 to 29.5 ps | core extracted |
-| largest td step within +-30 ps | at most 3 ps | 2.59, 2.56 ps | not read, 2.70 ps | 2.62, 2.70 ps | core extracted |
-| Code: steps at which the code falls | 0 | 0, 0 | not read, 0 | 0, 0 | core extracted |
+| Code: codes spanned over td of +-30 ps | at least 45 | 63, 63 | 63, 63 | 63, 63 | core extracted |
+| td judged, first to last step within +-30 ps | | -28.4 to 28.4, -28.5 to 28.1 ps | -29.9 to 29.4, -29.9 to 28.9 ps | -29.1 to 29.5, -29.0 to 29.5 ps | core extracted |
+| largest td step within +-30 ps | at most 3 ps | 2.68, 2.56 ps | 2.53, 2.69 ps | 2.57, 2.59 ps | core extracted |
+| Code: steps at which the code falls | 0 | 0, 0 | 0, 0 | 0, 0 | core extracted |
 | Step: time-offset sigma, 40 samples | 3 to 12 ps | 6.41 ps | 9.38 ps | 5.18 ps | extracted |
 | Skew: spread of the arrival difference over 63 leaves | at most 3 ps | 0.330 ps | 0.419 ps | 0.282 ps | extracted |
 | Decision: settling after the later edge at 5 ps from the offset | at most 2.5 ns | 0.75 ns | 1.40 ns | 0.52 ns | extracted |
@@ -136,7 +136,7 @@ td is read at the tree leaves ahead of the leaf buffers, where no comparator's k
 | Bias loop phase margin at the follower's gate | at least 45 degrees | 83.4 | 80.0 | 92.0 | schematic |
 | Correction: SNR gain after 8 M samples | at least 10 dB (16 dB stretch) | 18.89, 19.58 dB | 16.84, 17.42 dB | 18.98, 20.45 dB | model |
 | Correction ceiling: a table of exact conditional means | | 18.96, 19.66 dB | 16.90, 17.47 dB | 19.05, 20.54 dB | model |
-| Agreement: model span between codes 16 and 47 against the transistors' | within 30%, mean of two samples | 3.80% (6.87, 0.73) | | | model against core extracted |
+| Agreement: model span between codes 16 and 47 against the transistors' | within 30%, mean of two samples | 4.52% (6.74, 2.30) | | | model against core extracted |
 | Counter: codes that differ from the reference count | 0 | 0 | | | RTL |
 | Counter: vectors compared | at least 10,000 | 10,645 | | | RTL |
 | Counter: output bits unknown after reset | 0 | 0 | | | RTL |
@@ -169,11 +169,11 @@ The project's own rows hold the cases of the design review and the delay buffer'
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| coarse setting and trim chosen by the search | | 1/16, 2/4 | not read, 0/17 | 3/3, 3/4 | core extracted |
-| code at zero external skew after the search | | 30, 41 | not read, 25 | 21, 19 | core extracted |
-| td at zero external skew after the search | | -2.10, -0.87 ps | not read, -6.04 ps | -3.24, -3.78 ps | core extracted |
-| kick: change of the leaf-buffer pair delay over the judged sweep | | 5.7, 5.6 ps | not read, 5.3 ps | 9.9, 10.0 ps | core extracted |
-| latest comparator clock input after clk_cnt's tap, over the judged sweep | | 0.491, 0.485 ns | not read, 0.691 ns | 0.403, 0.399 ns | core extracted |
+| coarse setting and trim chosen by the search | | 1/16, 2/4 | 0/16, 0/17 | 3/3, 3/4 | core extracted |
+| code at zero external skew after the search | | 30, 41 | 31, 25 | 21, 19 | core extracted |
+| td at zero external skew after the search | | -2.10, -0.87 ps | -4.33, -6.04 ps | -3.24, -3.78 ps | core extracted |
+| kick: change of the leaf-buffer pair delay over the judged sweep | | 5.7, 5.7 ps | 5.6, 5.4 ps | 9.9, 10.0 ps | core extracted |
+| latest comparator clock input after clk_cnt's tap, over the judged sweep | | 0.491, 0.485 ns | 0.702, 0.691 ns | 0.403, 0.399 ns | core extracted |
 | largest fine trim step | at most 8 ps | 6.35 ps | 6.31 ps | 6.53 ps | schematic |
 | smallest fine trim step | at least 0.5 ps | 3.99 ps | 3.97 ps | 3.95 ps | schematic |
 | delay at coarse 0, trim 0 below the shortest lead's, less 15 ps | at least 0 | 37.5 ps | 3.8 ps | 60.3 ps | schematic |
@@ -184,11 +184,11 @@ The project's own rows hold the cases of the design review and the delay buffer'
 | decisions lost while the leaves fall 0.5 ns apart, both orders | 0 | 0 | 0 | 0 | extracted |
 | offset after a previous 0 less after a previous 1 | at most 0.5 ps | 0.245 ps | 0.140 ps | 0.195 ps | extracted |
 | bias current after the ramp over its live operating point | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic |
-| co-simulated counter code against the count of q | 0 cycles | 0, 0 | not read, 0 | 0, 0 | core extracted |
+| co-simulated counter code against the count of q | 0 cycles | 0, 0 | 0, 0 | 0, 0 | core extracted |
 
 ## Plots
 
-Each plot is drawn by a committed script from the run folders of a CI run (`make plots`). `scripts/plot_model.py` draws the offsets, the spectra and the two scenarios' convergence from the model bench's `model.npz` files of the run of 5219fe8. `scripts/plot_transfer.py` draws the transfer curve at the top of this page from the transfer logs, and that curve is still the one of the CI run of cff67a7, before the coarse range, because the transfer bench of the run of 5219fe8 stopped at three samples. The convergence plot is drawn by `scripts/convergence.py` from its own model run (`make convergence`).
+Each plot is drawn by a committed script from the run folders of a CI run (`make plots`). `scripts/plot_model.py` draws the offsets, the spectra and the two scenarios' convergence from the model bench's `model.npz` files, and `scripts/plot_transfer.py` the transfer curve at the top of this page from the transfer logs, both of the run of 68e2b97. The convergence plot is drawn by `scripts/convergence.py` from its own model run (`make convergence`).
 
 The histogram gives the 40 offsets of one loaded comparator (sample 1 of each corner), from which the model draws its 63 comparators.
 
@@ -300,6 +300,6 @@ Four planted faults, each a patch applied to a copy of the project, must make th
 | tails_minimum_size | both comparator tails drawn at 0.15/0.13 um | offset sigma of the model bench's 40-sample run at ss_cold (`model_offset_sigma`, 3 to 12 ps) | 14.84 and 16.08 ps in the two samples |
 | popcount_dropped_leaf | one decision dropped from the counter's adder tree | Counter bench failures | 5348 of 10,645 codes wrong |
 
-In the run named above pytest passed 280 tests with 3 listed misses, the drawn core's configuration ended with SIGNOFF PASS, and each planted fault failed its row with the figures in the table. The whole IP's configuration ended with SIGNOFF FAIL, because the transfer bench gave no value at three of its six samples. At tt sample 1 and ss_cold sample 2 the first sweep step, the first cycle after the operating point, read 2.4 and 5.8 ps late, so td did not rise at every step, and at ss_cold sample 1 KLU found no operating point, and the transient started from Sparse's operating point had two disturbed cycles (`doc/design_notes.rst`). Commit 91c7308 judges the sweep from its second cycle, but it has not been run in CI, and ss_cold sample 1 is not fixed yet. Every other row passed. Under `tails_minimum_size` two comparators of sample 2 lay beyond plus and minus 60 ps of pin skew, and the step deck's second bisection pass found their offsets of -42.6 and -45.0 ps at the tree leaves.
+In the run named above pytest passed 282 tests with 3 listed misses, both configurations ended with SIGNOFF PASS (the drawn core's and the whole IP's, 36 of 36 rows), and each planted fault failed its row with the figures in the table. At ss_cold sample 1 KLU found no operating point for either transfer deck, and both ran from Sparse's operating point with their edges 40 ns later (`doc/design_notes.rst`). Under `tails_minimum_size` two comparators of sample 2 lay beyond plus and minus 60 ps of pin skew, and the step deck's second bisection pass found their offsets of -42.6 and -45.0 ps at the tree leaves.
 
 The Correction row itself cannot serve as the model's fault, because the table calibrates whatever steps the offsets give (with the fixed step the gain stayed above 10 dB for any offset sigma from 1 to 72 ps). The model is instead held to be built from a comparator that meets the Step row, on its own 40-sample run at the corner where the spread is widest.
