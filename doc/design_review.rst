@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The whole-circuit transient ran with reltol 1e-3 and a 200 ps largest step. Against a run with reltol 1e-4, td at the array was off by up to 3.7 ps at ss_cold (reltol 3e-4 still 1.2 ps), more than the 3 ps sweep step that it judges.
      - serious
      - Every timing bench runs with reltol 1e-4 (the transfer and lead decks also with trtol 1 and a 200 ps step limit, the comparator benches with trtol 1 and a 50 ps limit). One pair of runs per bench, the bench's own step control against a tighter one, shows the figures move by at most 0.3 ps.
-     - accuracy pairs of the transfer, lead, step, decision and skew benches, recorded in ``doc/design_notes.rst``.
+     - accuracy pairs of the transfer, lead, step, decision and skew benches, recorded in ``doc/design_notes.rst``. The transfer pair on the coarse range's circuit (tt sample 1 of the CI run of 68e2b97) moved td by up to 0.308 ps, and stands on ``signoff/pending``.
    * - D2
      - A comparator that decides kicks its leaf-buffer outputs through the precharge and tail gates, so td averaged over the leaf-buffer outputs stretches with the code (about 3.5 ps over the sweep at ss_cold). The Step row read its offset there, which also left out the leaf buffers' own mismatch.
      - serious
