@@ -223,7 +223,7 @@ Vectors lost across analyses
    Vectors made before a ``tran`` disappear from the new plot, so worst-case values across analyses are carried in ``set`` variables.
 
 Transfer step control with the coarse range
-   The transfer bench's step-control pair was run again on tt sample 1 of the CI run of 68e2b97: its search deck (10 cycles) and its sweep deck stopped after the warm-up cycle and six steps, with reltol 3e-5 and a 50 ps limit in place of 1e-4 and 200 ps, against the same decks' waveforms from that run, read with the bench's own functions. td at the tree leaves moved by up to 0.287 ps in the search and 0.308 ps in the sweep (its fourth step, at td -26.2 ps), and by up to 0.18 ps at the leaf-buffer outputs. Every cycle held the same setting in both runs, and every code agreed except the search's second cycle (34 against 33, td 0.14 ps apart), after which both searches took the same branch. Before the coarse range the same pair, on ss_cold sample 1, moved td by 0.24 ps. 0.308 ps is 0.008 ps over a tenth of the 3 ps step that the Code rows judge. Not fixed yet: which of reltol and the step limit makes the move was not run apart, and a tighter control adds CPU time to a CI run that already misses its budget, so the pair stands on ``signoff/pending``. The tighter runs took 1049 s (search) and 677 s (seven sweep cycles) on one core, against 812 s for the whole search at the bench's own control. Both runs also read the sweep's warm-up cycle 2.4 ps later than the first judged cycle at the same skew, so the late first edge after the operating point is not an artefact of the step control.
+   The transfer bench's step-control pair was run again on tt sample 1 of the CI run of 68e2b97: its search deck (10 cycles) and its sweep deck stopped after the warm-up cycle and six steps, with reltol 3e-5 and a 50 ps limit in place of 1e-4 and 200 ps, against the same decks' waveforms from that run, read with the bench's own functions. td at the tree leaves moved by up to 0.287 ps in the search and 0.308 ps in the sweep (its fourth step, at td -26.2 ps), and by up to 0.18 ps at the leaf-buffer outputs. Every cycle held the same setting in both runs, and every code agreed except the search's second cycle (34 against 33, td 0.14 ps apart), after which both searches took the same branch. Before the coarse range the same pair, on ss_cold sample 1, moved td by 0.24 ps. 0.308 ps is 0.008 ps over a tenth of the 3 ps step that the Code rows judge. The two parts were then run apart on the same decks, four runs side by side: against the 3e-5 and 50 ps reference, a 100 ps limit at reltol 1e-4 moved td by up to 0.305 ps (search) and 0.256 ps (sweep), and reltol 5e-5 with the 200 ps limit by up to 0.080 and 0.161 ps, with every code equal to the reference's. So reltol sets the move, and 5e-5 leaves it about half of a tenth of the step. Those runs took 980 s and 616 s against 836 s and 536 s for the 100 ps limit at reltol 1e-4, about 15% more. Not fixed yet: the transfer and lead decks still run at reltol 1e-4, because the change needs a CI run of its own, and it adds about 15% to the transfer and lead benches of a CI run that already misses its budget. The pair stands on ``signoff/pending``. The tighter runs took 1049 s (search) and 677 s (seven sweep cycles) on one core, against 812 s for the whole search at the bench's own control. Both runs also read the sweep's warm-up cycle 2.4 ps later than the first judged cycle at the same skew, so the late first edge after the operating point is not an artefact of the step control.
 
 Transfer plot after the coarse range
    ``make plots`` stopped on the CI run of 68e2b97 with "29 sweep lines, no sweep steps planned", because the transfer bench's plan line now names the coarse setting ("sweep: coarse 0 trim 16 held, ...") and ``scripts/plot_transfer.py`` still looked for "sweep: trim 16 held". Its pattern now reads the coarse setting too, and doc/transfer.png was redrawn from that run. No test runs the plot script.
