@@ -247,7 +247,7 @@ The sigma changes by a factor of 2.79 between the two crossings, because the lea
 
 ## Step control
 
-Every timing bench runs with reltol 1e-4. The transfer and lead decks add trtol 1 and a 200 ps step limit (ngspice would lower trtol to 1 by itself in these decks, because they hold XSPICE devices; they write it so as not to rest on that rule), the comparator benches trtol 1 and a 50 ps limit, the trim deck a 100 ps limit, and the skew deck a 2 ps limit. One pair of runs for each bench, the bench's own step control against a tighter one, shows how far its figure moves, and each move stays within a tenth of the step that its row judges (a tenth of the 8 ps fine step for the trim's fine rows, of the 46 ps smallest coarse step for its coarse rows). The transfer pair was run again on tt sample 1 of the CI run named above, whose coarse range put two merge gates into the sampling path, and its largest move, 0.308 ps, is 0.008 ps over a tenth of the 3 ps step, so it stands on `signoff/pending` (`doc/design_notes.rst`). The other pairs come from runs made while the comparator and core were designed (the trim's on the coarse range's circuit), and they were not rerun on the commit named above. The model bench's 40 comparator runs use the step bench's deck and its step control. Looser controls that would have saved CPU time moved td too far: trtol 7 by up to 2.8 ps and trap integration by 0.56 ps (`doc/design_notes.rst`).
+Every timing bench runs with reltol 1e-4. The transfer and lead decks add trtol 1 and a 200 ps step limit (ngspice would lower trtol to 1 by itself in these decks, because they hold XSPICE devices; they write it so as not to rest on that rule), the comparator benches trtol 1 and a 50 ps limit, the trim deck a 100 ps limit, and the skew deck a 2 ps limit. One pair of runs for each bench, the bench's own step control against a tighter one, shows how far its figure moves, and each move stays within a tenth of the step that its row judges (a tenth of the 8 ps fine step for the trim's fine rows, of the 46 ps smallest coarse step for its coarse rows). The transfer pair was run again on tt sample 1 of the CI run named above, whose coarse range put two merge gates into the sampling path, and its largest move, 0.308 ps, is 0.008 ps over a tenth of the 3 ps step, so it stands on `signoff/pending`. On the same decks reltol 5e-5 moved td by at most 0.161 ps, at about 15% more CPU time, and the decks do not use it yet (`doc/design_notes.rst`). The other pairs come from runs made while the comparator and core were designed (the trim's on the coarse range's circuit), and they were not rerun on the commit named above. The model bench's 40 comparator runs use the step bench's deck and its step control. Looser controls that would have saved CPU time moved td too far: trtol 7 by up to 2.8 ps and trap integration by 0.56 ps (`doc/design_notes.rst`).
 
 | bench | tighter control | figure | largest move |
 |---|---|---|---|
