@@ -18,12 +18,12 @@ SURVEY = 2**20
 PRIOR = 0.25
 
 
-@dataclass
+@dataclass(kw_only=True)
 class Result(chain.Result):
     """Scenario 1's figures, with equation 43's prediction, b (eq. 44) and the TDC's own error."""
-    predicted_db: float = float("nan")
-    b: float = float("nan")
-    tdc_error_ps: float = float("nan")
+    predicted_db: float
+    b: float
+    tdc_error_ps: float
 
 
 def optimal_b(jitter_rms, error_rms):
