@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """hopjit transfer and lead benches"""
 
+import functools
 import os
 import pathlib
 import re
@@ -148,7 +149,7 @@ def schedule(clocks, mode, skews_ps=(), settle_ns=0.0):
 
 
 def reset_pwl(rises, resets, vdd):
-    """rst_n low before each search, from 2 ns ahead of its first edge; it starts high because Icarus sees no negedge of a reset that starts low."""
+    """rst_n low from 1.8 to 1.0 ns ahead of each search's first edge; it starts high because Icarus sees no negedge of a reset that starts low."""
     points = [f"0 {vdd}"]
     for start in resets:
         low = rises[start] - FIRST_EDGE_NS * 1e-9 + 0.2e-9
@@ -494,7 +495,7 @@ def run_deck(folder, name, text, deadline):
 def simulate(folder, name, build, deadline):
     """Write and run one deck within the bench's time, and return its waveforms.
 
-    build(settle_ns) gives the deck's text. KLU has no absolute pivot tolerance, and at ss_cold
+    build(settle_ns=...) gives the deck's text. KLU has no absolute pivot tolerance, and at ss_cold
     sample 1 its operating point of the whole circuit failed in every stepping method, where Sparse
     solved it by gmin stepping. When the operating point fails, Sparse solves it alone, and the
     deck runs again with KLU as {name}_ic, starting its transient from those node voltages and
@@ -503,14 +504,14 @@ def simulate(folder, name, build, deadline):
     operating point.
     """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = build(0.0)
+    text = build(settle_ns=0.0)
     log = run_deck(folder, name, text, deadline)
     shift = 0.0
     if OPERATING_POINT_FAILED.search(log):
         print(f"{name}: the operating point failed with KLU; solving it with Sparse", file=sys.stderr, flush=True)
         cosim.check_cosim_log(run_deck(folder, f"{name}_op", operating_point_deck(text), deadline), transient=False)
         lines = initial_conditions(rawfile.read(folder / "op.raw"))
-        log = run_deck(folder, f"{name}_ic", from_initial_conditions(build(SETTLE_NS), lines), deadline)
+        log = run_deck(folder, f"{name}_ic", from_initial_conditions(build(settle_ns=SETTLE_NS), lines), deadline)
         shift = SETTLE_NS * 1e-9
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cosim.check_cosim_log(log)
@@ -550,14 +551,13 @@ def main():
     print(f"{mode}: corner {corner} seed {os.environ.get('SIGNOFF_SEED')} vdd {vdd}", file=sys.stderr)
 
     if mode == "lead":
-        raw = simulate(folder, "lead", lambda settle: deck(clocks, vdd, header, netlist, "lead", settle_ns=settle), deadline)
+        raw = simulate(folder, "lead", functools.partial(deck, clocks, vdd, header, netlist, "lead"), deadline)
         for name, value in report(analyse_lead(raw, clocks, vdd)).items():
             print(f"{name} = {value}")
         return
 
     # search at zero pin skew, then stop if it ran out of reach
-    searched = analyse_search(simulate(folder, "search", lambda settle: deck(clocks, vdd, header, netlist, "search", settle_ns=settle), deadline),
-                              clocks, vdd)
+    searched = analyse_search(simulate(folder, "search", functools.partial(deck, clocks, vdd, header, netlist, "search"), deadline), clocks, vdd)
     report({"trials": searched.pop("trials")})
     if measure.search_failed(searched["trim"], searched["centre_code"]):
         for name in ("coarse", "trim", "centre_code", "centre_td_ps"):
@@ -569,10 +569,7 @@ def main():
     coarse, trim, skews = sweep_plan(searched)
     print(f"sweep: coarse {coarse} trim {trim} held, td {searched['centre_td_ps']:+.2f} ps at zero pin skew,"
           f" pin skew {skews[0]:+.2f} to {skews[-1]:+.2f} ps in {len(skews)} steps", file=sys.stderr)
-
-    def sweep_deck(settle):
-        return deck(clocks, vdd, header, netlist, "sweep", skews, coarse, trim, settle)
-
+    sweep_deck = functools.partial(deck, clocks, vdd, header, netlist, "sweep", skews, coarse, trim)
     swept = analyse_sweep(simulate(folder, "sweep", sweep_deck, deadline), clocks, vdd, skews, coarse, trim)
     report({"sweep": swept.pop("sweep")})
     print(f"sweep: td moves {swept.pop('gain'):.3f} ps for each ps of pin skew", file=sys.stderr)

@@ -391,9 +391,9 @@ def test_failed_operating_point_reruns_settled_and_keeps_the_failed_log(monkeypa
     monkeypatch.setattr(transfer.cosim, "check_cosim_log", lambda log, transient=True: None)
     settles = []
 
-    def build(settle):
-        settles.append(settle)
-        return f"deck settled {settle}\n.control\ntran 10p 1e-7 0 200p\n.endc\n"
+    def build(settle_ns):
+        settles.append(settle_ns)
+        return f"deck settled {settle_ns}\n.control\ntran 10p 1e-7 0 200p\n.endc\n"
 
     raw = transfer.simulate(tmp_path, "search", build, 0)
     print([name for name, _ in runs], settles)
