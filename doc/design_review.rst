@@ -141,12 +141,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - In the second scenario a delay line of one period less the lead puts td near +320 ps and the code at 63 in every cycle, and with a 22 ps lead window the line must be exact to about 0.1%.
      - serious
      - One period plus the lead, and a coarse range of three steps (coarse[1:0]) after the starved stage, made of full-swing gates that pass the rising edge only. The search sets the coarse bits at trim 2 and then the fine bits. The trim bench puts the window at 267 to 379 ps (112 ps) at every sign-off point and crossing, with 15 ps kept for path mismatch at each end.
-     - trim rows ``trim_reach_down``, ``trim_reach_up``, ``coarse_monotonic`` and ``coarse_overlap`` at the four supply and temperature points of each corner, the lead bench at 267 and 379 ps, and the datasheet's delay-line tolerance.
+     - trim rows ``trim_reach_down``, ``trim_reach_up``, ``coarse_monotonic`` and ``coarse_overlap`` at the four supply and temperature points of each corner, the lead bench at 267 and 379 ps, and the datasheet's delay-line tolerance. All met in the CI run of 68e2b97 (trim on the schematic, lead with the core extracted), and at the six crossings on fe3b9fb (``signoff sim tb/crossed.toml``).
    * - E9
      - A trim search that reads one cycle per trial sees 3 ps (first scenario) or 4.24 ps (second scenario) of jitter against trim steps of 3.6 to 5.8 ps, and misses the centre by more than 3.5 ps in about one start-up in three.
      - serious
      - Every trial of the datasheet's trim procedure counts codes over 256 cycles, and the model of each scenario starts from the centre that such a search leaves. The whole-circuit benches keep one-cycle trials, because their clocks are clean.
-     - ``tests/test_jittery.py`` runs both searches over 200 start-ups at the ff_hot offsets. One-cycle trials missed by more than 3.5 ps in 24% (first scenario) and 29% (second) of start-ups. Averaged trials stayed within 3.32 and 3.10 ps, against half a 6 ps step, and stand as listed misses because the noise of a 256-cycle mean can still pick the farther of two trims near their midpoint.
+     - ``tests/test_jittery.py`` runs both searches over 200 start-ups at the ff_hot offsets. One-cycle trials missed by more than 3.5 ps in 24% (first scenario) and 29% (second) of start-ups. Averaged trials stayed within 3.32 and 3.10 ps, against half a 6 ps step, and stand as listed misses, and on ``signoff/pending``, because the noise of a 256-cycle mean can still pick the farther of two trims near their midpoint.
    * - E10
      - Power is a row on the four analog blocks extracted, but the receivers, bias, delay buffer and output buffers are still schematics.
      - serious

@@ -106,7 +106,7 @@ make convergence # the fixed step and the gear start of the table over 128 M mod
 
 ## Status
 
-Every row of the specification is built and met, with the comparator array and its trees drawn and extracted, and both configurations signed off with SIGNOFF PASS in the CI run of 68e2b97 (86.3 minutes, 508 CPU minutes). All four planted faults are caught: a jog on one leaf net (Skew), a comparator precharged through its own leaf (hold errors), tails drawn at the kit's minimum size (the model's offset sigma) and a leaf dropped from the counter's adder tree (counter bench). The case of a jittery external clock is built in the model, with its own row (`jittery_clock`, at least 6 dB, met with 7.60 to 8.44 dB in that run, model), and the delay buffer has a coarse range (coarse[1:0]) that widens the lead window which the trim can centre from 22 ps to 112 ps (267 to 379 ps, trim bench on the schematic at every sign-off point and crossing, lead bench at the three sign-off corners in that run and at every crossing on fe3b9fb). The transfer bench runs the first sweep step twice and judges the second, because the first cycle after the operating point came 2.4 and 5.8 ps late at tt sample 1 and ss_cold sample 2 in the run of 5219fe8, which failed on it. At ss_cold sample 1 KLU finds no operating point, and the bench starts both of that sample's decks from Sparse's operating point with their edges 40 ns later (`doc/design_notes.rst`). Three items stand on `signoff/pending`: the transfer bench's step-control pair, whose largest move of td, 0.308 ps, is 0.008 ps over a tenth of the 3 ps step (`doc/design_notes.rst`), the clock path's layout, because the receivers, bias, delay buffer and output buffers are not drawn yet, so Power and the Code rows come from the extracted core with the clock path on its schematic, and the CI budget of 40 minutes and 200 CPU minutes, which the run missed (CPU time above).
+Every row of the specification is built and met, with the comparator array and its trees drawn and extracted, and both configurations signed off with SIGNOFF PASS in the CI run of 68e2b97 (86.3 minutes, 508 CPU minutes). All four planted faults are caught: a jog on one leaf net (Skew), a comparator precharged through its own leaf (hold errors), tails drawn at the kit's minimum size (the model's offset sigma) and a leaf dropped from the counter's adder tree (counter bench). The case of a jittery external clock is built in the model, with its own row (`jittery_clock`, at least 6 dB, met with 7.60 to 8.44 dB in that run, model), and the delay buffer has a coarse range (coarse[1:0]) that widens the lead window which the trim can centre from 22 ps to 112 ps (267 to 379 ps, trim bench on the schematic at every sign-off point and crossing, lead bench at the three sign-off corners in that run and at every crossing on fe3b9fb). The transfer bench runs the first sweep step twice and judges the second, because the first cycle after the operating point came 2.4 and 5.8 ps late at tt sample 1 and ss_cold sample 2 in the run of 5219fe8, which failed on it. At ss_cold sample 1 KLU finds no operating point, and the bench starts both of that sample's decks from Sparse's operating point with their edges 40 ns later (`doc/design_notes.rst`). Five items stand on `signoff/pending`: the two listed misses of the jittery-clock model above, the transfer bench's step-control pair, whose largest move of td, 0.308 ps, is 0.008 ps over a tenth of the 3 ps step (`doc/design_notes.rst`), the clock path's layout, because the receivers, bias, delay buffer and output buffers are not drawn yet, so Power and the Code rows come from the extracted core with the clock path on its schematic, and the CI budget of 40 minutes and 200 CPU minutes, which the run missed (CPU time above).
 
 The comparator was given margin with power the design did not use. A q driver behind the set-reset latch and a faster latch bring the decision to 1.40 ns at the slowest corner against the 2.5 ns limit (extracted), at 0.77 mW for the four blocks (core extracted), both from the CI run named above. The offset sigma still changes by a factor of 2.79 between ff, 1.32 V, -40 C and ss, 1.08 V, 85 C, because the leaf edge follows the tree's root edge, so the design target of 3.6 to 10 ps over 200 samples at both crossings is missed at the second (10.56 ps, extracted, from `make montecarlo` on 36e7f07 in `doc/montecarlo.rst`, whose comparator, leaf buffers and loads are those of the present design). With the gear start of the calibration table the model's SNR gain has converged by 2 M samples and lies within 0.1 dB of the ceiling that the offsets and the comparator noise allow, and it meets the 16 dB stretch at every corner (model, CI run named above).
 
