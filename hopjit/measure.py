@@ -1,5 +1,7 @@
 """Waveform measurements for the transfer bench"""
 
+import math
+
 import numpy as np
 
 
@@ -116,3 +118,42 @@ def sweep_window(td, limit=30e-12, max_step=3e-12):
         raise MeasureError(f"a sweep step of {largest * 1e12:.2f} ps exceeds {max_step * 1e12:g} ps")
     inside = np.nonzero(np.abs(td) <= limit)[0]
     return inside, largest
+
+
+def normal_fit(td, codes, count=63):
+    """Mean and sigma of count times the normal distribution function fitted to code against td, by least squares."""
+    td, codes = np.asarray(td, dtype=float), np.asarray(codes, dtype=float)
+    if td.shape != codes.shape or td.ndim != 1 or len(td) < 3:
+        raise MeasureError(f"a normal fit needs three or more pairs of td and code, not {td.shape} and {codes.shape}")
+    if not (np.all(np.isfinite(td)) and np.all(np.isfinite(codes))) or np.any((codes < 0) | (codes > count)):
+        raise MeasureError(f"a normal fit needs finite td and codes from 0 to {count}")
+    inner = (codes > 0) & (codes < count)
+    if inner.sum() < 2:
+        raise MeasureError("a normal fit needs two or more codes between the ends")
+
+    # start from a line through the probits of the inner codes
+    probit = np.sqrt(2) * np.array([_erfinv(2 * code / count - 1) for code in codes[inner]])
+    slope, mean = np.polyfit(probit, td[inner], 1)
+    sigma = abs(slope)
+
+    # refine by Gauss-Newton on the codes themselves
+    erf = np.vectorize(math.erf)
+    for _ in range(50):
+        z = (td - mean) / sigma
+        model = count / 2 * (1 + erf(z / np.sqrt(2)))
+        density = count * np.exp(-z * z / 2) / np.sqrt(2 * np.pi) / sigma
+        jacobian = np.column_stack([-density, -density * z])
+        step, *_ = np.linalg.lstsq(jacobian, codes - model, rcond=None)
+        mean, sigma = mean + step[0], abs(sigma + step[1])
+        if np.max(np.abs(step)) < 1e-9 * max(sigma, 1e-30):
+            break
+    return float(mean), float(sigma)
+
+
+def _erfinv(value):
+    """Inverse error function by bisection, for the fit's starting point."""
+    low, high = -6.0, 6.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if math.erf(middle) < value else (low, middle)
+    return (low + high) / 2

@@ -46,6 +46,15 @@ RESET_NS = 1.0
 # Cycles that run ahead of the sweep's first judged step
 SWEEP_WARMUP = 1
 
+# Ends of the delay buffer's range, run for one cycle after the search to read the room left in td.
+# Odd sample seeds search at the shortest lead of the window and even ones at the longest.
+END_SETTING = {"short": (0, 0), "long": (3, 31)}
+ROOM_MIN_PS = 15.0
+
+# The setting pins change in the low half of the cycle ahead of the room cycle, after the capture
+# has been read and 2 ns before the next rising edge
+SETTING_CHANGE_NS = 8.0
+
 # Refuse a sweep longer than the fixed one it replaced (33 steps), which only a centre far outside
 # the judged range would need.
 SWEEP_STEPS_MAX = 33
@@ -70,6 +79,18 @@ def clock_params():
     if any(name not in params for name in needed):
         raise SystemExit(f"tb/clocks.inc lacks one of {needed}")
     return {name: float(params[name]) for name in needed}
+
+
+def lead_end(seed):
+    """The end of the lead window that a sample searches at: short for odd seeds, long for even ones."""
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise SystemExit(f"sample seed {seed!r} is not 1 or more")
+    return "short" if seed % 2 else "long"
+
+
+def end_lead_ps(clocks, end):
+    """Lead of clk_in over clk_ref at one end of the window."""
+    return clocks[{"short": "lead_min_ps", "long": "lead_max_ps"}[end]]
 
 
 def pwl(edges, vdd, edge):
@@ -120,30 +141,36 @@ def sweep_plan(result):
     return int(result["coarse"]), int(result["trim"]), sweep_skews(result["centre_td_ps"])
 
 
-def schedule(clocks, mode, skews_ps=(), settle_ns=0.0):
+def schedule(clocks, mode, skews_ps=(), settle_ns=0.0, lead_ps=None, room=False):
     """Rising edge of clk_ref, advance of clk_in and reset releases, cycle by cycle.
 
-    settle_ns delays every edge and the reset, for a transient that starts from initial conditions.
+    lead_ps is the lead of the search and the sweep (the nominal lead when None). room adds one
+    cycle at zero pin skew after the sweep, at the end of the range. settle_ns delays every edge
+    and the reset, for a transient that starts from initial conditions.
     """
     period = clocks["period_ns"] * 1e-9
-    lead = clocks["lead_ps"] * 1e-12
+    lead = (clocks["lead_ps"] if lead_ps is None else lead_ps) * 1e-12
     if mode == "search":
         advances = [lead] * SEARCH_CYCLES
         resets = [0]
     elif mode == "sweep":
-        # The run ends on the last sweep step: a cycle after it would only show the counter's
-        # output for that step, which the captures of the other steps check already.
+        # The run ends on the last sweep step, or on the room cycle after it: a cycle after that
+        # would only show the counter's output, which the captures of the other steps check already.
         # The first step runs twice, and its first cycle is not judged: the first edge after the
         # operating point came 0.5 to 5.8 ps late at the array with the coarse range in the buffer.
         if len(skews_ps) < 2:
             raise measure.MeasureError("a sweep needs two or more pin skews")
-        advances = [lead - skew * 1e-12 for skew in [skews_ps[0]] * SWEEP_WARMUP + list(skews_ps)]
+        advances = [lead - skew * 1e-12 for skew in [skews_ps[0]] * SWEEP_WARMUP + list(skews_ps)] + [lead] * bool(room)
         resets = [0]
     elif mode == "lead":
-        advances = [clocks["lead_min_ps"] * 1e-12] * SEARCH_CYCLES + [clocks["lead_max_ps"] * 1e-12] * SEARCH_CYCLES
+        advances = [end_lead_ps(clocks, "short") * 1e-12] * SEARCH_CYCLES + [end_lead_ps(clocks, "long") * 1e-12] * SEARCH_CYCLES
         resets = [0, SEARCH_CYCLES]
+    elif mode == "room":
+        # warm-up and room cycle at the bottom of the range, then the room cycle at its top
+        advances = [end_lead_ps(clocks, "short") * 1e-12] * 2 + [end_lead_ps(clocks, "long") * 1e-12]
+        resets = [0]
     else:
-        raise SystemExit(f"unknown mode {mode}: search, sweep or lead")
+        raise SystemExit(f"unknown mode {mode}: search, sweep, lead or room")
     rises = [(settle_ns + FIRST_EDGE_NS) * 1e-9 + cycle * period for cycle in range(len(advances))]
     return rises, advances, resets, period
 
@@ -158,22 +185,35 @@ def reset_pwl(rises, resets, vdd):
     return " ".join(points)
 
 
-def trim_drive(vdd, coarse=None, trim=None):
-    """Coarse and trim pins from the search logic, or held at fixed codes with the logic's outputs left on dummy loads."""
-    pins = [("coarse", bit, coarse) for bit in range(2)] + [("trim", bit, trim) for bit in range(5)]
+def trim_drive(vdd, coarse=None, trim=None, changes=()):
+    """Coarse and trim pins from the search logic, or held at fixed codes with the logic's outputs left on dummy loads.
+
+    changes lists (time, coarse, trim) to which the held pins move with 50 ps edges.
+    """
+    pins = [("coarse", bit) for bit in range(2)] + [("trim", bit) for bit in range(5)]
     if (coarse is None) != (trim is None):
         raise SystemExit("the coarse setting and the trim are held together or not at all")
     if trim is None:
-        return "\n".join(f"r{name}{bit} {name}src{bit} {name}{bit} 1k" for name, bit, _ in pins)
+        if changes:
+            raise SystemExit("only held pins change their setting")
+        return "\n".join(f"r{name}{bit} {name}src{bit} {name}{bit} 1k" for name, bit in pins)
     lines = []
-    for name, bit, code in pins:
-        level = vdd if (code >> bit) & 1 else 0
-        lines += [f"v{name}{bit} {name}set{bit} 0 {level}", f"r{name}{bit} {name}set{bit} {name}{bit} 1k", f"c{name}src{bit} {name}src{bit} 0 1f"]
+    for name, bit in pins:
+        settings = [(0.0, coarse, trim)] + list(changes)
+        levels = [vdd if ((held_coarse if name == "coarse" else held_trim) >> bit) & 1 else 0 for _, held_coarse, held_trim in settings]
+        points = [f"0 {levels[0]}"]
+        for (start, _, _), before, after in zip(settings[1:], levels, levels[1:]):
+            points += [f"{start:.6e} {before}", f"{start + 50e-12:.6e} {after}"]
+        source = f"dc {levels[0]}" if len(points) == 1 else f"pwl({' '.join(points)})"
+        lines += [f"v{name}{bit} {name}set{bit} 0 {source}", f"r{name}{bit} {name}set{bit} {name}{bit} 1k", f"c{name}src{bit} {name}src{bit} 0 1f"]
     return "\n".join(lines)
 
 
-def deck(clocks, vdd, header, netlist, mode, skews_ps=(), coarse=None, trim=None, settle_ns=0.0):
-    rises, advances, resets, period = schedule(clocks, mode, skews_ps, settle_ns)
+def deck(clocks, vdd, header, netlist, mode, skews_ps=(), coarse=None, trim=None, settle_ns=0.0, lead_ps=None, room=None):
+    """One transient of the whole circuit; room names the end of the range that a sweep's last cycle runs at."""
+    if room is not None and (mode != "sweep" or room not in END_SETTING):
+        raise SystemExit(f"only a sweep ends on a room cycle, at the short or long end, not {room!r} in a {mode}")
+    rises, advances, resets, period = schedule(clocks, mode, skews_ps, settle_ns, lead_ps, room is not None)
     edge, half = clocks["edge_ps"] * 1e-12, period / 2
     reference = pwl([(rise, rise + half) for rise in rises], vdd, edge)
     sampling = pwl([(rise - advance, rise - advance + half) for rise, advance in zip(rises, advances)], vdd, edge)
@@ -181,13 +221,19 @@ def deck(clocks, vdd, header, netlist, mode, skews_ps=(), coarse=None, trim=None
     qs = " ".join(f"q{index}" for index in range(COUNTED))
     digital_q = " ".join(f"dq{index}" for index in range(COUNTED))
     drawn = tree_leaf("r", 0, True).split(".")[-1] in pathlib.Path(netlist).read_text()
-    leaves = ""
-    if mode in ("search", "sweep"):
-        leaves = " ".join(f"v({tree_leaf('r', index, drawn)}) v({tree_leaf('s', index, drawn)})" for index in range(LEAVES))
+    leaves = " ".join(f"v({tree_leaf('r', index, drawn)}) v({tree_leaf('s', index, drawn)})" for index in range(LEAVES))
     if mode == "sweep":
         leaves += " v(xtop.rr) " + " ".join(f"v({buffer_out('r', index)}) v({buffer_out('s', index)})" for index in range(LEAVES))
     if (mode == "sweep") != (trim is not None):
         raise SystemExit("the sweep, and only the sweep, holds the trim at the search's result")
+
+    # hold the setting, and move it to the end of the range ahead of a room cycle
+    changes = []
+    if mode == "room":
+        coarse, trim = END_SETTING["short"]
+        changes = [(rises[1] + SETTING_CHANGE_NS * 1e-9, *END_SETTING["long"])]
+    elif room is not None:
+        changes = [(rises[-2] + SETTING_CHANGE_NS * 1e-9, *END_SETTING[room])]
     spice = ROOT / "spice"
     return f"""hopjit {mode}
 .include {header}
@@ -220,7 +266,7 @@ abridge_in [clk_cnt rstsrc {qs}] [dclk drst {digital_q}] adc_in
 {cosim.logic_instance(LOGIC.name)}
 abridge_out [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 ddone] [code0 code1 code2 code3 code4 code5 done] dac_out
 abridge_setting [dcoarse0 dcoarse1 dtrim0 dtrim1 dtrim2 dtrim3 dtrim4] [coarsesrc0 coarsesrc1 trimsrc0 trimsrc1 trimsrc2 trimsrc3 trimsrc4] dac_setting
-{trim_drive(vdd, coarse, trim)}
+{trim_drive(vdd, coarse, trim, changes)}
 {chr(10).join(f"ccode{bit} code{bit} 0 1f" for bit in range(6))}
 cdone done 0 1f
 
@@ -361,18 +407,32 @@ def analyse_search(raw, clocks, vdd):
     }
 
 
-def analyse_sweep(raw, clocks, vdd, skews_ps, coarse, trim):
-    """Code against td over the sweep at the held coarse setting and trim."""
-    rises, _, _, period = schedule(clocks, "sweep", skews_ps)
+def room_ps(end, centre_td_ps, end_td_ps):
+    """td left between the centre and the end of the range, positive while the end lies beyond the centre."""
+    if end not in END_SETTING:
+        raise SystemExit(f"unknown end of the range {end!r}: short or long")
+    return centre_td_ps - end_td_ps if end == "short" else end_td_ps - centre_td_ps
+
+
+def analyse_sweep(raw, clocks, vdd, skews_ps, coarse, trim, room=None):
+    """Code against td over the sweep at the held coarse setting and trim, and td of the room cycle after it."""
+    rises, _, _, period = schedule(clocks, "sweep", skews_ps, room=room is not None)
     captures, counts, held, coarse_settings, trims = read_cycles(raw, rises, period, vdd)
+    room_td = None
+    if room is not None:
+        if (coarse_settings[-1], trims[-1]) != END_SETTING[room]:
+            raise measure.MeasureError(f"the room cycle ran at coarse {coarse_settings[-1]} trim {trims[-1]}, not at {END_SETTING[room]}")
+        room_td = float(tree_td(raw, rises[-1:], vdd)[0] * 1e12)
+        coarse_settings, trims = coarse_settings[:-1], trims[:-1]
     if np.any(trims != trim) or np.any(coarse_settings != coarse):
         moved = sorted(set(zip(coarse_settings.tolist(), trims.tolist())))
         raise measure.MeasureError(f"the setting moved during the sweep from coarse {coarse} trim {trim}: {moved}")
     errors = counter_errors(raw, captures, counts, vdd)
     hold_changes = int(held.sum())
 
-    # drop the warm-up cycles
-    rises, counts, held = rises[SWEEP_WARMUP:], counts[SWEEP_WARMUP:], held[SWEEP_WARMUP:]
+    # drop the warm-up cycles and the room cycle
+    judged = slice(SWEEP_WARMUP, len(rises) - (room is not None))
+    rises, counts, held = rises[judged], counts[judged], held[judged]
     td = tree_td(raw, rises, vdd)
 
     # the same at the leaf-buffer outputs, which the comparators kick as they decide
@@ -401,6 +461,7 @@ def analyse_sweep(raw, clocks, vdd, skews_ps, coarse, trim):
         "gain": float(np.polyfit(np.asarray(skews_ps)[inside], td[inside] * 1e12, 1)[0]),
         "sweep": sweep,
         "judged": (td[inside] * 1e12, judged_codes),
+        "room_td_ps": room_td,
     }
 
 
@@ -419,15 +480,25 @@ def combine(searched, swept):
     }
 
 
-def analyse_lead(raw, clocks, vdd):
-    """Both searches of the lead bench."""
+def analyse_lead(raw, room_raw, clocks, vdd):
+    """Both searches of the lead bench, and the room that each leaves to its end of the range."""
     rises, _, resets, period = schedule(clocks, "lead")
     _, counts, _, coarse_settings, trims = read_cycles(raw, rises, period, vdd)
-    figures = {}
+    td = tree_td(raw, rises, vdd)
+    room_rises, _, _, room_period = schedule(clocks, "room")
+    _, _, _, room_coarse, room_trims = read_cycles(room_raw, room_rises, room_period, vdd)
+    room_td = tree_td(room_raw, room_rises, vdd)
+    figures, rooms = {}, []
     results = [search(coarse_settings, trims, counts, start) for start in resets]
-    for name, (coarse, trim, centre_code, trials, found, _) in zip(("short", "long"), results):
-        figures |= {f"coarse_{name}": coarse, f"trim_{name}": trim, f"centre_code_{name}": centre_code, f"trials_{name}": list(zip(trials, found))}
+    for cycle, (end, (coarse, trim, centre_code, trials, found, kept)) in enumerate(zip(("short", "long"), results), start=1):
+        if (room_coarse[cycle], room_trims[cycle]) != END_SETTING[end]:
+            raise measure.MeasureError(f"the {end} room cycle ran at coarse {room_coarse[cycle]} trim {room_trims[cycle]}, not at {END_SETTING[end]}")
+        rooms.append(room_ps(end, td[kept] * 1e12, room_td[cycle] * 1e12))
+        figures |= {f"coarse_{end}": coarse, f"trim_{end}": trim, f"centre_code_{end}": centre_code,
+                    f"centre_td_{end}_ps": float(td[kept] * 1e12), f"lead_room_{end}_ps": float(rooms[-1]),
+                    f"trials_{end}": list(zip(trials, found))}
     figures["lead_failures"] = sum(measure.search_failed(trim, centre_code) for _, trim, centre_code, *_ in results)
+    figures["lead_room_ps"] = float(min(rooms))
     return figures
 
 
@@ -552,28 +623,40 @@ def main():
 
     if mode == "lead":
         raw = simulate(folder, "lead", functools.partial(deck, clocks, vdd, header, netlist, "lead"), deadline)
-        for name, value in report(analyse_lead(raw, clocks, vdd)).items():
+        room_raw = simulate(folder, "room", functools.partial(deck, clocks, vdd, header, netlist, "room"), deadline)
+        for name, value in report(analyse_lead(raw, room_raw, clocks, vdd)).items():
             print(f"{name} = {value}")
         return
 
-    # search at zero pin skew, then stop if it ran out of reach
-    searched = analyse_search(simulate(folder, "search", functools.partial(deck, clocks, vdd, header, netlist, "search"), deadline), clocks, vdd)
+    # search at this sample's end of the lead window, then stop if it ran out of reach
+    try:
+        end = lead_end(comparators.sample_seed())
+    except comparators.ComparatorError as error:
+        raise SystemExit(f"transfer bench: {error}") from None
+    lead_ps = end_lead_ps(clocks, end)
+    print(f"search: {end} end of the lead window, clk_in {lead_ps:.0f} ps ahead of clk_ref", file=sys.stderr)
+    search_deck = functools.partial(deck, clocks, vdd, header, netlist, "search", lead_ps=lead_ps)
+    searched = analyse_search(simulate(folder, "search", search_deck, deadline), clocks, vdd)
     report({"trials": searched.pop("trials")})
     if measure.search_failed(searched["trim"], searched["centre_code"]):
         for name in ("coarse", "trim", "centre_code", "centre_td_ps"):
             print(f"{name} = {searched[name]}")
+        print("search_failures = 1")
         raise SystemExit(f"trim search ended on coarse {searched['coarse']} trim {searched['trim']} with code {searched['centre_code']}:"
                          " the delay buffer cannot centre the code")
 
-    # sweep around the td that the search left, with the setting held
+    # sweep around the td that the search left, with the setting held, then one cycle at the end of the range
     coarse, trim, skews = sweep_plan(searched)
     print(f"sweep: coarse {coarse} trim {trim} held, td {searched['centre_td_ps']:+.2f} ps at zero pin skew,"
           f" pin skew {skews[0]:+.2f} to {skews[-1]:+.2f} ps in {len(skews)} steps", file=sys.stderr)
-    sweep_deck = functools.partial(deck, clocks, vdd, header, netlist, "sweep", skews, coarse, trim)
-    swept = analyse_sweep(simulate(folder, "sweep", sweep_deck, deadline), clocks, vdd, skews, coarse, trim)
+    sweep_deck = functools.partial(deck, clocks, vdd, header, netlist, "sweep", skews, coarse, trim, lead_ps=lead_ps, room=end)
+    swept = analyse_sweep(simulate(folder, "sweep", sweep_deck, deadline), clocks, vdd, skews, coarse, trim, room=end)
     report({"sweep": swept.pop("sweep")})
-    print(f"sweep: td moves {swept.pop('gain'):.3f} ps for each ps of pin skew", file=sys.stderr)
+    gain = swept.pop("gain")
+    room_td = swept.pop("room_td_ps")
+    print(f"room: coarse {END_SETTING[end][0]} trim {END_SETTING[end][1]} reads td {room_td:+.2f} ps at zero pin skew", file=sys.stderr)
     figures = combine(searched, swept)
+    figures |= {"lead_ps": lead_ps, "lead_room_ps": room_ps(end, searched["centre_td_ps"], room_td), "skew_gain": gain, "search_failures": 0}
     judged = figures.pop("judged")
     if corner == AGREEMENT_CORNER:
         try:

@@ -1,5 +1,6 @@
 """Transfer-bench measurements"""
 
+import math
 import subprocess
 
 import numpy as np
@@ -186,3 +187,40 @@ def test_missing_vector_and_garbled_raw_file_fail(rc_raw, tmp_path):
     empty.write_bytes(b"")
     with pytest.raises(rawfile.RawFileError):
         rawfile.read(empty)
+
+
+def normal_codes(td, mean, sigma, count=63):
+    return np.array([count / 2 * (1 + math.erf((value - mean) / sigma / math.sqrt(2))) for value in td])
+
+
+@pytest.mark.parametrize("mean, sigma", [(1.7, 6.2), (-4.0, 3.1), (0.0, 12.4)])
+def test_normal_fit_of_an_exact_curve(mean, sigma):
+    td = np.arange(-30, 30.1, 2.5)
+    fitted = measure.normal_fit(td, normal_codes(td, mean, sigma))
+    print(f"fit of mean {mean}, sigma {sigma}: {fitted}")
+    assert fitted == pytest.approx((mean, sigma), abs=1e-6)
+
+
+def test_normal_fit_of_whole_codes_stays_within_a_tenth_of_a_picosecond():
+    td = np.arange(-31.5, 31.6, 2.6)
+    codes = np.round(normal_codes(td, 2.3, 6.4))
+    mean, sigma = measure.normal_fit(td, codes)
+    assert abs(mean - 2.3) < 0.1 and abs(sigma - 6.4) < 0.1
+
+
+def test_normal_fit_reads_a_reversed_curve_as_a_negative_mean():
+    td = np.arange(-30, 30.1, 3.0)
+    assert measure.normal_fit(td, normal_codes(td, -5.0, 6.0))[0] == pytest.approx(-5.0, abs=1e-6)
+    assert measure.normal_fit(td, normal_codes(td, 5.0, 6.0))[0] == pytest.approx(5.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("td, codes", [
+    ([0.0, 1.0], [10, 20]),
+    ([0.0, 1.0, 2.0], [10, 20]),
+    ([0.0, 1.0, float("nan")], [10, 20, 30]),
+    ([0.0, 1.0, 2.0], [10, 20, 64]),
+    ([0.0, 1.0, 2.0, 3.0], [0, 0, 63, 63]),
+])
+def test_normal_fit_of_garbled_pairs_fails(td, codes):
+    with pytest.raises(measure.MeasureError):
+        measure.normal_fit(td, codes)

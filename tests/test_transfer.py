@@ -411,3 +411,101 @@ def test_failed_operating_point_reruns_settled_and_keeps_the_failed_log(monkeypa
 ])
 def test_failed_operating_point_is_recognised(line, failed):
     assert bool(transfer.OPERATING_POINT_FAILED.search(line)) == failed
+
+
+@pytest.mark.parametrize("seed, end", [(1, "short"), (2, "long"), (3, "short"), (40, "long")])
+def test_odd_samples_search_at_the_shortest_lead_and_even_ones_at_the_longest(seed, end):
+    clocks = transfer.clock_params()
+    assert transfer.lead_end(seed) == end
+    expected = clocks["lead_min_ps"] if end == "short" else clocks["lead_max_ps"]
+    assert transfer.end_lead_ps(clocks, end) == expected
+
+
+@pytest.mark.parametrize("seed", [0, -1, True, "1", None, 1.0])
+def test_lead_end_of_a_garbled_seed_fails(seed):
+    with pytest.raises(SystemExit):
+        transfer.lead_end(seed)
+
+
+def test_search_schedule_at_the_sample_lead():
+    clocks = transfer.clock_params()
+    _, advances, _, _ = transfer.schedule(clocks, "search", lead_ps=clocks["lead_max_ps"])
+    assert advances == [pytest.approx(clocks["lead_max_ps"] * 1e-12)] * transfer.SEARCH_CYCLES
+
+
+def test_sweep_with_a_room_cycle_ends_at_zero_pin_skew():
+    clocks = transfer.clock_params()
+    skews = [-40.0, -36.8, -33.6]
+    plain = transfer.schedule(clocks, "sweep", skews, lead_ps=267)
+    rises, advances, _, period = transfer.schedule(clocks, "sweep", skews, lead_ps=267, room=True)
+    assert len(rises) == len(plain[0]) + 1 == transfer.SWEEP_WARMUP + len(skews) + 1
+    assert advances[:-1] == plain[1]
+    assert advances[1] == pytest.approx((267 + 40.0) * 1e-12)
+    assert advances[-1] == pytest.approx(267e-12)
+    assert rises[-1] - rises[-2] == pytest.approx(period)
+
+
+def test_room_schedule_runs_both_ends():
+    clocks = transfer.clock_params()
+    rises, advances, resets, _ = transfer.schedule(clocks, "room")
+    assert resets == [0]
+    assert advances == [pytest.approx(clocks["lead_min_ps"] * 1e-12)] * 2 + [pytest.approx(clocks["lead_max_ps"] * 1e-12)]
+
+
+def pin_levels(text, name, bit):
+    """Times and levels of one held setting pin's source."""
+    line = next(line for line in text.splitlines() if line.startswith(f"v{name}{bit} "))
+    if " dc " in line:
+        return [0.0], [float(line.split()[-1])]
+    points = [float(word) for word in line[line.index("pwl(") + 4:-1].split()]
+    return points[0::2], points[1::2]
+
+
+def test_sweep_deck_moves_to_the_end_of_the_range_after_the_last_capture():
+    clocks = transfer.clock_params()
+    netlist = ROOT / "spice" / "hopjit_core.spice"
+    skews = transfer.sweep_skews(0.0)
+    text = transfer.deck(clocks, 1.2, "header.spice", netlist, "sweep", skews, 2, 13, lead_ps=379, room="long")
+    rises, _, _, _ = transfer.schedule(clocks, "sweep", skews, room=True)
+    change = rises[-2] + transfer.SETTING_CHANGE_NS * 1e-9
+    for name, bit, before, after in [("coarse", 0, 0, 1.2), ("coarse", 1, 1.2, 1.2), ("trim", 0, 1.2, 1.2), ("trim", 1, 0, 1.2), ("trim", 4, 0, 1.2)]:
+        times, levels = pin_levels(text, name, bit)
+        assert levels[0] == before and levels[-1] == after
+        assert times[-1] == pytest.approx(change + 50e-12)
+    assert rises[-2] + 5e-9 < change < rises[-1] - 1e-9
+
+
+def test_room_deck_holds_the_bottom_then_the_top_of_the_range():
+    clocks = transfer.clock_params()
+    netlist = ROOT / "spice" / "hopjit_core.spice"
+    text = transfer.deck(clocks, 1.08, "header.spice", netlist, "room")
+    rises, _, _, _ = transfer.schedule(clocks, "room")
+    for name, bit in [("coarse", 0), ("coarse", 1)] + [("trim", bit) for bit in range(5)]:
+        times, levels = pin_levels(text, name, bit)
+        assert (levels[0], levels[-1]) == (0, 1.08)
+        assert rises[1] + 5e-9 < times[-1] < rises[2]
+
+
+@pytest.mark.parametrize("mode, room", [("search", "short"), ("sweep", "middle"), ("lead", "long")])
+def test_a_room_cycle_outside_a_sweep_fails(mode, room):
+    clocks = transfer.clock_params()
+    netlist = ROOT / "spice" / "hopjit_core.spice"
+    held = (2, 13) if mode == "sweep" else (None, None)
+    with pytest.raises(SystemExit):
+        transfer.deck(clocks, 1.2, "header.spice", netlist, mode, transfer.sweep_skews(0.0), *held, room=room)
+
+
+def test_changes_of_a_setting_that_the_logic_drives_fail():
+    with pytest.raises(SystemExit):
+        transfer.trim_drive(1.2, changes=[(1e-9, 0, 0)])
+
+
+@pytest.mark.parametrize("end, centre, at_end, room", [("short", 1.5, -20.0, 21.5), ("short", -20.0, 1.5, -21.5),
+                                                      ("long", 1.5, 40.0, 38.5), ("long", 40.0, 1.5, -38.5)])
+def test_room_is_positive_only_while_the_end_lies_beyond_the_centre(end, centre, at_end, room):
+    assert transfer.room_ps(end, centre, at_end) == pytest.approx(room)
+
+
+def test_room_at_an_unknown_end_fails():
+    with pytest.raises(SystemExit):
+        transfer.room_ps("middle", 0.0, 1.0)
