@@ -2,9 +2,17 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 RTL_BUILD := build/rtl
 
-.PHONY: all rtl netlists layout check test signoff transfer model counter plots convergence crossed montecarlo clean
+.PHONY: all requirements rtl netlists layout check test signoff transfer model counter plots referred convergence crossed montecarlo clean
 
-all: netlists rtl layout
+all: requirements netlists rtl layout
+
+# Install the Python packages that the scripts and benches import
+requirements: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: $(RTL_BUILD)/hopjit_popcount.vvp $(RTL_BUILD)/hopjit_trimsearch.vvp $(RTL_BUILD)/hopjit_logic.vvp
 
@@ -23,18 +31,22 @@ $(RTL_BUILD)/hopjit_logic.vvp: rtl/hopjit_popcount.sv tb/hopjit_trimsearch.sv tb
 	$(IVERILOG) -g2012 -Wall -s hopjit_logic_cosim -o $@ $^
 
 # Regenerate the tree, core and top netlists and fail if the committed ones differ
-netlists:
+netlists: requirements
 	$(PYTHON) scripts/gen_netlists.py build/netlists
 	@for name in hopjit_core hopjit_top; do \
 	    cmp -s build/netlists/$$name.spice spice/$$name.spice || { echo "spice/$$name.spice differs from its generator"; exit 1; }; \
 	done
 
 # Draw the cells and the core, and add the trees' drawn resistance to Magic's capacitance-only
-# extraction of the core
-layout:
+# extraction of the core. Every extraction that a bench simulates has its parallel fingers merged.
+DRAWN_CELLS := hopjit_drv hopjit_leaf hopjit_tcmp hopjit_qload
+layout: requirements
 	$(PYTHON) layout/hopjit_layout.py build/gds
-	signoff extract signoff/hopjit_core.toml hopjit_core -D tree_netlist= --to build/extracted/magic --out build/signoff/hopjit_core.magic
+	signoff extract signoff/hopjit_core.toml hopjit_core $(DRAWN_CELLS) -D tree_netlist= --to build/extracted/magic --out build/signoff/hopjit_core.magic
 	$(PYTHON) layout/tree_rc.py build/extracted/magic/hopjit_core.spice build/extracted/hopjit_core_rc.spice
+	@for cell in $(DRAWN_CELLS); do \
+	    $(PYTHON) layout/fingers.py build/extracted/magic/$$cell.spice build/extracted/$$cell.spice || exit 1; \
+	done
 
 # pytest exits 5 when it collects nothing, which must not pass as a green run. -rx lists the test
 # cases that fail and stand as listed misses (strict xfail), with the figure each one reached.
@@ -63,19 +75,25 @@ model: all
 	signoff sim signoff/hopjit.toml model --corner tt
 
 # Counter bench, reset test and OpenROAD flow, each at its one corner
-counter:
+counter: requirements rtl
 	@status=0; for bench in counter reset flow; do signoff sim signoff/hopjit.toml $$bench --corner tt || status=1; done; exit $$status
 
 # Redraw the datasheet's plots from the last sign-off run's folders
 PLOT_RUNS ?= build/signoff/hopjit/spec
-plots:
+plots: requirements
 	$(PYTHON) scripts/plot_transfer.py $(PLOT_RUNS)/transfer doc/transfer.png
 	$(PYTHON) scripts/plot_model.py $(PLOT_RUNS)/model doc
+
+# The Correction figures referred to the clocks' skew, from the last sign-off run's model and transfer folders;
+# REFERRED_RUN names that run in doc/referred_gain.rst
+REFERRED_RUN ?= the last sign-off run
+referred: requirements
+	$(PYTHON) scripts/referred_gain.py $(PLOT_RUNS) "$(REFERRED_RUN)" doc/referred_gain.rst
 
 # Fixed step against gear start on one long model record, outside CI, at the tt and ss_cold offsets unless
 # CONVERGENCE_ARGS gives --mean, --sigma and --noise; writes doc/convergence.rst and doc/convergence.png
 CONVERGENCE_ARGS ?=
-convergence:
+convergence: requirements
 	$(PYTHON) scripts/convergence.py $(CONVERGENCE_ARGS)
 
 # Crossed corners, outside CI: each process corner with the other temperature, supply or passive corner

@@ -179,12 +179,12 @@ R_COLUMNS = [
     (("xinvnr", "vss", "set"), ("xinvpr", "vddc", "set"), "outr"),
     (("xnorbn1", "vss", "stateb"), ("xnorbp1", "vddc", "pstateb"), "set"),
     (("xnorbn2", "stateb", "vss"), ("xnorbp2", "pstateb", "stateb"), "state"),
-    (("xoutn1", "vss", "q"), ("xoutp1", "vddc", "q"), "stateb"),
+    (("xoutn", "vss", "q"), ("xoutp", "vddc", "q"), "stateb"),
 ]
 MIRROR_NETS = {"clkr": "clks", "tailr": "tails", "outr": "outs", "midr": "mids", "set": "reset",
                "stateb": "state", "pstateb": "pstate"}
 # The q driver's column is drawn alike in both halves on the same nets, one finger each, so the S
-# half carries the second finger and not a mirror image.
+# half carries the second finger of its ng=2 devices and not a mirror image.
 Q_COLUMN = 6
 MIRROR_NETS.update({value: key for key, value in list(MIRROR_NETS.items())})
 # The crossing nets need a track each; set and reset stay in their own halves and share one.
@@ -196,6 +196,16 @@ ROW_BRIDGES = [("n", 0, 2, "tailr"), ("n", 4, 5, "stateb"), ("p", 4, 5, "pstateb
 # The latch's tracks ran beside outr and outs on Metal2 and coupled 1.2 fF into each, which kicked the
 # outputs by the held state and moved the offset by 0.5 ps between a previous 0 and 1.
 UPPER_NETS = {"state", "stateb"}
+
+
+def finger(device, column):
+    """Width and length of the one finger of a comparator device that a half draws."""
+    width, length, fingers = TCMP[device]
+    halves = 2 if column == Q_COLUMN else 1
+    if fingers != halves or width % fingers:
+        raise SystemExit(f"hopjit_tcmp's {device} has {fingers} fingers and w={width} nm, and the layout "
+                         f"draws it as {halves} equal fingers")
+    return width // fingers, length
 
 
 def comparator_half(cell, m, nets, vias):
@@ -210,7 +220,7 @@ def comparator_half(cell, m, nets, vias):
             if spec is None:
                 continue
             device, left, right = spec
-            width, length, _ = TCMP[device]
+            width, length = finger(device, index)
             left_x, gate_x, right_x = mos(cell, m, x0, yc, width, length, row == "p")
             pads[(row, index, "l")] = (left_x, yc, nets[left])
             pads[(row, index, "r")] = (right_x, yc, nets[right])
@@ -291,7 +301,7 @@ def comparator(name, labelled):
     well_rail(cell, CMP_WELL, TILE_W - CMP_WELL, metal=False)
     rect(cell, NWELL, CMP_WELL, 4090, TILE_W - CMP_WELL, 6430)
     # q joins both drivers' pMOS drains across the axis and leaves on Metal3 toward the band
-    drain_x = COLUMN_X + COLUMN_PITCH * Q_COLUMN + SD + TCMP["xoutp1"][1] + SD - PAD
+    drain_x = COLUMN_X + COLUMN_PITCH * Q_COLUMN + SD + TCMP["xoutp"][1] + SD - PAD
     rect(cell, METAL1, drain_x - 80, YP - 80, 2 * AXIS - drain_x + 80, YP + 80)
     via_stack(cell, AXIS, YP, 1, 3)
     rect(cell, METAL3, AXIS - 100, YP - 145, AXIS + 100, BAND[-1] + 200)

@@ -7,6 +7,7 @@ import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import fingers  # noqa: E402
 import hopjit_layout as layout  # noqa: E402
 
 # Typical values of the kit's Magic extraction deck, in ohms per square and ohms per cut. They serve every
@@ -79,7 +80,7 @@ def value(text):
 
 
 def main():
-    """Split each tree net of Magic's capacitance-only netlist into its drawn segments."""
+    """Split each tree net of Magic's capacitance-only netlist into its drawn segments, and merge its fingers."""
     source = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/extracted/magic/hopjit_core.spice")
     target = pathlib.Path(sys.argv[2] if len(sys.argv) > 2 else "build/extracted/hopjit_core_rc.spice")
     lines = source.read_text().splitlines()
@@ -146,8 +147,13 @@ def main():
               f"{(sum(coupling[side].values()) + between) * 1e15:.1f} fF spread over the segments")
 
     end = max(index for index, line in enumerate(kept) if line.strip().lower().startswith(".ends"))
-    target.write_text("\n".join(kept[:end] + added + kept[end:]) + "\n")
-    print(f"wrote {target}")
+    # parallel fingers as one device each, and shorted dummies out, for the benches that simulate it
+    try:
+        merged, count = fingers.merge(kept[:end] + added + kept[end:], f"{source} with the tree segments")
+    except fingers.FingerError as error:
+        raise SystemExit(str(error))
+    target.write_text("\n".join(merged) + "\n")
+    print(f"wrote {target}: {fingers.summary(count)}")
 
 
 if __name__ == "__main__":

@@ -44,8 +44,7 @@ xnorbn2 stateb state vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * q driver, one finger in each half
 * On the latch itself, q's 33 fF of route and capture pin took 1.4 ns to rise through the series pMOS.
-xoutp1 q stateb vddc vddc sg13_lv_pmos w=0.6u l=0.13u
-xoutn1 q stateb vss vss sg13_lv_nmos w=0.56u l=0.13u
-xoutp2 q stateb vddc vddc sg13_lv_pmos w=0.6u l=0.13u
-xoutn2 q stateb vss vss sg13_lv_nmos w=0.56u l=0.13u
+* One instance of both halves, because its mismatch does not matter
+xoutp q stateb vddc vddc sg13_lv_pmos w=1.2u l=0.13u ng=2
+xoutn q stateb vss vss sg13_lv_nmos w=1.12u l=0.13u ng=2
 .ends

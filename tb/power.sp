@@ -8,19 +8,15 @@ vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}
 
 * clocks, clk_in dithered by a few ps around the lead
+* The warm-up edge lies on the other side of the offset from the next, so every q toggles in both averaged cycles.
 vref refsrc 0 pulse(0 {vdd} 2n {edge_ps*1p} {edge_ps*1p} {period_ns*0.5n-edge_ps*1p} {period_ns*1n})
 rref refsrc clk_ref {source_ohm}
 vin insrc 0 pwl(
 + 0 0
-+ {2n-lead_ps*1p+0p} 0 {2n-lead_ps*1p+0p+edge_ps*1p} {vdd} {2n-lead_ps*1p+0p+5n} {vdd} {2n-lead_ps*1p+0p+5n+edge_ps*1p} 0
++ {2n-lead_ps*1p+-9p} 0 {2n-lead_ps*1p+-9p+edge_ps*1p} {vdd} {2n-lead_ps*1p+-9p+5n} {vdd} {2n-lead_ps*1p+-9p+5n+edge_ps*1p} 0
 + {12n-lead_ps*1p+7p} 0 {12n-lead_ps*1p+7p+edge_ps*1p} {vdd} {12n-lead_ps*1p+7p+5n} {vdd} {12n-lead_ps*1p+7p+5n+edge_ps*1p} 0
 + {22n-lead_ps*1p+-13p} 0 {22n-lead_ps*1p+-13p+edge_ps*1p} {vdd} {22n-lead_ps*1p+-13p+5n} {vdd} {22n-lead_ps*1p+-13p+5n+edge_ps*1p} 0
-+ {32n-lead_ps*1p+21p} 0 {32n-lead_ps*1p+21p+edge_ps*1p} {vdd} {32n-lead_ps*1p+21p+5n} {vdd} {32n-lead_ps*1p+21p+5n+edge_ps*1p} 0
-+ {42n-lead_ps*1p+-5p} 0 {42n-lead_ps*1p+-5p+edge_ps*1p} {vdd} {42n-lead_ps*1p+-5p+5n} {vdd} {42n-lead_ps*1p+-5p+5n+edge_ps*1p} 0
-+ {52n-lead_ps*1p+11p} 0 {52n-lead_ps*1p+11p+edge_ps*1p} {vdd} {52n-lead_ps*1p+11p+5n} {vdd} {52n-lead_ps*1p+11p+5n+edge_ps*1p} 0
-+ {62n-lead_ps*1p+-17p} 0 {62n-lead_ps*1p+-17p+edge_ps*1p} {vdd} {62n-lead_ps*1p+-17p+5n} {vdd} {62n-lead_ps*1p+-17p+5n+edge_ps*1p} 0
-+ {72n-lead_ps*1p+3p} 0 {72n-lead_ps*1p+3p+edge_ps*1p} {vdd} {72n-lead_ps*1p+3p+5n} {vdd} {72n-lead_ps*1p+3p+5n+edge_ps*1p} 0
-+ {82n-lead_ps*1p+-9p} 0 {82n-lead_ps*1p+-9p+edge_ps*1p} {vdd} {82n-lead_ps*1p+-9p+5n} {vdd} {82n-lead_ps*1p+-9p+5n+edge_ps*1p} 0)
++ {32n-lead_ps*1p+21p} 0 {32n-lead_ps*1p+21p+edge_ps*1p} {vdd} {32n-lead_ps*1p+21p+5n} {vdd} {32n-lead_ps*1p+21p+5n+edge_ps*1p} 0)
 rin insrc clk_in {source_ohm}
 
 * coarse 1 and trim 16, the setting of the nominal lead at tt
@@ -107,11 +103,11 @@ cq62 q62 0 {capture_ff*1f}
 .control
 set num_threads=1
 save i(vdda) i(vddc) v(vdda) v(clk_ref)
-tran 10p 92n 0 200p
+tran 10p 32n 0 200p
 
-* average over eight whole cycles after the first
-meas tran ia avg i(vdda) from=12n to=92n
-meas tran ic avg i(vddc) from=12n to=92n
+* average over two whole cycles after the first
+meas tran ia avg i(vdda) from=12n to=32n
+meas tran ic avg i(vddc) from=12n to=32n
 let supply = v(vdda)[0]
 let vdda_mw = -ia * supply * 1e3
 let vddc_mw = -ic * supply * 1e3
