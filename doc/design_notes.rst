@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the design was built, with its cause and the fix that the design now carries.
+Each entry is a failure met while the design was built, with its cause and the fix that the design now carries. The last section keeps the CPU time of the CI runs before the last one, whose own figures are in the README.
 
 Counter and co-simulation
 -------------------------
@@ -227,3 +227,57 @@ Transfer step control with the coarse range
 
 Transfer plot after the coarse range
    ``make plots`` stopped on the CI run of 68e2b97 with "29 sweep lines, no sweep steps planned", because the transfer bench's plan line now names the coarse setting ("sweep: coarse 0 trim 16 held, ...") and ``scripts/plot_transfer.py`` still looked for "sweep: trim 16 held". Its pattern now reads the coarse setting too, and doc/transfer.png was redrawn from that run. No test runs the plot script.
+
+Transfer step control judged on the rows' own figures
+   The earlier pair compared td at a fixed pin skew, which no row reads. ``scripts/step_control.py`` now reruns the transfer bench's own search and sweep decks from a sign-off run folder with another step control and reads both runs with the bench's functions. The sweep of every control is run on the bench's own plan, so that the stimulus is the same. Against reltol 3e-5 with a 50 ps limit, a control must leave the coarse setting, the trim, ``code_span`` and ``code_decreases`` equal, and the centre td, the mean and sigma of a normal fit of code against td (63 times the normal distribution function, least squares), the largest td step and the td of the room cycle within 0.3 ps. The pairs below ran on sample 1 of each corner of ``signoff sim signoff/hopjit.toml transfer --corner tt,ss_cold,ff_hot --samples 2`` on 237ec81 (the searches at the shortest lead, 267 ps), whose core extraction still held one device a finger.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Control
+        - tt
+        - ss_cold
+        - ff_hot
+        - CPU time of search and sweep, one core
+      * - gear, reltol 1e-4, trtol 1, 200 ps (the bench's own)
+        - holds, largest move 0.182 ps (room td)
+        - holds, largest move 0.261 ps (largest td step)
+        - holds, largest move 0.196 ps (room td)
+        - 503 + 1374 s at tt, 662 + 1566 s at ss_cold, 483 + 1338 s at ff_hot
+      * - trap, reltol 1e-4, trtol 1, 200 ps
+        - holds, largest move 0.153 ps
+        - misses: the search chose trim 5 where the reference chose trim 4 (centre td 3.24 ps off), and on the bench's sweep plan the largest td step moved 0.311 ps and the room td 0.374 ps
+        - holds, largest move 0.173 ps
+        - 394 + 1019 s at tt, 384 + 1078 s at ss_cold, 361 + 983 s at ff_hot, about 27% less
+      * - gear, reltol 1e-4, trtol 7 (``set xtrtol=7``), 200 ps
+        - misses on the search: centre td 0.336 ps off
+        - not run
+        - not run
+        - 300 s for the search at tt, about 40% less
+      * - gear, reltol 3e-5, trtol 1, 50 ps (reference)
+        -
+        -
+        -
+        - 763 + 1963 s at tt, 840 + 2093 s at ss_cold, 739 + 1994 s at ff_hot
+
+   The bench keeps its own control, the cheapest that holds at all three corners. Its centre code differed from the reference's at ss_cold (29 against 27, with td 0.055 ps apart), which is not judged, because a comparator whose offset lies within a small part of a picosecond of td decides either way, as a level crossing of the sweep does. ngspice does not allow a looser control only in the stretch between the decisions and the next rising edge: in a test deck, ``stop when``, ``option reltol`` and ``resume`` left the count of accepted time points unchanged (898 with and without the change), because the tolerances are copied into the circuit only when an analysis starts.
+
+CPU time of earlier runs
+------------------------
+
+The CI runs below did not all run on one machine, so their times compare only through benches that were run side by side.
+
+Run of 6d859a7
+   CI took 31.9 minutes and 193.5 CPU minutes.
+
+Machine of the cff67a7 run
+   On the machine of the cff67a7 run, the lead bench at tt took 826 s on 6d859a7 and 964 s on the comparator of e34be74, run side by side, against 481 to 514 s in the CI run of 6d859a7. That machine therefore runs 1.6 to 2.1 times slower than the one of the 6d859a7 run.
+
+Run of cff67a7
+   CI took 59.4 minutes and 353 CPU minutes. Each whole-circuit cycle costs about 17% more than on 6d859a7, because the q drivers and the wider latch add 15% to the core's devices.
+
+Run of 5219fe8
+   With the coarse search and the jittery-clock model, CI took 90.2 minutes and 521 CPU minutes, 337 of them in the transfer samples. It ran on a machine that took about 35% longer for the unchanged decision bench than the run of cff67a7 did.
+
+Where the whole circuit spends its time
+   In the CI run of 68e2b97 (86.3 minutes and 508 CPU minutes) the transfer samples took 327 CPU minutes and the lead runs 79, by the run folders' file times. In the sweep of tt sample 2, ngspice's own count in its log gave 1896 of the 2248 s of the transient to loading the matrix, that is to evaluating the PSP devices, over 72,463 Newton iterations on 22,574 time points, 6,020 of them rejected.

@@ -270,9 +270,10 @@ abridge_setting [dcoarse0 dcoarse1 dtrim0 dtrim1 dtrim2 dtrim3 dtrim4] [coarsesr
 {chr(10).join(f"ccode{bit} code{bit} 0 1f" for bit in range(6))}
 cdone done 0 1f
 
-* reltol 1e-4 and trtol 1 keep td within 0.3 ps of a tighter step control; reltol 1e-3 was 3.7 ps
-* off. ngspice lowers trtol to 1 by itself in a deck with XSPICE devices; it is written here so that
-* the step control does not rest on that rule. trtol 7 moved td by up to 2.8 ps, and trap by 0.56 ps.
+* reltol 1e-4 and trtol 1 keep the rows' figures within 0.3 ps of reltol 3e-5 with a 50 ps limit at
+* all three corners (scripts/step_control.py). Trap moved them by up to 0.37 ps at ss_cold, and trtol 7
+* the centre td by 0.34 ps at tt. ngspice lowers trtol to 1 by itself in a deck with XSPICE devices;
+* it is written here so that the step control does not rest on that rule.
 .option method=gear reltol=1e-4 trtol=1
 .control
 set num_threads=1

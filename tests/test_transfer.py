@@ -509,3 +509,31 @@ def test_room_is_positive_only_while_the_end_lies_beyond_the_centre(end, centre,
 def test_room_at_an_unknown_end_fails():
     with pytest.raises(SystemExit):
         transfer.room_ps("middle", 0.0, 1.0)
+
+
+def step_control_script():
+    spec = importlib.util.spec_from_file_location("step_control", ROOT / "scripts" / "step_control.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("control, option, largest", [("reference", "method=gear reltol=3e-5 trtol=1", "50p"),
+                                                       ("trap", "method=trap reltol=1e-4 trtol=1", "200p"),
+                                                       ("trtol7", "method=gear reltol=1e-4 trtol=7", "200p")])
+def test_step_control_replaces_the_option_and_the_largest_step(control, option, largest):
+    step_control = step_control_script()
+    text = transfer.deck(transfer.clock_params(), 1.2, "header.spice", ROOT / "spice" / "hopjit_core.spice", "search")
+    changed = step_control.with_control(text, control)
+    assert f".option {option}\n" in changed and ".option method=gear reltol=1e-4 trtol=1\n" not in changed
+    tran = [line for line in changed.splitlines() if line.startswith("tran ")]
+    assert len(tran) == 1 and tran[0].endswith(f" 0 {largest}")
+    assert ("set xtrtol=7" in changed) == (control == "trtol7")
+    started = step_control.with_control(transfer.from_initial_conditions(text, ".ic\n+ v(xtop.rr)=0\n"), control)
+    assert [line for line in started.splitlines() if line.startswith("tran ")][0].endswith(f" 0 {largest} uic")
+
+
+def test_step_control_of_a_deck_without_its_lines_fails():
+    step_control = step_control_script()
+    with pytest.raises(SystemExit):
+        step_control.with_control("title\n.control\ntran 10p 1n\n.endc\n", "reference")
