@@ -47,16 +47,18 @@ xdecouple_p vdda vbp vdda vdda sg13_lv_pmos w=2u l=2u
 * off sits at the level that lets the direct path through, so it does not toggle. The falling
 * edge takes the direct path at every setting, so the high phase of out is shorter by the coarse
 * delay. The select changes glitch-free in the high phase, where both merge inputs agree.
-* Units are sized so that one unit stays about 18 ps under the fine span at ss, -40 C, 1.08 V,
-* where full-swing gates are slowest against the starved stage (113 against 132 ps there, 47
-* against 130 ps at ff, -40 C, 1.32 V).
+* Units are sized so that one unit stays about 19 ps under the fine span at ss, -40 C, 1.08 V
+* with bcs resistors, where full-swing gates are slowest against the starved stage (113 against
+* 132 ps there, 47 against 131 ps at ff, -40 C, 1.32 V).
 
 * coarse0 unit, a NOR gate and an inverter, held high while coarse0 is low
+* The inverter's pMOS is 1.9 um to drive the merge's 6 um nMOS, so that the first coarse step
+* matches the other two.
 xgate0_pa gate0_p coarse0_b vdda vdda sg13_lv_pmos w=1.4u l=0.13u
 xgate0_pb gate0 fine gate0_p vdda sg13_lv_pmos w=1.4u l=0.13u
 xgate0_na gate0 coarse0_b vss vss sg13_lv_nmos w=0.8u l=0.13u
 xgate0_nb gate0 fine vss vss sg13_lv_nmos w=0.8u l=0.13u
-xlate0_p late0 gate0 vdda vdda sg13_lv_pmos w=1.4u l=0.13u
+xlate0_p late0 gate0 vdda vdda sg13_lv_pmos w=1.9u l=0.13u
 xlate0_n late0 gate0 vss vss sg13_lv_nmos w=0.7u l=0.13u
 xselect0_p coarse0_b coarse0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xselect0_n coarse0_b coarse0 vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -65,11 +67,14 @@ xselect0_n coarse0_b coarse0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 * The nMOS carry the timed edge, so they are wide and the pMOS are small.
 xmerge0_pa mid fine vdda vdda sg13_lv_pmos w=1.5u l=0.13u
 xmerge0_pb mid late0 vdda vdda sg13_lv_pmos w=1.5u l=0.13u
-xmerge0_na mid fine merge0_n vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmerge0_nb merge0_n late0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmerge0_na mid fine merge0_n vss sg13_lv_nmos w=6u l=0.13u ng=3
+xmerge0_nb merge0_n late0 vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 
 * coarse1 units, a NAND gate and three inverters, held low while coarse1 is low
 * The two middle inverters are wider than the coarse0 unit's so that this chain is two units.
+* The direct path through the coarse1 merge is quicker than the late1 edge, which must also
+* charge the inner node, so the last nMOS is 1 um to keep the second coarse step equal to the
+* others.
 xgate1_pa gate1 mid vdda vdda sg13_lv_pmos w=1.5u l=0.13u
 xgate1_pb gate1 coarse1 vdda vdda sg13_lv_pmos w=1.5u l=0.13u
 xgate1_na gate1 mid gate1_n vss sg13_lv_nmos w=1u l=0.13u
@@ -79,12 +84,14 @@ xlate1a_n late1a gate1 vss vss sg13_lv_nmos w=0.8u l=0.13u
 xlate1b_p late1b late1a vdda vdda sg13_lv_pmos w=1.6u l=0.13u
 xlate1b_n late1b late1a vss vss sg13_lv_nmos w=0.8u l=0.13u
 xlate1_p late1 late1b vdda vdda sg13_lv_pmos w=1.4u l=0.13u
-xlate1_n late1 late1b vss vss sg13_lv_nmos w=0.7u l=0.13u
+xlate1_n late1 late1b vss vss sg13_lv_nmos w=1u l=0.13u
 
 * coarse1 merge, a NOR whose output rises with the later fall of mid and late1
 * The series pMOS drive out and its 25 fF, as the restoring inverter did, so they are 12 um each.
-xmerge1_pa merge1_p mid vdda vdda sg13_lv_pmos w=12u l=0.13u ng=6
-xmerge1_pb out late1 merge1_p vdda sg13_lv_pmos w=12u l=0.13u ng=6
+* mid drives the pMOS next to out, so that on the direct path late1 holds the inner node at vdda
+* and the timed edge charges out alone. This takes about 25 ps off the direct path at ss, 85 C.
+xmerge1_pa merge1_p late1 vdda vdda sg13_lv_pmos w=12u l=0.13u ng=6
+xmerge1_pb out mid merge1_p vdda sg13_lv_pmos w=12u l=0.13u ng=6
 xmerge1_na out mid vss vss sg13_lv_nmos w=1u l=0.13u
 xmerge1_nb out late1 vss vss sg13_lv_nmos w=1u l=0.13u
 .ends

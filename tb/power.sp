@@ -19,13 +19,13 @@ vin insrc 0 pwl(
 + {32n-lead_ps*1p+21p} 0 {32n-lead_ps*1p+21p+edge_ps*1p} {vdd} {32n-lead_ps*1p+21p+5n} {vdd} {32n-lead_ps*1p+21p+5n+edge_ps*1p} 0)
 rin insrc clk_in {source_ohm}
 
-* coarse 1 and trim 16, the setting of the nominal lead at tt
+* coarse 1 and trim 17, the setting nearest the nominal lead at tt
 vtrimhi trimhi 0 {vdd}
 rtrim4 trimhi trim4 1k
 rtrim3 0 trim3 1k
 rtrim2 0 trim2 1k
 rtrim1 0 trim1 1k
-rtrim0 0 trim0 1k
+rtrim0 trimhi trim0 1k
 rcoarse1 0 coarse1 1k
 rcoarse0 trimhi coarse0 1k
 
