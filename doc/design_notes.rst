@@ -133,7 +133,10 @@ First sweep step late after the operating point
    In the CI run of 5219fe8 the transfer bench stopped at tt sample 1 and ss_cold sample 2 because td did not rise at every sweep step. The first step, the first cycle after the operating point, read 2.4 and 5.8 ps later at the array than the steps after it gave by their trend, while the later steps were regular. In the search decks of the same run the first two cycles, at one setting, differed by 0.5 to 2.0 ps. The sweep now runs its first step twice and judges the second. Read that way from the same waveforms, the five samples that had waveforms spanned 63 codes with no decrease and steps of at most 2.70 ps. In the CI run of 68e2b97, which judges the sweep that way, all six samples spanned 63 codes with no decrease and steps of at most 2.69 ps. The cause of the slow first edge was not found.
 
 No operating point at ss_cold sample 1
-   With the coarse range in the delay buffer, ngspice draws the core's mismatch after 26 more devices, so each sample of the whole circuit is a new draw. At ss_cold sample 1 the transfer bench's search deck stopped before its first time point, because KLU found no operating point by direct iteration, gmin stepping, source stepping or the transient operating point, each time reporting a singular matrix (first at a PSP internal node of a leaf buffer, then at a latch node or a tree node). KLU has no absolute pivot tolerance. A larger gmin, a relative pivot of 1e-2, longer stepping, a shunt on every node, a nodeset on every latch and a finer transient operating point all failed, while Sparse solved it by dynamic gmin stepping in 89 s. A rerun with KLU from Sparse's node voltages as a nodeset failed too, with every node voltage undefined. When the operating point fails, the transfer and lead benches now solve it alone with Sparse and run the deck again with KLU from those node voltages as initial conditions (``uic``), which skips KLU's own operating point. On that sample the search then ran through, with no hold change and no counter error. In the CI run of 5219fe8 the same start left the first two cycles of the sweep disturbed (td +45.8 and -18.1 ps where the trend of the later steps gives about -32 and -30 ps), so the start from initial conditions needs more settling before its first edge than one warm-up cycle gives. In the search deck of that sample, started the same way with the first edge at 2 ns, the first two cycles at one setting read +161.3 and +123.1 ps. With the first edge moved to 42 ns by hand they read +116.6 and +116.3 ps, and every later cycle agreed with the 2 ns run within 0.1 ps. A deck started from initial conditions now holds its clocks and reset 40 ns later (``SETTLE_NS``), runs as ``search_ic``, ``sweep_ic`` or ``lead_ic`` beside the failed log, and its waveforms are read with the 40 ns taken off their time axis. In ``signoff sim signoff/hopjit.toml transfer --corner ss_cold --samples 2`` on that change (schematic clock path, extracted core) both decks of sample 1 took this start. The search's first two cycles at one setting read +117.08 and +116.09 ps, against +105.65 and +103.64 ps in sample 2, whose KLU operating point held, and the sweep's first three steps after its warm-up cycle read td -32.18, -29.89 and -27.39 ps at the tree leaves, 2.29 and 2.50 ps apart. Both samples spanned 63 codes with no decrease and steps of at most 2.53 and 2.69 ps. The start cost sample 1 about 170 s in the search and 125 s in the sweep (3086 s in all, against 2793 s for sample 2). The bridges also put the search logic's unknown coarse and trim bits at 0 rather than at mid-rail, so that the operating point holds no gate chain of the coarse range at mid-rail.
+   With the coarse range in the delay buffer, ngspice draws the core's mismatch after 26 more devices, so each sample of the whole circuit is a new draw. At ss_cold sample 1 the transfer bench's search deck stopped before its first time point, because KLU found no operating point by direct iteration, gmin stepping, source stepping or the transient operating point, each time reporting a singular matrix (first at a PSP internal node of a leaf buffer, then at a latch node or a tree node). KLU has no absolute pivot tolerance. A larger gmin, a relative pivot of 1e-2, longer stepping, a shunt on every node, a nodeset on every latch and a finer transient operating point all failed, while Sparse solved it by dynamic gmin stepping in 89 s. A rerun with KLU from Sparse's node voltages as a nodeset failed too, with every node voltage undefined. When the operating point failed, the transfer and lead benches then solved it alone with Sparse and ran the deck again with KLU from those node voltages as initial conditions (``uic``), which skips KLU's own operating point (replaced since, in the entry below). On that sample the search then ran through, with no hold change and no counter error. In the CI run of 5219fe8 the same start left the first two cycles of the sweep disturbed (td +45.8 and -18.1 ps where the trend of the later steps gives about -32 and -30 ps), so the start from initial conditions needs more settling before its first edge than one warm-up cycle gives. In the search deck of that sample, started the same way with the first edge at 2 ns, the first two cycles at one setting read +161.3 and +123.1 ps. With the first edge moved to 42 ns by hand they read +116.6 and +116.3 ps, and every later cycle agreed with the 2 ns run within 0.1 ps. A deck started from initial conditions then held its clocks and reset 40 ns later (``SETTLE_NS``), ran as ``search_ic``, ``sweep_ic`` or ``lead_ic`` beside the failed log, and its waveforms were read with the 40 ns taken off their time axis. In ``signoff sim signoff/hopjit.toml transfer --corner ss_cold --samples 2`` on that change (schematic clock path, extracted core) both decks of sample 1 took this start. The search's first two cycles at one setting read +117.08 and +116.09 ps, against +105.65 and +103.64 ps in sample 2, whose KLU operating point held, and the sweep's first three steps after its warm-up cycle read td -32.18, -29.89 and -27.39 ps at the tree leaves, 2.29 and 2.50 ps apart. Both samples spanned 63 codes with no decrease and steps of at most 2.53 and 2.69 ps. The start cost sample 1 about 170 s in the search and 125 s in the sweep (3086 s in all, against 2793 s for sample 2). The bridges also put the search logic's unknown coarse and trim bits at 0 rather than at mid-rail, so that the operating point holds no gate chain of the coarse range at mid-rail.
+
+No operating point at ss_cold sample 2, and Sparse that did not end
+   In the CI run of a51143c (the delay buffer of 09a5be3, the extractions with their parallel fingers merged) KLU found no operating point for the search deck of ss_cold sample 2, at the longest lead. Its first Newton iteration reported a singular matrix at the PSP noise node of a leaf buffer's nMOS, and direct iteration, dynamic and true gmin stepping, source stepping and the transient operating point all ended with every node voltage undefined. The Sparse fallback of the entry above then ran dynamic gmin stepping for over 40 minutes and was stopped with the CI run. In four runs of the deck's operating point alone, a shunt of 1 Tohm on every node, gmin 1e-11 and longer stepping (itl1 500, 50 gmin and source steps) failed as KLU alone did. The same circuit with the kit's nominal sections in place of its mismatch sections solved in 3.5 s by dynamic gmin stepping, and the circuit with mismatch, given those node voltages as .nodeset, solved in 3.2 s by direct iteration. A mismatch draw moves each node little from the nominal circuit's operating point, which puts Newton inside its region of convergence at once. When the operating point fails, the transfer and lead benches now solve the nominal circuit's operating point alone (``search_op``, ``sweep_op``), and run the deck again as ``search_ns`` or ``sweep_ns`` with those node voltages as .nodeset. The deck keeps its own operating point and time axis, so the 40 ns start from initial conditions and the Sparse run are gone. A deck whose operating point fails also from the nominal node voltages fails the bench.
 
 Trim search never left reset
    The first whole-circuit run held trim at 0 and found no comparator set in any cycle. Icarus sees no negedge of a reset that is already low at time 0, so the search and counter registers stayed unknown and the outputs never moved. The bench now starts rst_n high and pulls it low after time 0, and the analysis fails when the search logic does not hold 16 after its first capture.

@@ -22,7 +22,7 @@ CONTROLS = {
     "trap": ("method=trap reltol=1e-4 trtol=1", "200p", None),
 }
 OPTION_LINE = re.compile(r"(?m)^\.option method=\S+ reltol=\S+ trtol=\S+$")
-TRAN_LINE = re.compile(r"(?m)^(tran \S+ \S+ 0) \S+( uic)?$")
+TRAN_LINE = re.compile(r"(?m)^(tran \S+ \S+ 0) \S+$")
 SEED_LINE = re.compile(r"(?im)^\.options?\b.*?\bseed\s*=\s*(\d+)")
 STATS = re.compile(r"(?m)^(Accepted timepoints|Rejected timepoints|Transient iterations|Transient load time)\s*=\s*(\S+)")
 
@@ -41,19 +41,18 @@ def with_control(text, control):
     if len(OPTION_LINE.findall(text)) != 1 or len(TRAN_LINE.findall(text)) != 1:
         raise SystemExit("the deck holds no single step-control option line and tran line to replace")
     text = OPTION_LINE.sub(f".option {options}", text)
-    text = TRAN_LINE.sub(lambda match: f"{match.group(1)} {largest}{match.group(2) or ''}", text)
+    text = TRAN_LINE.sub(lambda match: f"{match.group(1)} {largest}", text)
     if xtrtol is not None:
         text = text.replace("set num_threads=1", f"set num_threads=1\nset xtrtol={xtrtol}", 1)
     return text
 
 
 def bench_deck(run, name):
-    """The deck that the bench ran, and the time it held its edges back by."""
-    if (run / f"{name}_ic.sp").exists():
-        return run / f"{name}_ic.sp", transfer.SETTLE_NS * 1e-9
-    if not (run / f"{name}.sp").exists():
-        raise SystemExit(f"{run} holds no {name}.sp")
-    return run / f"{name}.sp", 0.0
+    """The deck that the bench ran: the one started from the nominal circuit's node voltages where its operating point failed."""
+    for deck in (run / f"{name}_ns.sp", run / f"{name}.sp"):
+        if deck.exists():
+            return deck
+    raise SystemExit(f"{run} holds no {name}.sp")
 
 
 def run_control(run, control, names):
@@ -68,7 +67,7 @@ def run_control(run, control, names):
         raise SystemExit(f"{init} holds no .spiceinit: name a run folder that signoff wrote")
     os.environ["SPICE_USERINIT_DIR"] = str(init)
     for name in names:
-        deck, _ = bench_deck(run, name)
+        deck = bench_deck(run, name)
         (folder / deck.name).write_text(with_control(deck.read_text(), control))
         print(f"{run.name} {control}: running {deck.name}", flush=True)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -94,27 +93,19 @@ def figures(run, folder):
     for name in ("search", "sweep"):
         if not (folder / f"{name}.raw").exists():
             continue
-        raw = read_raw(run, folder, name)
+        raw = rawfile.read(folder / f"{name}.raw")
         if name == "search":
             searched = transfer.analyse_search(raw, clocks, vdd)
             result |= {key: searched[key] for key in ("coarse", "trim", "centre_code", "centre_td_ps")}
             plan = transfer.sweep_plan(searched)
         else:
-            coarse, trim, skews = transfer.sweep_plan(transfer.analyse_search(read_raw(run, run, "search"), clocks, vdd))
+            coarse, trim, skews = transfer.sweep_plan(transfer.analyse_search(rawfile.read(run / "search.raw"), clocks, vdd))
             swept = transfer.analyse_sweep(raw, clocks, vdd, skews, coarse, trim, room=end)
             td, codes = swept["judged"]
             mean, sigma = measure.normal_fit(td, codes)
             result |= {key: swept[key] for key in ("code_span", "code_decreases", "td_step_max_ps", "room_td_ps")}
             result |= {"fit_mean_ps": mean, "fit_sigma_ps": sigma}
     return result
-
-
-def read_raw(run, folder, name):
-    """Waveforms of one deck, on the time axis of a deck started at its own operating point."""
-    _, shift = bench_deck(run, name)
-    raw = rawfile.read(folder / f"{name}.raw")
-    raw["time"] = raw["time"] - shift
-    return raw
 
 
 def compare(run, controls):

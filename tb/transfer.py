@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """hopjit transfer and lead benches"""
 
-import functools
 import os
 import pathlib
 import re
@@ -34,10 +33,6 @@ PIN_STEP_PS = 3.2
 TD_LIMIT = 30e-12
 TD_STEP_MAX = 3e-12
 FIRST_EDGE_NS = 2.0
-# A transient started from Sparse's operating point with uic runs this long with quiet clocks before
-# its first edge: at ss_cold sample 1 the first two cycles after a start at 2 ns read td 161.3 and
-# 123.1 ps at one setting, and after a start at 42 ns 116.6 and 116.3 ps, with every later cycle within 0.1 ps.
-SETTLE_NS = 40.0
 
 # Coarse setting and trim that the search logic leaves in reset
 RESET_SETTING = (2, 2)
@@ -66,6 +61,9 @@ NGSPICE_MINUTES = 100
 
 # ngspice's report of an operating point that no stepping method found
 OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|Transient op failed", re.IGNORECASE)
+
+# A .lib line of the corner's header that selects a kit section with mismatch
+MISMATCH_SECTION = re.compile(r"(?im)^(\.lib\s+\S+\s+\w+?)_mismatch[ \t]*$")
 
 # The model and the transistors are compared at typical only, as the agreement row is.
 AGREEMENT_CORNER = "tt"
@@ -141,12 +139,11 @@ def sweep_plan(result):
     return int(result["coarse"]), int(result["trim"]), sweep_skews(result["centre_td_ps"])
 
 
-def schedule(clocks, mode, skews_ps=(), settle_ns=0.0, lead_ps=None, room=False):
+def schedule(clocks, mode, skews_ps=(), lead_ps=None, room=False):
     """Rising edge of clk_ref, advance of clk_in and reset releases, cycle by cycle.
 
     lead_ps is the lead of the search and the sweep (the nominal lead when None). room adds one
-    cycle at zero pin skew after the sweep, at the end of the range. settle_ns delays every edge
-    and the reset, for a transient that starts from initial conditions.
+    cycle at zero pin skew after the sweep, at the end of the range.
     """
     period = clocks["period_ns"] * 1e-9
     lead = (clocks["lead_ps"] if lead_ps is None else lead_ps) * 1e-12
@@ -171,7 +168,7 @@ def schedule(clocks, mode, skews_ps=(), settle_ns=0.0, lead_ps=None, room=False)
         resets = [0]
     else:
         raise SystemExit(f"unknown mode {mode}: search, sweep, lead or room")
-    rises = [(settle_ns + FIRST_EDGE_NS) * 1e-9 + cycle * period for cycle in range(len(advances))]
+    rises = [FIRST_EDGE_NS * 1e-9 + cycle * period for cycle in range(len(advances))]
     return rises, advances, resets, period
 
 
@@ -209,11 +206,11 @@ def trim_drive(vdd, coarse=None, trim=None, changes=()):
     return "\n".join(lines)
 
 
-def deck(clocks, vdd, header, netlist, mode, skews_ps=(), coarse=None, trim=None, settle_ns=0.0, lead_ps=None, room=None):
+def deck(clocks, vdd, header, netlist, mode, skews_ps=(), coarse=None, trim=None, lead_ps=None, room=None):
     """One transient of the whole circuit; room names the end of the range that a sweep's last cycle runs at."""
     if room is not None and (mode != "sweep" or room not in END_SETTING):
         raise SystemExit(f"only a sweep ends on a room cycle, at the short or long end, not {room!r} in a {mode}")
-    rises, advances, resets, period = schedule(clocks, mode, skews_ps, settle_ns, lead_ps, room is not None)
+    rises, advances, resets, period = schedule(clocks, mode, skews_ps, lead_ps, room is not None)
     edge, half = clocks["edge_ps"] * 1e-12, period / 2
     reference = pwl([(rise, rise + half) for rise in rises], vdd, edge)
     sampling = pwl([(rise - advance, rise - advance + half) for rise, advance in zip(rises, advances)], vdd, edge)
@@ -527,32 +524,43 @@ def compare_with_model(folder, judged, corner):
     return {"offset_sigma_ps": sigma, **agreement(*judged, sigma)}
 
 
-def operating_point_deck(text):
-    """The same circuit with Sparse in place of KLU, solving only its operating point into op.raw."""
+def nominal_header(header, folder):
+    """The corner's header with the kit's mismatch sections replaced by their nominal ones, as header_nominal.spice."""
+    text = pathlib.Path(header).read_text()
+    nominal, count = MISMATCH_SECTION.subn(r"\1", text)
+    if not count:
+        raise measure.MeasureError(f"{header} holds no mismatch section, so the failed operating point has no nominal circuit to start from")
+    path = pathlib.Path(folder) / "header_nominal.spice"
+    path.write_text(nominal)
+    return path
+
+
+def operating_point_deck(text, header, nominal):
+    """The same circuit on the nominal header, solving only its operating point into op.raw."""
+    include = f".include {header}\n"
+    if text.count(include) != 1:
+        raise measure.MeasureError(f"the deck does not include {header} once, so its mismatch cannot be taken off")
+    text = text.replace(include, f".include {nominal}\n")
     start, stop = text.index(".control"), text.index(".endc")
-    control = ".option sparse\n.control\nset num_threads=1\nop\nset filetype=binary\nwrite op.raw all\nquit\n"
+    control = ".control\nset num_threads=1\nop\nset filetype=binary\nwrite op.raw all\nquit\n"
     return text[:start] + control + text[stop:]
 
 
-def initial_conditions(raw):
-    """.ic lines for the analog top's nodes and the q pins at a solved operating point.
+def nodesets(raw):
+    """.nodeset lines for the analog top's nodes and the q pins at a solved operating point.
 
-    Nodes inside a device model and the bridge outputs are left to the first time step.
+    Nodes inside a device model and the bridge outputs are left to the solver.
     """
     names = [name for name in raw if name.startswith(("v(xtop.", "v(q")) and "#" not in name]
     if not names:
         raise measure.MeasureError("the operating point holds no node of the analog top")
-    return ".ic\n" + "\n".join(f"+ {name}={float(raw[name][0]):.6g}" for name in names) + "\n"
+    return ".nodeset\n" + "\n".join(f"+ {name}={float(raw[name][0]):.6g}" for name in names) + "\n"
 
 
-def from_initial_conditions(text, lines):
-    """The deck started from .ic lines with uic, in place of its own operating point."""
+def with_nodesets(text, lines):
+    """The deck with .nodeset lines ahead of its control block; the transient still starts at its own operating point."""
     start = text.index(".control")
-    tran = re.search(r"^tran .*$", text[start:], re.M)
-    if not tran:
-        raise measure.MeasureError("the deck holds no tran line to start from initial conditions")
-    stop = start + tran.end()
-    return text[:start] + "* operating point solved with Sparse\n" + lines + text[start:stop] + " uic" + text[stop:]
+    return text[:start] + "* operating point started from the nominal circuit's\n" + lines + text[start:]
 
 
 def run_deck(folder, name, text, deadline):
@@ -564,34 +572,32 @@ def run_deck(folder, name, text, deadline):
     return log
 
 
-def simulate(folder, name, build, deadline):
+def simulate(folder, name, text, header, deadline):
     """Write and run one deck within the bench's time, and return its waveforms.
 
-    build(settle_ns=...) gives the deck's text. KLU has no absolute pivot tolerance, and at ss_cold
-    sample 1 its operating point of the whole circuit failed in every stepping method, where Sparse
-    solved it by gmin stepping. When the operating point fails, Sparse solves it alone, and the
-    deck runs again with KLU as {name}_ic, starting its transient from those node voltages and
-    holding every edge SETTLE_NS later. The failed log stays beside it. The waveforms come back
-    with SETTLE_NS taken off their time axis, so that they read as a deck started at its own
-    operating point.
+    At ss, 1.08 V, -40 C, KLU's Newton iterations on the operating point of the whole circuit
+    diverged in every stepping method for some mismatch draws (ss_cold sample 2 at the longest
+    lead in the CI run of a51143c), and Sparse's gmin stepping on the same circuit ran for over 40 minutes.
+    The same circuit without mismatch solved in seconds. When the operating point fails, the
+    nominal circuit's operating point is solved alone, and the deck runs again as {name}_ns with
+    those node voltages as .nodeset, from which its own operating point is found. The failed log
+    stays beside it.
     """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = build(settle_ns=0.0)
     log = run_deck(folder, name, text, deadline)
-    shift = 0.0
     if OPERATING_POINT_FAILED.search(log):
-        print(f"{name}: the operating point failed with KLU; solving it with Sparse", file=sys.stderr, flush=True)
-        cosim.check_cosim_log(run_deck(folder, f"{name}_op", operating_point_deck(text), deadline), transient=False)
-        lines = initial_conditions(rawfile.read(folder / "op.raw"))
-        log = run_deck(folder, f"{name}_ic", from_initial_conditions(build(settle_ns=SETTLE_NS), lines), deadline)
-        shift = SETTLE_NS * 1e-9
+        print(f"{name}: the operating point failed; starting it from the nominal circuit's", file=sys.stderr, flush=True)
+        nominal = nominal_header(header, folder)
+        cosim.check_cosim_log(run_deck(folder, f"{name}_op", operating_point_deck(text, header, nominal), deadline), transient=False)
+        lines = nodesets(rawfile.read(pathlib.Path(folder) / "op.raw"))
+        log = run_deck(folder, f"{name}_ns", with_nodesets(text, lines), deadline)
+        if OPERATING_POINT_FAILED.search(log):
+            raise measure.MeasureError(f"{name}: the operating point failed also from the nominal circuit's node voltages")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cosim.check_cosim_log(log)
     used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"{name}: ngspice CPU time {used:.0f} s", file=sys.stderr, flush=True)
-    raw = rawfile.read(folder / f"{name}.raw")
-    raw["time"] = raw["time"] - shift
-    return raw
+    return rawfile.read(pathlib.Path(folder) / f"{name}.raw")
 
 
 def report(figures):
@@ -623,8 +629,8 @@ def main():
     print(f"{mode}: corner {corner} seed {os.environ.get('SIGNOFF_SEED')} vdd {vdd}", file=sys.stderr)
 
     if mode == "lead":
-        raw = simulate(folder, "lead", functools.partial(deck, clocks, vdd, header, netlist, "lead"), deadline)
-        room_raw = simulate(folder, "room", functools.partial(deck, clocks, vdd, header, netlist, "room"), deadline)
+        raw = simulate(folder, "lead", deck(clocks, vdd, header, netlist, "lead"), header, deadline)
+        room_raw = simulate(folder, "room", deck(clocks, vdd, header, netlist, "room"), header, deadline)
         for name, value in report(analyse_lead(raw, room_raw, clocks, vdd)).items():
             print(f"{name} = {value}")
         return
@@ -636,8 +642,8 @@ def main():
         raise SystemExit(f"transfer bench: {error}") from None
     lead_ps = end_lead_ps(clocks, end)
     print(f"search: {end} end of the lead window, clk_in {lead_ps:.0f} ps ahead of clk_ref", file=sys.stderr)
-    search_deck = functools.partial(deck, clocks, vdd, header, netlist, "search", lead_ps=lead_ps)
-    searched = analyse_search(simulate(folder, "search", search_deck, deadline), clocks, vdd)
+    search_deck = deck(clocks, vdd, header, netlist, "search", lead_ps=lead_ps)
+    searched = analyse_search(simulate(folder, "search", search_deck, header, deadline), clocks, vdd)
     report({"trials": searched.pop("trials")})
     if measure.search_failed(searched["trim"], searched["centre_code"]):
         for name in ("coarse", "trim", "centre_code", "centre_td_ps"):
@@ -650,8 +656,8 @@ def main():
     coarse, trim, skews = sweep_plan(searched)
     print(f"sweep: coarse {coarse} trim {trim} held, td {searched['centre_td_ps']:+.2f} ps at zero pin skew,"
           f" pin skew {skews[0]:+.2f} to {skews[-1]:+.2f} ps in {len(skews)} steps", file=sys.stderr)
-    sweep_deck = functools.partial(deck, clocks, vdd, header, netlist, "sweep", skews, coarse, trim, lead_ps=lead_ps, room=end)
-    swept = analyse_sweep(simulate(folder, "sweep", sweep_deck, deadline), clocks, vdd, skews, coarse, trim, room=end)
+    sweep_deck = deck(clocks, vdd, header, netlist, "sweep", skews, coarse, trim, lead_ps=lead_ps, room=end)
+    swept = analyse_sweep(simulate(folder, "sweep", sweep_deck, header, deadline), clocks, vdd, skews, coarse, trim, room=end)
     report({"sweep": swept.pop("sweep")})
     gain = swept.pop("gain")
     room_td = swept.pop("room_td_ps")

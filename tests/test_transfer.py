@@ -324,83 +324,98 @@ def test_insertion_delay_without_an_edge_in_a_cycle_fails():
         transfer.arrivals(raw, "v(xtop.rr)", 0.6, rises, rising=True)
 
 
-def test_operating_point_deck_solves_with_sparse_alone():
+HEADER = """* ss_cold sample 2
+.lib /kit/cornerMOSlv.lib mos_ss_mismatch
+.lib /kit/cornerRES.lib res_wcs_mismatch
+.lib /kit/cornerDIO.lib dio_ss
+.option seed=2 method=gear klu
+"""
+
+
+def test_nominal_header_takes_off_the_mismatch_sections_only(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    nominal = transfer.nominal_header(header, tmp_path)
+    print(nominal.read_text())
+    assert nominal == tmp_path / "header_nominal.spice"
+    assert nominal.read_text() == HEADER.replace("_mismatch", "")
+    header.write_text(HEADER.replace("_mismatch", ""))
+    with pytest.raises(measure.MeasureError, match="no mismatch section"):
+        transfer.nominal_header(header, tmp_path)
+
+
+def test_operating_point_deck_solves_the_nominal_circuit_alone():
     clocks = transfer.clock_params()
     netlist = ROOT / "spice" / "hopjit_core.spice"
-    searched = transfer.deck(clocks, 1.08, "header.spice", netlist, "search")
-    solved = transfer.operating_point_deck(searched)
-    print(solved[solved.index(".option sparse"):])
-    assert solved.count(".control") == 1 and ".option sparse\n.control" in solved
-    assert "\nop\n" in solved and "write op.raw all" in solved
+    searched = transfer.deck(clocks, 1.08, "run/header.spice", netlist, "search")
+    solved = transfer.operating_point_deck(searched, "run/header.spice", "run/header_nominal.spice")
+    print(solved[solved.index(".control"):])
+    assert solved.count(".control") == 1 and "\nop\n" in solved and "write op.raw all" in solved
     assert "tran 10p" not in solved and "tran 10p" in searched
-    assert solved[:solved.index(".option sparse")] == searched[:searched.index(".control")]
+    assert ".include run/header_nominal.spice\n" in solved and "run/header.spice" not in solved
+    assert solved[:solved.index(".control")] == searched[:searched.index(".control")].replace("header.spice", "header_nominal.spice")
+    with pytest.raises(measure.MeasureError, match="does not include"):
+        transfer.operating_point_deck(searched, "other/header.spice", "run/header_nominal.spice")
 
 
-def test_initial_conditions_take_the_tops_nodes_only():
+def test_nodesets_take_the_tops_nodes_only():
     raw = {"time": np.array([0.0]), "v(xtop.rr)": np.array([1.08]), "v(q5)": np.array([0.0]),
            "v(xtop.xcore.x1.n#noi)": np.array([0.3]), "v(coarsesrc0)": np.array([0.0]), "i(vdda)": np.array([1e-3])}
-    lines = transfer.initial_conditions(raw)
+    lines = transfer.nodesets(raw)
     print(lines)
-    assert lines.splitlines() == [".ic", "+ v(xtop.rr)=1.08", "+ v(q5)=0"]
+    assert lines.splitlines() == [".nodeset", "+ v(xtop.rr)=1.08", "+ v(q5)=0"]
     with pytest.raises(measure.MeasureError, match="no node of the analog top"):
-        transfer.initial_conditions({"time": np.array([0.0]), "v(coarsesrc0)": np.array([0.0])})
+        transfer.nodesets({"time": np.array([0.0]), "v(coarsesrc0)": np.array([0.0])})
 
 
-def test_deck_starts_from_the_initial_conditions():
+def test_deck_with_nodesets_keeps_its_own_operating_point():
     clocks = transfer.clock_params()
     netlist = ROOT / "spice" / "hopjit_core.spice"
     searched = transfer.deck(clocks, 1.08, "header.spice", netlist, "search")
-    started = transfer.from_initial_conditions(searched, ".ic\n+ v(xtop.rr)=1\n")
+    started = transfer.with_nodesets(searched, ".nodeset\n+ v(xtop.rr)=1\n")
     tran = [line for line in started.splitlines() if line.startswith("tran ")]
     print(tran)
-    assert len(tran) == 1 and tran[0].endswith(" 200p uic")
-    assert started.index(".ic") < started.index(".control") and started.count(".control") == 1
-    with pytest.raises(measure.MeasureError, match="no tran line"):
-        transfer.from_initial_conditions("title\n.control\nop\n.endc\n", ".ic\n")
+    assert len(tran) == 1 and tran[0].endswith(" 200p") and " uic" not in started
+    assert started.index(".nodeset") < started.index(".control") and started.count(".control") == 1
 
 
-def test_settled_deck_holds_every_edge_and_the_reset_later():
-    clocks = transfer.clock_params()
-    plain = transfer.schedule(clocks, "lead")
-    settled = transfer.schedule(clocks, "lead", settle_ns=transfer.SETTLE_NS)
-    assert np.allclose(np.array(settled[0]) - np.array(plain[0]), transfer.SETTLE_NS * 1e-9, rtol=0, atol=1e-18)
-    assert settled[1:] == plain[1:]
-    first = transfer.reset_pwl(settled[0], settled[2], 1.2).split()
-    print(first[:6])
-    assert float(first[2]) == pytest.approx((transfer.SETTLE_NS + 0.2) * 1e-9)
-    netlist = ROOT / "spice" / "hopjit_core.spice"
-    text = transfer.deck(clocks, 1.2, "header.spice", netlist, "search", settle_ns=transfer.SETTLE_NS)
-    stop = settled[0][transfer.SEARCH_CYCLES - 1] + settled[3]
-    assert f"tran 10p {stop:.6e} 0 200p" in text
-
-
-def test_failed_operating_point_reruns_settled_and_keeps_the_failed_log(monkeypatch, tmp_path):
+def run_with_failures(monkeypatch, tmp_path, failing):
+    """simulate() on a stub deck whose runs named in failing report a failed operating point."""
     runs = []
 
     def run_deck(folder, name, text, deadline):
         runs.append((name, text))
-        return "Error: Transient op failed, timestep too small" if name == "search" else "ok"
+        return "Error: Transient op failed, timestep too small" if name in failing else "ok"
 
     def read(path):
         if path.name == "op.raw":
             return {"time": np.array([0.0]), "v(xtop.rr)": np.array([1.08])}
-        return {"time": np.array([0.0, 40e-9, 45e-9]), "v(clk_cnt)": np.zeros(3)}
+        return {"time": np.array([0.0, 5e-9]), "v(clk_cnt)": np.zeros(2)}
 
     monkeypatch.setattr(transfer, "run_deck", run_deck)
     monkeypatch.setattr(transfer.rawfile, "read", read)
     monkeypatch.setattr(transfer.cosim, "check_cosim_log", lambda log, transient=True: None)
-    settles = []
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    text = f"deck\n.include {header}\n.control\ntran 10p 1e-7 0 200p\n.endc\n"
+    return runs, lambda: transfer.simulate(tmp_path, "search", text, header, 0)
 
-    def build(settle_ns):
-        settles.append(settle_ns)
-        return f"deck settled {settle_ns}\n.control\ntran 10p 1e-7 0 200p\n.endc\n"
 
-    raw = transfer.simulate(tmp_path, "search", build, 0)
-    print([name for name, _ in runs], settles)
-    assert [name for name, _ in runs] == ["search", "search_op", "search_ic"]
-    assert settles == [0.0, transfer.SETTLE_NS]
-    assert runs[2][1].startswith(f"deck settled {transfer.SETTLE_NS}") and " 200p uic" in runs[2][1]
-    assert raw["time"] == pytest.approx([-40e-9, 0.0, 5e-9], abs=1e-18)
+def test_failed_operating_point_starts_from_the_nominal_circuit_and_keeps_the_failed_log(monkeypatch, tmp_path):
+    runs, simulate = run_with_failures(monkeypatch, tmp_path, {"search"})
+    raw = simulate()
+    print([name for name, _ in runs])
+    assert [name for name, _ in runs] == ["search", "search_op", "search_ns"]
+    assert "header_nominal.spice" in runs[1][1] and "\nop\n" in runs[1][1]
+    assert ".nodeset\n+ v(xtop.rr)=1.08\n" in runs[2][1] and " uic" not in runs[2][1]
+    assert raw["time"] == pytest.approx([0.0, 5e-9], abs=1e-18)
+
+
+def test_operating_point_that_fails_also_from_the_nominal_circuit_fails_the_bench(monkeypatch, tmp_path):
+    runs, simulate = run_with_failures(monkeypatch, tmp_path, {"search", "search_ns"})
+    with pytest.raises(measure.MeasureError, match="failed also from the nominal"):
+        simulate()
+    assert [name for name, _ in runs] == ["search", "search_op", "search_ns"]
 
 
 @pytest.mark.parametrize("line, failed", [
@@ -529,8 +544,8 @@ def test_step_control_replaces_the_option_and_the_largest_step(control, option, 
     tran = [line for line in changed.splitlines() if line.startswith("tran ")]
     assert len(tran) == 1 and tran[0].endswith(f" 0 {largest}")
     assert ("set xtrtol=7" in changed) == (control == "trtol7")
-    started = step_control.with_control(transfer.from_initial_conditions(text, ".ic\n+ v(xtop.rr)=0\n"), control)
-    assert [line for line in started.splitlines() if line.startswith("tran ")][0].endswith(f" 0 {largest} uic")
+    started = step_control.with_control(transfer.with_nodesets(text, ".nodeset\n+ v(xtop.rr)=0\n"), control)
+    assert [line for line in started.splitlines() if line.startswith("tran ")][0].endswith(f" 0 {largest}")
 
 
 def test_step_control_of_a_deck_without_its_lines_fails():
