@@ -284,3 +284,6 @@ Run of 5219fe8
 
 Where the whole circuit spends its time
    In the CI run of 68e2b97 (86.3 minutes and 508 CPU minutes) the transfer samples took 327 CPU minutes and the lead runs 79, by the run folders' file times. In the sweep of tt sample 2, ngspice's own count in its log gave 1896 of the 2248 s of the transient to loading the matrix, that is to evaluating the PSP devices, over 72,463 Newton iterations on 22,574 time points, 6,020 of them rejected.
+
+Run of f36acf2
+   CI took 30.1 minutes and 169.7 CPU minutes (user 168.2, system 1.5) on 8 cores, 135 of them in the six transfer samples (1205 to 1522 s each by their own count). The cuts made for the budget of 40 minutes and 200 CPU minutes were these. The lead bench left CI for ``make crossed``, which saved its 79 CPU minutes of the 68e2b97 run, and power averages two cycles after one warm-up cycle in place of nine cycles (428 s in that run, 60 s in this one). Every simulated extraction has its parallel fingers merged and its shorted dummies dropped (the core from 1988 to 1806 devices), which took about 7% off the skew bench. Trap integration and trtol 7 on the transfer decks would have saved 27% and 40% of those runs, and were not kept because they missed the step-control pair (Transfer step control judged on the rows' own figures). This machine ran the benches that did not change since the run of 68e2b97 2.0 times (flow, 297 against 148 s) to 3.0 times (stability, 29 to 39 against 11 to 12 s) faster, so most of the fall from 508 to 170 CPU minutes is the machine's, and on the machine of the 68e2b97 run this sign-off would take about 340 to 510 CPU minutes.

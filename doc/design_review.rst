@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. They worked concrete cases through it by reading and arithmetic. A second reading of the plan later added cases C1 to C4, a review of the first circuit, which reran the transfer deck of ss_cold sample 1 with several step controls, added D1 to D7, and a review of the model and logic step, with other fixed-seed draws of the whole circuit, the comparator and the model, added E1 to E10. Each row below gives the failing case, its severity, the fix that the design carries and the bench or run that covers it. Where the part is not built yet, the row names the step that will cover it, and the case stands on the pending list (``signoff/pending``).
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. They worked concrete cases through it by reading and arithmetic. A second reading of the plan later added cases C1 to C4, a review of the first circuit, which reran the transfer deck of ss_cold sample 1 with several step controls, added D1 to D7, and a review of the model and logic step, with other fixed-seed draws of the whole circuit, the comparator and the model, added E1 to E10. The review of the jittery-clock step read the landed design as netlists, benches and model code, ran it on mismatch draws and model cases that CI had not used, and then read the plan for the later steps once more. It added F1 to F9 and, like the reviews before it, changed no limit of the specification. Each row below gives the failing case, its severity, the fix that the design carries and the bench or run that covers it. Where the part is not built yet, the row names the step that will build it.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The whole-circuit transient ran with reltol 1e-3 and a 200 ps largest step. Against a run with reltol 1e-4, td at the array was off by up to 3.7 ps at ss_cold (reltol 3e-4 still 1.2 ps), more than the 3 ps sweep step that it judges.
      - serious
      - Every timing bench runs with reltol 1e-4 (the transfer and lead decks also with trtol 1 and a 200 ps step limit, the comparator benches with trtol 1 and a 50 ps limit). One pair of runs per bench, the bench's own step control against a tighter one, shows the figures move by at most 0.3 ps.
-     - accuracy pairs of the transfer, lead, step, decision and skew benches, recorded in ``doc/design_notes.rst``. The transfer pair on the coarse range's circuit (tt sample 1 of the CI run of 68e2b97) moved td by up to 0.308 ps, and stands on ``signoff/pending``.
+     - accuracy pairs of the transfer, lead, step, decision and skew benches, recorded in ``doc/design_notes.rst``. On the coarse range's circuit the transfer pair at a fixed pin skew moved td by up to 0.308 ps (tt sample 1 of the CI run of 68e2b97). The transfer decks are now judged by the pairs of F1 and F4, on the rows' own figures at tt, ss_cold and ff_hot, which moved by at most 0.261 ps with the bench's own control (``scripts/step_control.py`` on sample 1 of each corner of a transfer run of 237ec81).
    * - D2
      - A comparator that decides kicks its leaf-buffer outputs through the precharge and tail gates, so td averaged over the leaf-buffer outputs stretches with the code (about 3.5 ps over the sweep at ss_cold). The Step row read its offset there, which also left out the leaf buffers' own mismatch.
      - serious
@@ -136,12 +136,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The sign-off used 193.5 of the 200 CPU minutes that keep a 2-core machine inside CI's 120 minutes, and a model fault on the Correction row, coarse trim cycles and a second scenario would add about 25 CPU minutes.
      - serious
      - The model fault reruns one short row at ss_cold (two model runs), and the sweep that follows the centre takes 39 cycles in two transients where one transient took 42. The budget is still missed. The CI run of cff67a7 took 59.4 minutes and 353 CPU minutes on this machine, which runs 1.6 to 2.1 times slower than the machine of the 6d859a7 run (the same lead bench took 826 s here against 481 to 514 s there), and each whole-circuit cycle costs about 17% more than on 6d859a7 because the q drivers and the wider latch add 15% to the core's devices.
-     - CPU time of every bench on one core, recorded in the README from the CI run, and the lead, model and flow benches of 6d859a7 and of the present design run side by side. The coarse search adds two cycles to each transfer search and four to each lead run, and the second scenario about 23 s to each model run. These additions were not paid for, and the CI run of 5219fe8 took the transfer samples to 337 CPU minutes on a machine that ran the unchanged decision bench about 35% slower than in the run of cff67a7. The CI run of 68e2b97, which also repeats the first sweep step, took 86.3 minutes and 508 CPU minutes, 327 of them in the transfer samples.
+     - CPU time of every bench on one core, recorded in the README for the last CI run and in ``doc/design_notes.rst`` for the earlier ones, and the lead, model and flow benches of 6d859a7 and of the present design run side by side. The coarse search adds two cycles to each transfer search and four to each lead run, and the second scenario about 23 s to each model run. These additions were not paid for, and the CI run of 5219fe8 took the transfer samples to 337 CPU minutes on a machine that ran the unchanged decision bench about 35% slower than in the run of cff67a7. The CI run of 68e2b97, which also repeats the first sweep step, took 86.3 minutes and 508 CPU minutes, 327 of them in the transfer samples.
    * - E8
      - In the second scenario a delay line of one period less the lead puts td near +320 ps and the code at 63 in every cycle, and with a 22 ps lead window the line must be exact to about 0.1%.
      - serious
-     - One period plus the lead, and a coarse range of three steps (coarse[1:0]) after the starved stage, made of full-swing gates that pass the rising edge only. The search sets the coarse bits at trim 2 and then the fine bits. The trim bench puts the window at 267 to 379 ps (112 ps) at every sign-off point and crossing, with 15 ps kept for path mismatch at each end.
-     - trim rows ``trim_reach_down``, ``trim_reach_up``, ``coarse_monotonic`` and ``coarse_overlap`` at the four supply and temperature points of each corner, the lead bench at 267 and 379 ps, and the datasheet's delay-line tolerance. All met in the CI run of 68e2b97 (trim on the schematic, lead with the core extracted), and at the six crossings on fe3b9fb (``signoff sim tb/crossed.toml``).
+     - One period plus the lead, and a coarse range of three steps (coarse[1:0]) after the starved stage, made of full-swing gates that pass the rising edge only. The search sets the coarse bits at trim 2 and then the fine bits. The window is 258 to 358 ps (100 ps), set from the td left to the end of the range after a search at each end (F5), at least 15 ps at every corner with mismatch and at every crossing.
+     - trim rows ``trim_reach_down``, ``trim_reach_up``, ``coarse_monotonic`` and ``coarse_overlap`` at the four supply and temperature points of each corner, the transfer bench's rows ``lead_range`` and ``lead_room`` at 258 and 358 ps, and the datasheet's delay-line tolerance. The trim rows and the lead bench are met at the six crossings of ``make crossed`` on e695709 (trim on the schematic, lead with the core extracted); the CI figures are in the README.
    * - E9
      - A trim search that reads one cycle per trial sees 3 ps (first scenario) or 4.24 ps (second scenario) of jitter against trim steps of 3.6 to 5.8 ps, and misses the centre by more than 3.5 ps in about one start-up in three.
      - serious
@@ -152,3 +152,48 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - serious
      - The clock path is drawn and the whole circuit is simulated from extracted netlists.
      - the step that draws the clock path (Power row with every block's layout key). Not built yet, and on the pending list.
+   * - F1
+     - The transfer decks' step-control pair compared td at a fixed pin skew and found 0.308 ps against reltol 3e-5 with a 50 ps limit. The sweep is placed from the td that the search measured, and the Code and Agreement rows read code against td in the same waveforms, so an error that only delays the sampling path costs the rows nothing. The control that met the pair costs about 15% more CPU time.
+     - moderate
+     - Each step control is judged on the figures that the rows read (F4).
+     - step-control pairs of the transfer decks on one sample at each of tt, ss_cold and ff_hot, the bench's own control against reltol 3e-5 with a 50 ps limit, judged on the rows' own figures: the Code rows' integer figures equal, and the mean and sigma of a normal fit of code against td, the largest td step and the centre td within 0.3 ps. Recorded in ``doc/design_notes.rst``. The bench's own control (gear, reltol 1e-4, trtol 1, 200 ps) held at all three corners, with its largest move 0.261 ps (the largest td step at ss_cold), and stays. Trap integration, 27% cheaper, held at tt and ff_hot but missed at ss_cold (its search chose another trim, and on the bench's sweep plan the room td moved 0.374 ps), and trtol 7 moved the centre td 0.336 ps at tt. A looser control only between the decisions and the next rising edge cannot be set in ngspice, which reads its tolerances only when an analysis starts.
+   * - F2
+     - The CI run of 68e2b97 took 86.3 minutes and 508 CPU minutes on 8 cores. On 2 cores it cannot end within CI's 120 minutes, and the machines here differ in speed by up to 2.1 times. About 413 of the 508 CPU minutes are whole-circuit cycles of the transfer, lead and power benches.
+     - serious
+     - The cuts of F3, F4 and F8, the longest benches first in the configuration, and fewer power cycles.
+     - CPU time of every bench on one core, and CI's wall time and CPU minutes, in the README's CPU time table: 30.1 minutes and 169.7 CPU minutes on 8 cores in the CI run of f36acf2, inside the budget on that machine, which ran the unchanged benches 2.0 to 3.0 times faster than the machine of the 68e2b97 run; on that machine the same sign-off would take about 340 to 510 CPU minutes, so ``ci_budget`` stays on ``signoff/pending``.
+   * - F3
+     - The cuts that the plan listed cannot reach 200 CPU minutes. At gains of 0.71 to 0.78 the sweep needs 29 steps (88.7 ps of pin skew in steps of at most 3.27 ps), the extracted clock path gets one device a finger (82 instances become about 231 devices), and the only control that met the old pair costs 15% more. That adds up to 430 to 555 CPU minutes.
+     - serious
+     - Parallel fingers are merged and shorted dummies dropped before a bench sees an extraction. The transfer bench judges the lead row with mismatch, so the lead bench leaves CI. The README says that CI needs 8 cores.
+     - CPU time of every bench on one core, and CI's wall time and CPU minutes, in the README's CPU time table, on a sign-off in which every simulated extraction has its parallel fingers merged and its shorted dummies dropped, the q driver is one instance with ng=2, sample 1 of each transfer corner searches at the shortest lead of the window and sample 2 at the longest, the lead bench has left the sign-off configuration for ``make crossed``, and power averages two cycles after one warm-up cycle. The README says that CI needs 8 cores.
+   * - F4
+     - Holding to 0.3 ps the td at which the code crosses each level measures the sweep grid, not the step control. With 2.4 ps steps and a sigma of 6.4 ps, 36 comparators sit where one decision that differs between the two runs moves its level's crossing by 2.4/n ps, and 0.1 to 0.16 ps of td error gives about 1.5 to 2.4 such flips a sweep, so a sound control would fail.
+     - moderate
+     - The Code rows' integer figures must be equal in both runs, and the mean and sigma of a normal fit of code against td, the largest td step and the centre td must agree within 0.3 ps.
+     - the step-control pairs of F1 at tt, ss_cold and ff_hot, recorded in ``doc/design_notes.rst``.
+   * - F5
+     - The bottom of the lead window kept none of the 15 ps meant for path mismatch. At ss, 1.08 V, 85 C the shortest lead ended on coarse 0, trim 1, one or two fine steps (at most 12.6 ps) from the end of the range, while the lead row only asks that the search not end on trim 0 or 31. The trim bench counts the rest of the sampling path as its 9 ps at tt, and drawing adds delay to that path at the slow corners.
+     - serious
+     - After each search the room left in td up to the end of the range is read and held to at least 15 ps at every corner and crossing, with the drawn blocks, and the window and the nominal lead are set from it.
+     - after each search the transfer bench runs one cycle at the end of the range (coarse 0 and trim 0 at the shortest lead, coarse 3 and trim 31 at the longest) and prints ``lead_room_ps``, the td between that cycle and the centre. Row ``lead_room`` of the project's own asks for at least 15 ps at the three corners, and the lead bench gives the same figure at every crossing in ``make crossed``. In the CI run of f36acf2 the smallest room was 37.8 ps (ss_cold sample 1, shortest lead, core extracted), and at the crossings of ``make crossed`` on e695709 22.5 ps (ff, 1.32 V, -40 C, longest lead), with the window at 258 to 358 ps and the nominal lead at 308 ps.
+   * - F6
+     - The stability bench breaks the bias loop at the instance named ``xfollow`` and stops unless it finds exactly one. Magic names extracted devices X0, X1 and so on, one a finger, so once the bias is drawn the bench stops and the locked row ``bias_phase_margin`` fails.
+     - moderate
+     - The bench finds the follower's fingers by their nets (drain vbp, gate sense, source gate), moves the gates of all of them and checks their count.
+     - the step that draws the clock path (step 8), in which the stability bench finds the follower's fingers by their nets, on the extracted bias and in a test on a netlist with split fingers.
+   * - F7
+     - Once the top is drawn, LVS refuses its estimated wire loads, so they leave its netlist, while the models configuration never sees the top's extraction. Transfer, lead and insertion would then run with no wire between each clock's last stage and its tree's root, 15 fF or 60% of the load that the delay buffer's output was sized for, and the q budget keeps only 9 ps of room.
+     - serious
+     - The drawn top's route capacitance stays in the benches' load include, taken from its extraction as the trees' loads are, and insertion and transfer are rerun before the q budget and the lead window are stated again.
+     - the step that draws the macro (step 9), with the insertion, transfer and lead benches on the drawn top's loads.
+   * - F8
+     - The array sees only 0.71 to 0.78 of the skew between the two clocks (the transfer bench's gain), because the two trees run side by side with no shield between them (166 fF of coupling on 654 fF). In a diagnostic run of the extracted core at tt the gain read 0.734, and 1.003 with the coupling capacitors between the trees moved to ground. clk_adc is tapped ahead of the trees and carries the whole jitter, so the TDC resolves the ADC's jitter 1.3 to 1.4 times more coarsely than its offsets in td suggest. The model digitizes the jitter with the offsets in td and so overstates the gain. With the CI run's offsets and noise divided by the gain, it gave 14.9 to 15.1 dB at ss_cold against 16.85 dB, under the 16 dB stretch, and 17.0 to 17.6 dB at tt against 18.9 dB.
+     - serious
+     - A ground shield between the two trees of the pair, so that the array sees nearly the whole skew, with a row of the project's own on the transfer bench's gain at every corner. Until then the model's gain is also given referred to the clocks' skew.
+     - stated now, in that the datasheet and the README say that the Correction figures are read in td at the array, give the share of the clocks' skew that reaches the array (0.71 to 0.78), and give the model's gain referred to the clocks' skew: 17.28 to 17.42 dB at tt, 14.58 to 14.61 dB at ss_cold and 18.53 to 18.94 dB at ff_hot (model, ``make referred`` on the CI run of f36acf2, ``doc/referred_gain.rst``), which misses the 16 dB stretch at ss_cold and stands on ``signoff/pending`` as ``skew_share``. The shield between the trees comes with step 7, with a row ``skew_gain`` of at least 0.95.
+   * - F9
+     - The comparator's sigma still spreads 2.79 times from ff, 1.32 V, -40 C to ss, 1.08 V, 85 C (3.79 and 10.56 ps over 200 samples), more than the Step row's 3 to 12 ps holds with the 11% sampling error of 40 samples. Another fixed-seed draw of 40 read 12.80 ps at ss, 1.08 V, 85 C, over the Step limit, and 11.39 ps at ss_cold.
+     - serious
+     - The spread over process, supply and temperature is narrowed to about 2.4 times, so that the 200-sample sigma lies within 3.6 to 10 ps at every corner and crossing.
+     - step 7, with ``make montecarlo`` at five corners and the step bench at the crossings on other seeds.
