@@ -295,7 +295,7 @@ ngspice reads its tolerances only when an analysis starts, so a looser control o
 | skew | spread over 63 leaves | ss, 1.08 V, 85 C | 0.49 ps | at most 3 ps |
 | startup | settling after the 100 us ramp | ss with bcs | 0.7 us | at most 5 us |
 
-The shortest lead ended on coarse 0, trim 7 at ss, 1.08 V, 85 C, and the longest on coarse 3, trim 25 at ff, 1.32 V, -40 C, which are the two ends of the window. The decision takes at most 1.40 ns at every corner and crossing, so the 2.0 ns target of the design is met everywhere. The 200-sample sigma at the two extreme crossings is in the Monte Carlo section above.
+The shortest lead ended on coarse 0, trim 7 at ss, 1.08 V, 85 C, and the longest on coarse 3, trim 25 at ff, 1.32 V, -40 C, which are the two ends of the window. The window is 100 ps wide, the least that the plan asks for, and its ends keep more than the 15 ps of td meant for path mismatch: 7.5 ps more at the longest lead (ff, 1.32 V, -40 C) and 14.8 ps more at the shortest (ss, 1.08 V, 85 C) at the worst crossings, and 22.8 ps more at the sign-off corners with mismatch (ss_cold sample 1, transfer bench of the CI run of f36acf2). The decision takes at most 1.40 ns at every corner and crossing, so the 2.0 ns target of the design is met everywhere. The 200-sample sigma at the two extreme crossings is in the Monte Carlo section above.
 
 The largest fine step has 2.3% of room at ff with wcs, 85 C, 1.32 V. The trim loads were made a ninth larger so that the fine range of each coarse setting reaches the next one at ss, -40 C, 1.08 V with bcs resistors, which is the overlap row's 9.5 ps, and the two rows pull the fine step in opposite directions (`doc/design_notes.rst`). This thin room is a finding of the design, stated here rather than eased: the fine step spreads 2.3 times over the crossings (3.46 to 7.82 ps) while the overlap needs its longest fine range at the slowest one.
 
