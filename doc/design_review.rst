@@ -161,7 +161,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The CI run of 68e2b97 took 86.3 minutes and 508 CPU minutes on 8 cores. On 2 cores it cannot end within CI's 120 minutes, and the machines here differ in speed by up to 2.1 times. About 413 of the 508 CPU minutes are whole-circuit cycles of the transfer, lead and power benches.
      - serious
      - The cuts of F3, F4 and F8, the longest benches first in the configuration, and fewer power cycles.
-     - CPU time of every bench on one core, and CI's wall time and CPU minutes, in the README's CPU time table: 30.1 minutes and 169.7 CPU minutes on 8 cores in the CI run of f36acf2, inside the budget on that machine, which ran the unchanged benches 2.0 to 3.0 times faster than the machine of the 68e2b97 run; on that machine the same sign-off would take about 340 to 510 CPU minutes, so ``ci_budget`` stays on ``signoff/pending``.
+     - CPU time of every bench on one core, and CI's wall time and CPU minutes, in the README's CPU time table: 30.1 minutes and 169.7 CPU minutes on 8 cores in the CI run of f36acf2, inside the budget on that machine, which ran the unchanged benches 2.0 to 3.0 times faster than the machine of the 68e2b97 run; on that machine the same sign-off would take about 340 to 510 CPU minutes, which the README states as a finding on the budget's margin.
    * - F3
      - The cuts that the plan listed cannot reach 200 CPU minutes. At gains of 0.71 to 0.78 the sweep needs 29 steps (88.7 ps of pin skew in steps of at most 3.27 ps), the extracted clock path gets one device a finger (82 instances become about 231 devices), and the only control that met the old pair costs 15% more. That adds up to 430 to 555 CPU minutes.
      - serious

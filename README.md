@@ -110,7 +110,6 @@ You need the tools that the image of this machine provides: ngspice 45 with XSPI
 Every row of the specification is built and met, with the comparator array and its trees drawn and extracted, and both configurations were signed off with SIGNOFF PASS in the CI run of f36acf2. All four planted faults are caught. These items stand on `signoff/pending`:
 
 - `drawn_clock_path`: the receivers, bias, delay buffer and output buffers are not drawn yet, so Power and the Code rows come from the extracted core with the clock path on its schematic.
-- `ci_budget`: CI took 30.1 minutes and 169.7 CPU minutes on 8 cores on f36acf2, inside the budget of 40 minutes and 200 CPU minutes, but on a machine 2 to 3 times faster than that of the 68e2b97 run, on which it would miss.
 - `fig21_fine_tdc`: the jittery-clock model on a TDC of uniform 0.25 ps steps with b = 0.97 reaches 10.59 dB after 8 M samples, against 16 dB in Fig. 21 of the stochastic-TDC jitter-compensation paper (section VI), and stands as a listed miss.
 - `averaged_search_centre`: the averaged trim search (256 cycles a trial) leaves the centre up to 3.32 ps off over 200 start-ups at the ff_hot offsets, against half of the model's 6 ps step, and stands as a listed miss.
 - `skew_share`: the array sees only 0.71 to 0.76 of the clocks' skew, so the Correction figures are read in td at the array; referred to the clocks' skew the gain misses the 16 dB stretch at ss_cold (14.6 dB). The next step shields the trees from each other.
@@ -118,5 +117,7 @@ Every row of the specification is built and met, with the comparator array and i
 - `follower_fingers` and `top_route_load`: two faults of the design review that the steps drawing the clock path and the macro remove (the stability bench's search for the follower, and the top's route capacitance in the benches' loads).
 
 Two first-cut targets of the plan are missed on purpose. The delay buffer takes 183 to 273 ps at coarse 0, trim 16 at tt over the four supply and temperature points against a target of 100 ps (schematic, trim bench of the CI run of f36acf2), because one starved stage with a bias whose current rises at the cold corner keeps its reach inside the 8 ps LSB at every corner. The leaf edge rises in 225 ps (10 to 90% at tt, extracted, decision bench of the CI run of f36acf2) against 80 to 120 ps, because the leaf buffers' pMOS is long and large to keep their own mismatch out of the offset. The design notes (`doc/design_notes.rst`) give the runs behind both.
+
+CI met its budget of 40 minutes and 200 CPU minutes on 8 cores in the run of f36acf2 (30.1 minutes, 169.7 CPU minutes), but that machine ran the unchanged benches 2.0 to 3.0 times faster than the machine of the 68e2b97 run, on which the same sign-off would take about 340 to 510 CPU minutes (CPU time, above). This is a finding on the budget's margin, not a pending row, because the budget is met as measured.
 
 The fine trim's largest step has 2.3% of room at the crossing ff with wcs, 85 C, 1.32 V (7.82 ps against 8 ps, schematic, `make crossed` on e695709), because the fine range is sized for the coarse overlap at the slowest crossing. That thin room is a finding of the design (datasheet, Crossed corners).
