@@ -110,9 +110,9 @@ You need the tools that the image of this machine provides: ngspice 45 with XSPI
 Every row of the specification is built and met, with the comparator array and its trees drawn and extracted, and both configurations were signed off with SIGNOFF PASS in the CI run of f36acf2. All four planted faults are caught. These items stand on `signoff/pending`:
 
 - `drawn_clock_path`: the receivers, bias, delay buffer and output buffers are not drawn yet, so Power and the Code rows come from the extracted core with the clock path on its schematic.
-- `fig21_fine_tdc`: the jittery-clock model on a TDC of uniform 0.25 ps steps with b = 0.97 reaches 10.59 dB after 8 M samples, against 16 dB in Fig. 21 of the stochastic-TDC jitter-compensation paper (section VI), and stands as a listed miss.
-- `averaged_search_centre`: the averaged trim search (256 cycles a trial) leaves the centre up to 3.32 ps off over 200 start-ups at the ff_hot offsets, against half of the model's 6 ps step, and stands as a listed miss.
-- `skew_share`: the array sees only 0.71 to 0.76 of the clocks' skew, so the Correction figures are read in td at the array; referred to the clocks' skew the gain misses the 16 dB stretch at ss_cold (14.6 dB). The next step shields the trees from each other.
+- `fig21_fine_tdc`: the jittery-clock model on a TDC of uniform 0.25 ps steps with b = 0.97 reaches 10.59 dB after 8 M samples (model, a listed miss of `tests/test_jittery.py` in the CI run of f36acf2), against 16 dB in Fig. 21 of the stochastic-TDC jitter-compensation paper (section VI).
+- `averaged_search_centre`: the averaged trim search (256 cycles a trial) leaves the centre up to 3.32 ps off over 200 start-ups at the ff_hot offsets, against half of the model's 6 ps step (model, a listed miss of `tests/test_jittery.py` in the CI run of f36acf2).
+- `skew_share`: the array sees only 0.71 to 0.76 of the clocks' skew (core extracted, transfer bench of the CI run of f36acf2), so the Correction figures are read in td at the array; referred to the clocks' skew the gain misses the 16 dB stretch at ss_cold (14.6 dB, model, `make referred` on the CI run of f36acf2). The next step shields the trees from each other.
 - `offset_sigma_spread`: the offset sigma changes by a factor of 2.79 between ff, 1.32 V, -40 C and ss, 1.08 V, 85 C, so the design target of 3.6 to 10 ps over 200 samples is missed at the second (10.56 ps, extracted, `make montecarlo` on 36e7f07). The next step narrows it.
 - `follower_fingers` and `top_route_load`: two faults of the design review that the steps drawing the clock path and the macro remove (the stability bench's search for the follower, and the top's route capacitance in the benches' loads).
 
