@@ -42,15 +42,15 @@ The comparators draw their current in spikes, so vddc must be decoupled and rout
 
 | Quantity | Range | Note |
 |---|---|---|
-| supply, vdda = vddc = vddd | 1.08 to 1.32 V |  |
-| temperature | -40 to 85 C |  |
+| supply, vdda = vddc = vddd | 1.08 to 1.32 V | held between trim searches (Trim procedure) |
+| temperature | -40 to 85 C | held between trim searches (Trim procedure) |
 | clock frequency | 100 MHz | the counter closes at 10 ns with 5% derate |
 | lead of clk_in over clk_ref | 258 to 358 ps | 308 ps nominal |
 | td range judged | -30 to +30 ps | at the tree leaves, after trim |
 
 ## Trim procedure
 
-The coarse range and the trim absorb the delay of the sampling path, the lead of clk_in and the systematic part of the comparators' offset, and they must be set at power-up at each operating point. With clk_in applied at its lead and no external skew, you search them for the code nearest 31.5:
+The coarse range and the trim absorb the delay of the sampling path, the lead of clk_in and the systematic part of the comparators' offset, and they must be set at power-up at each operating point. The setting holds only near the supply and temperature at which the search ran. With it held, the delay from the receiver's output to the delay buffer's output, read at half the supply, moves at tt over the supply and temperature range from 183 to 273 ps at coarse 0, trim 16 and from 414 to 627 ps at coarse 3, trim 31, with slopes between the range's ends of up to 0.70 ps/mV and 0.62 ps/C (schematic, trim bench at tt on caa633d, whose circuit is that of f36acf2 and whose trim rows read as in its CI run). You must therefore rerun the search whenever the supply has moved by more than 5 mV or the die temperature by more than 6 C since the last search, and sooner when the supply falls as the temperature rises or the reverse, because their shifts then add: either change moves that delay at coarse 3, trim 31 by the smallest fine step at tt, 3.92 ps (5.6 mV and 6.3 C, rounded down; at coarse 0, trim 16 the same step takes 16 mV or 11 C). With clk_in applied at its lead and no external skew, you search them for the code nearest 31.5:
 
 1. Hold rst_n low for at least one cycle, then release it, and discard the first code.
 2. With the trim at 2, find the coarse bits from the MSB, starting at coarse 2. Set the bit under test, run a trial at that setting, and keep the bit when the mean code of the trial is below 31.5, because a later sampling clock raises the code.
