@@ -198,7 +198,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The spread over process, supply and temperature is narrowed to about 2.4 times, so that the 200-sample sigma lies within 3.6 to 10 ps at every corner and crossing.
      - step 7, with ``make montecarlo`` at five corners and the step bench at the crossings on other seeds.
    * - F10
-     - The Trim procedure bounded no supply or temperature drift after the search, though the held delay moves up to 0.70 ps/mV and 0.62 ps/C at tt.
+     - The Trim procedure bounded no drift after searching, though the held delay moves up to 0.70 ps/mV and 0.62 ps/C at tt.
      - moderate
      - Rerun the search after 5 mV or 6 C.
-     - datasheet, Trim procedure.
+     - Trim procedure; tt trim bench on caa633d.
