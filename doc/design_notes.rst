@@ -126,6 +126,9 @@ Latch tracks beside the outputs
 Wide devices against the rules
    A 0.6 um nMOS at the comparator's nMOS row came 0.28 um from the substrate tap's pSD (pSD.j, 0.30 um), so the wide nMOS are 0.56 um. A latch nMOS of 0.28 um length left 0.19 um of Activ to the next column (Act.b, 0.21 um), so it is 0.26 um long. The leaf net's poly jog was raised to 75 nm above the 0.55 um tails.
 
+Gaps beside wide lines under the rule
+   Each 0.5 um tree wire stood 0.23 um from its 0.4 um shield, and the S leaf's 0.4 um Metal3 strap 0.21 um from the edge of the leaf shield's opening, against the 0.24 um that Mn.e asks beside a line wider than 0.39 um over a run of more than 1 um: 192 places on Metal3 to Metal5 of the core. The kit's deck, which signoff runs, reported none of them. Both gaps are 0.25 um now; the shields moved 20 nm out, which took 24 and 26 fF (3.5 and 3.7%) off the 675 and 695 fF that Magic extracts on the R and S trees and left the 170 fF between the trees as it was.
+
 Whole circuit
 -------------
 

@@ -469,12 +469,16 @@ PAIR_X = (-450, 450)
 PAIR_Y = (-1250, -350)
 TREE_WIDTH = 500
 SHIELD_WIDTH = 400
-SHIELD_OFFSET = 680
+# Metal(n) beside a line wider than 0.39 um keeps 0.24 um over runs above 1 um (Mn.e); the wire's
+# edge is drawn 0.25 um from its shield's
+SHIELD_OFFSET = TREE_WIDTH // 2 + 250 + SHIELD_WIDTH // 2
 LEAF_POINTS = (AXIS + PAIR_X[0], TILE_H // 2 + PAIR_Y[0]), (AXIS + PAIR_X[1], TILE_H // 2 + PAIR_Y[1])
 DRIVER_Y = -12000
 FEED_TAP = 3000   # from the centre line to where each feed leaves its driver's output track
 LEAF_IN_X = LEAF_X + SD + LEAF["xmn"][1] // 2
-SHIELD_HOLE = (LEAF_IN_X - 410, 2590, LEAF_IN_X + 410, 4310)
+# The opening leaves 0.25 um (Mn.e) between the wide shield and the 0.4 um Metal3 strap that the S
+# leaf's input rises on through it
+SHIELD_HOLE = (LEAF_IN_X - 450, 2590, LEAF_IN_X + 450, 4310)
 SHIELD_END = COLUMN_X + COLUMN_PITCH + SD + 130 + 250
 SHIELD_TIE = LEAF_WELL + 900
 
