@@ -211,6 +211,8 @@ The spectra are those of the last 2^20 samples of tt sample 1, before and after 
 
 The comparator array and its two H-trees are drawn by one script, `layout/hopjit_layout.py`, which writes GDS to `build/gds/` with gdstk. Device sizes are read from the block netlists, so a resized device moves the layout with it. `signoff/hopjit_core.toml` checks the drawn cells and the core with KLayout's DRC deck, Magic's extraction and netgen's LVS, and simulates the Skew row on the extracted core.
 
+The kit's deck does not report the wider spaces that its rules M1.e and Mn.e ask beside a wide line over a run of more than 1 um (0.22 um beside Metal1 wider than 0.3 um, 0.24 um beside Metal2 to Metal5 wider than 0.39 um): it measures each layer's separation from its own wide part, and two 0.5 um lines on Metal3 and Metal4 drawn 0.22 um apart as a test pass it. signoff runs that deck, so CI does not check these two rules. The script draws the gaps that they govern at 0.25 um: each tree wire to its shield, and the leaf shield's opening to the S leaf's Metal3 strap. Every other gap beside a wide line, over a run of more than 1 um, is 0.3 um or more (a KLayout space check written to the rules' text, run once on the core of f19386d; it is not part of CI).
+
 | cell | size | contents |
 |---|---|---|
 | hopjit_tcmp | 177.6 um2 | comparator, 26 devices in two mirrored halves, the q driver split across the axis |
@@ -228,7 +230,7 @@ These measures keep the two clocks matched:
 
 - Every tile is the same cell, placed by translation only, so each comparator has the same neighbours on the same sides.
 - Within a tile the S half of the comparator and its leaf net are the mirror image of the R half. The tracks that cross the comparator's axis are ordered so that each net's mirror net lies as far from the middle track on the other side.
-- The two trees are drawn as a pair on Metal4 (horizontal) and Metal5 (vertical), the S tree being the R tree moved by 0.9 um in x and y, with grounded shields outside the pair.
+- The two trees are drawn as a pair on Metal4 (horizontal) and Metal5 (vertical), the S tree being the R tree moved by 0.9 um in x and y, with grounded shields outside the pair, 0.25 um from the wires.
 - A grounded Metal3 plate covers each leaf net, so no tree wire or q route couples to a leaf net, and a grounded Metal1 line on every tile boundary keeps a leaf net from coupling to its neighbour's.
 - Dummy leaf-buffer devices stand at both ends of every row, and the q routes run in a band above each row's rails, away from the leaf nets.
 
