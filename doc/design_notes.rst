@@ -290,3 +290,6 @@ Where the whole circuit spends its time
 
 Run of f36acf2
    CI took 30.1 minutes and 169.7 CPU minutes (user 168.2, system 1.5) on 8 cores, 135 of them in the six transfer samples (1205 to 1522 s each by their own count). The cuts made for the budget of 40 minutes and 200 CPU minutes were these. The lead bench left CI for ``make crossed``, which saved its 79 CPU minutes of the 68e2b97 run, and power averages two cycles after one warm-up cycle in place of nine cycles (428 s in that run, 60 s in this one). Every simulated extraction has its parallel fingers merged and its shorted dummies dropped (the core from 1988 to 1806 devices), which took about 7% off the skew bench. Trap integration and trtol 7 on the transfer decks would have saved 27% and 40% of those runs, and were not kept because they missed the step-control pair (Transfer step control judged on the rows' own figures). This machine ran the benches that did not change since the run of 68e2b97 2.0 times (flow, 297 against 148 s) to 3.0 times (stability, 29 to 39 against 11 to 12 s) faster, so most of the fall from 508 to 170 CPU minutes is the machine's, and on the machine of the 68e2b97 run this sign-off would take about 340 to 510 CPU minutes.
+
+Run of b69ee06
+   CI took 35.4 minutes and 196.8 CPU minutes (user 195.1, system 1.7) on 8 cores, on the circuit and decks of f36acf2, 157.4 of them in the six transfer samples (1383 to 1803 s each by the run folders' file times).

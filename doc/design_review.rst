@@ -191,7 +191,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The array sees only 0.71 to 0.78 of the skew between the two clocks (the transfer bench's gain), because the two trees run side by side with no shield between them (166 fF of coupling on 654 fF). In a diagnostic run of the extracted core at tt the gain read 0.734, and 1.003 with the coupling capacitors between the trees moved to ground. clk_adc is tapped ahead of the trees and carries the whole jitter, so the TDC resolves the ADC's jitter 1.3 to 1.4 times more coarsely than its offsets in td suggest. The model digitizes the jitter with the offsets in td and so overstates the gain. With the CI run's offsets and noise divided by the gain, it gave 14.9 to 15.1 dB at ss_cold against 16.85 dB, under the 16 dB stretch, and 17.0 to 17.6 dB at tt against 18.9 dB.
      - serious
      - A ground shield between the two trees of the pair, so that the array sees nearly the whole skew, with a row of the project's own on the transfer bench's gain at every corner. Until then the model's gain is also given referred to the clocks' skew.
-     - stated now, in that the datasheet and the README say that the Correction figures are read in td at the array, give the share of the clocks' skew that reaches the array (0.71 to 0.78), and give the model's gain referred to the clocks' skew: 17.28 to 17.42 dB at tt, 14.58 to 14.61 dB at ss_cold and 18.53 to 18.94 dB at ff_hot (model, ``make referred`` on the CI run of f36acf2, ``doc/referred_gain.rst``), which misses the 16 dB stretch at ss_cold and stands on ``signoff/pending`` as ``skew_share``. The shield between the trees comes with step 7, with a row ``skew_gain`` of at least 0.95.
+     - stated now, in that the datasheet and the README say that the Correction figures are read in td at the array, give the share of the clocks' skew that reaches the array (0.70 to 0.78), and give the model's gain referred to the clocks' skew: 17.22 to 17.34 dB at tt, 14.52 to 14.55 dB at ss_cold and 18.48 to 18.92 dB at ff_hot (model, ``make referred`` on the CI run of df8943c, ``doc/referred_gain.rst``), which misses the 16 dB stretch at ss_cold and stands on ``signoff/pending`` as ``skew_share``. The shield between the trees comes with step 7, with a row ``skew_gain`` of at least 0.95.
    * - F9
      - The comparator's sigma still spreads 2.79 times from ff, 1.32 V, -40 C to ss, 1.08 V, 85 C (3.79 and 10.56 ps over 200 samples), more than the Step row's 3 to 12 ps holds with the 11% sampling error of 40 samples. Another fixed-seed draw of 40 read 12.80 ps at ss, 1.08 V, 85 C, over the Step limit, and 11.39 ps at ss_cold.
      - serious

@@ -21,10 +21,10 @@ COUNTED = 63
 SEARCH_CYCLES = 10
 LEAVES = 64
 
-# The coupled tree pair passes 0.71 to 0.78 of a pin skew to the array. The sweep is placed from
-# the td that the search left at zero pin skew, so that the lower gain still carries td 1.5 ps past
-# both ends of +-30 ps, which covers the 0.45 ps scatter of each reading. Steps of 3.2 ps stay under
-# 3 ps at the array at the higher gain.
+# The coupled tree pair passes 0.70 to 0.78 of a pin skew to the array. The sweep is placed from
+# the td that the search left at zero pin skew, so that a gain of 0.71 carries td 1.5 ps past both
+# ends of +-30 ps in 29 steps; a gain of 0.70 still carries it 0.9 ps past, twice the 0.45 ps
+# scatter of each reading. Steps of 3.2 ps stay under 3 ps at the array at the higher gain.
 GAIN_MIN = 0.71
 GAIN_MAX = 0.78
 READING_SCATTER_PS = 0.45

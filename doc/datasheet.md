@@ -112,7 +112,7 @@ The gain lies 0.19 to 0.34 dB under equation 43's prediction and 0.26 to 0.43 dB
 
 ## Performance
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit f36acf2 (2026-12-21), with fixed seeds throughout, in which both configurations ended with SIGNOFF PASS. The view column says what was simulated:
+The figures below come from one run of `.ci/run` on a fresh clone of commit df8943c (2026-12-24), with fixed seeds throughout, in which both configurations ended with SIGNOFF PASS. The view column says what was simulated:
 
 - *extracted* is the drawn comparator, leaf buffers and core, with Magic's capacitance and the trees' drawn resistance,
 - *core extracted* is the whole circuit with the extracted core and the clock path (receivers, bias, delay buffer, output buffers) on its schematic, because the clock path is not drawn,
@@ -120,25 +120,25 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit f36a
 - *model* is the Python model, built from a 40-sample run of the extracted comparator at the same corner and from its noise estimate,
 - *RTL* and *routed* are the counter's logic simulation and its placed and routed standard cells.
 
-td is read at the tree leaves ahead of the leaf buffers, where no comparator's kick reaches, and averaged over the 64 leaf pairs. The transfer bench runs the trim search in one transient and the sweep in a second, with the trim held at the code the search found. The coupled tree pair passes only 0.71 to 0.78 of a pin skew to the array (0.713 to 0.761 in this run), so the pin skews are placed from the td that the search left at zero pin skew, in 3.2 ps steps, until a gain of 0.71 carries td 1.5 ps past both ends of plus and minus 30 ps (29 steps for any centre within plus and minus 30 ps). The sweep runs its first step twice and judges the second, because the first cycle after the operating point came up to 5.8 ps late (`doc/design_notes.rst`), and ends on one cycle at the end of the range that the lead room is read from (Trim procedure). The bench judges the steps whose td lies within plus and minus 30 ps, and fails when td does not reach past both ends or a step between them exceeds 3 ps. Two numbers in a cell are the two mismatch samples.
+td is read at the tree leaves ahead of the leaf buffers, where no comparator's kick reaches, and averaged over the 64 leaf pairs. The transfer bench runs the trim search in one transient and the sweep in a second, with the trim held at the code the search found. The coupled tree pair passes only 0.70 to 0.78 of a pin skew to the array (0.707 to 0.755 in this run), so the pin skews are placed from the td that the search left at zero pin skew, in 3.2 ps steps, until a gain of 0.71 carries td 1.5 ps past both ends of plus and minus 30 ps (29 steps for any centre within plus and minus 30 ps). A gain of 0.70 still carries it 0.9 ps past, twice the 0.45 ps scatter of a reading. The sweep runs its first step twice and judges the second, because the first cycle after the operating point came up to 5.8 ps late (`doc/design_notes.rst`), and ends on one cycle at the end of the range that the lead room is read from (Trim procedure). The bench judges the steps whose td lies within plus and minus 30 ps, and fails when td does not reach past both ends or a step between them exceeds 3 ps. Two numbers in a cell are the two mismatch samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
 | Code: codes spanned over td of +-30 ps | at least 45 | 63, 63 | 63, 63 | 63, 63 | core extracted |
-| td judged, first to last step within +-30 ps | | -28.4 to 28.6, -28.5 to 28.2 ps | -29.3 to 29.9, -29.7 to 28.4 ps | -29.1 to 29.5, -29.2 to 29.4 ps | core extracted |
-| largest td step within +-30 ps | at most 3 ps | 2.57, 2.55 ps | 2.58, 2.61 ps | 2.57, 2.61 ps | core extracted |
+| td judged, first to last step within +-30 ps | | -28.3 to 28.1, -28.0 to 28.3 ps | -29.2 to 29.3, -29.6 to 27.7 ps | -28.9 to 29.2, -29.1 to 29.1 ps | core extracted |
+| largest td step within +-30 ps | at most 3 ps | 2.51, 2.49 ps | 2.44, 2.69 ps | 2.68, 2.59 ps | core extracted |
 | Code: steps at which the code falls | 0 | 0, 0 | 0, 0 | 0, 0 | core extracted |
 | Step: time-offset sigma, 40 samples | 3 to 12 ps | 6.10 ps | 9.43 ps | 4.71 ps | extracted |
-| Skew: spread of the arrival difference over 63 leaves | at most 3 ps | 0.331 ps | 0.419 ps | 0.282 ps | extracted |
+| Skew: spread of the arrival difference over 63 leaves | at most 3 ps | 0.332 ps | 0.415 ps | 0.283 ps | extracted |
 | Decision: settling after the later edge at 5 ps from the offset | at most 2.5 ns | 0.75 ns | 1.40 ns | 0.52 ns | extracted |
-| Power of the four blocks at 100 MHz | at most 4 mW | 0.792 mW |  |  | core extracted |
+| Power of the four blocks at 100 MHz | at most 4 mW | 0.786 mW |  |  | core extracted |
 | Start-up of the bias after a supply ramp | at most 5 us | 0 us | 0 us | 0 us | schematic |
 | Bias loop phase margin at the follower's gate | at least 45 degrees | 83.4 | 80.0 | 92.0 | schematic |
 | Correction: SNR gain after 8 M samples | at least 10 dB (16 dB stretch) | 18.74, 19.35 dB | 16.97, 17.08 dB | 19.12, 20.35 dB | model |
 | Correction ceiling: a table of exact conditional means | | 18.85, 19.44 dB | 17.02, 17.12 dB | 19.19, 20.43 dB | model |
-| Correction referred to the clocks' skew (`make referred`, `doc/referred_gain.rst`) | | 17.28, 17.42 dB | 14.61, 14.58 dB | 18.53, 18.94 dB | model |
-| Transfer: gain from pin skew to td at the array (`skew_gain`) | | 0.741, 0.735 | 0.713, 0.724 | 0.761, 0.760 | core extracted |
-| Agreement: model span between codes 16 and 47 against the transistors' | within 30%, mean of two samples | 11.66% (8.58, 14.73) | | | model against core extracted |
+| Correction referred to the clocks' skew (`make referred`, `doc/referred_gain.rst`) | | 17.22, 17.34 dB | 14.55, 14.52 dB | 18.48, 18.92 dB | model |
+| Transfer: gain from pin skew to td at the array (`skew_gain`) | | 0.733, 0.728 | 0.707, 0.717 | 0.755, 0.754 | core extracted |
+| Agreement: model span between codes 16 and 47 against the transistors' | within 30%, mean of two samples | 15.96% (17.46, 14.46) | | | model against core extracted |
 | Counter: codes that differ from the reference count | 0 | 0 | | | RTL |
 | Counter: vectors compared | at least 10,000 | 10,645 | | | RTL |
 | Counter: output bits unknown after reset | 0 | 0 | | | RTL |
@@ -147,7 +147,7 @@ td is read at the tree leaves ahead of the leaf buffers, where no comparator's k
 | Counter: setup and hold slack, fast Liberty corner | not negative | 1.662, 0.266 ns | | | routed |
 | Counter: detailed-routing violations | 0 | 0 | | | routed |
 
-The Correction figures are read in td at the array. The two trees run side by side with no shield between them, so the array sees only 0.71 to 0.76 of the skew between the clock pins (`skew_gain`, transfer bench of the CI run of f36acf2, core extracted). clk_adc is tapped ahead of the trees and carries the clock's whole jitter, so the TDC resolves that jitter 1.3 to 1.4 times more coarsely than its offsets in td say. Referred to the clocks' skew, by dividing each sample's offsets and noise by its own gain and rerunning the model with the same seed, the SNR gain is 17.28 and 17.42 dB at tt, 14.61 and 14.58 dB at ss_cold and 18.53 and 18.94 dB at ff_hot (model, `make referred` on the model and transfer runs of the same CI run, `doc/referred_gain.rst`). It meets the 10 dB limit at every corner, and misses the 16 dB stretch at ss_cold by 1.4 dB. The next step shields the trees from each other so that the array sees the whole skew.
+The Correction figures are read in td at the array. The two trees run side by side with no shield between them, so the array sees only 0.71 to 0.76 of the skew between the clock pins (`skew_gain`, transfer bench of the CI run of df8943c, core extracted). clk_adc is tapped ahead of the trees and carries the clock's whole jitter, so the TDC resolves that jitter 1.3 to 1.4 times more coarsely than its offsets in td say. Referred to the clocks' skew, by dividing each sample's offsets and noise by its own gain and rerunning the model with the same seed, the SNR gain is 17.22 and 17.34 dB at tt, 14.55 and 14.52 dB at ss_cold and 18.48 and 18.92 dB at ff_hot (model, `make referred` on the model and transfer runs of the same CI run, `doc/referred_gain.rst`). It meets the 10 dB limit at every corner, and misses the 16 dB stretch at ss_cold by 1.5 dB. The next step shields the trees from each other so that the array sees the whole skew.
 
 Read in td at the array, the Correction stretch of 16 dB is met at every corner, and each gain lies within 0.11 dB of its ceiling, the gain of a table of exact conditional means over the same record. The model starts from the td that an averaged trim search leaves (Trim procedure), not from an exact centre, and a centre error near -2.7 ps costs about 0.6 to 1.2 dB against the exact centre of the previous runs. The stretch row gates nothing. The model's other figures are these.
 
@@ -174,12 +174,12 @@ The project's own rows hold the cases of the design review and the delay buffer'
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
 | coarse setting and trim chosen by the search, sample 1 at the shortest lead (258 ps), sample 2 at the longest (358 ps) | | 1/8, 2/14 | 0/11, 1/9 | 2/4, 3/12 | core extracted |
-| code at zero external skew after the search | | 32, 31 | 31, 36 | 31, 33 | core extracted |
-| td at zero external skew after the search | | -3.37, -3.00 ps | -5.77, -3.81 ps | -2.38, -2.07 ps | core extracted |
+| code at zero external skew after the search | | 31, 29 | 31, 33 | 31, 32 | core extracted |
+| td at zero external skew after the search | | -3.63, -3.46 ps | -6.10, -4.14 ps | -2.58, -2.26 ps | core extracted |
 | searches ending on trim 0 or 31 more than 8 codes from the centre (`lead_range`) | 0 | 0, 0 | 0, 0 | 0, 0 | core extracted |
-| td from the cycle at the end of the range beyond the search's setting to the search's centre (`lead_room`) | at least 15 ps | 84.4, 117.5 ps | 37.8, 266.2 ps | 99.4, 89.1 ps | core extracted |
-| kick: change of the leaf-buffer pair delay over the judged sweep | | 5.8, 5.7 ps | 5.6, 5.4 ps | 10.1, 10.0 ps | core extracted |
-| latest comparator clock input after clk_cnt's tap, over the judged sweep | | 0.485, 0.484 ns | 0.691, 0.689 ns | 0.399, 0.401 ns | core extracted |
+| td from the cycle at the end of the range beyond the search's setting to the search's centre (`lead_room`) | at least 15 ps | 83.8, 116.8 ps | 37.6, 266.6 ps | 99.1, 88.4 ps | core extracted |
+| kick: change of the leaf-buffer pair delay over the judged sweep | | 6.0, 6.0 ps | 6.0, 5.9 ps | 10.2, 10.2 ps | core extracted |
+| latest comparator clock input after clk_cnt's tap, over the judged sweep | | 0.478, 0.477 ns | 0.680, 0.678 ns | 0.393, 0.395 ns | core extracted |
 | largest fine trim step | at most 8 ps | 6.27 ps | 6.14 ps | 6.46 ps | schematic |
 | smallest fine trim step | at least 0.5 ps | 3.92 ps | 4.04 ps | 4.05 ps | schematic |
 | delay at coarse 0, trim 0 below the shortest lead's, less 15 ps | at least 0 | 56.0 ps | 28.6 ps | 74.1 ps | schematic |
@@ -193,7 +193,7 @@ The project's own rows hold the cases of the design review and the delay buffer'
 
 ## Plots
 
-Each plot is drawn by a committed script from the run folders of a CI run (`make plots`). `scripts/plot_model.py` draws the offsets, the spectra and the two scenarios' convergence from the model bench's `model.npz` files, and `scripts/plot_transfer.py` the transfer curve at the top of this page from the transfer logs, both of the CI run of f36acf2. The convergence plot is drawn by `scripts/convergence.py` from its own model run (`make convergence`).
+Each plot is drawn by a committed script from the run folders of a CI run (`make plots`). `scripts/plot_model.py` draws the offsets, the spectra and the two scenarios' convergence from the model bench's `model.npz` files, and `scripts/plot_transfer.py` the transfer curve at the top of this page from the transfer logs, both of the CI run of df8943c. The convergence plot is drawn by `scripts/convergence.py` from its own model run (`make convergence`).
 
 The histogram gives the 40 offsets of one loaded comparator (sample 1 of each corner), from which the model draws its 63 comparators.
 
@@ -277,7 +277,7 @@ ngspice reads its tolerances only when an analysis starts, so a looser control o
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest bench and the lead bench, outside CI, at the crossings that the specification's supply and temperature ranges allow, and at each MOS corner against the opposite resistor and capacitor corner. `doc/crossed_corners.rst` holds the table of its run on commit e695709 (2026-12-21), with the drawn cells and core extracted and the clock path on its schematic. Every row is met at every crossing. The trim rows sweep both temperatures and both supplies at each crossing, 24 points in all. The lead bench runs the trim search on the whole circuit without mismatch, at the shortest lead of the window (258 ps) and at the longest (358 ps), and after each search one cycle at the end of the range beyond it (coarse 0, trim 0 at the shortest lead, coarse 3, trim 31 at the longest), and reads the td between that cycle and the search's centre. The figures with the least room are these:
+`make crossed` runs each block's shortest bench and the lead bench, outside CI, at the crossings that the specification's supply and temperature ranges allow, and at each MOS corner against the opposite resistor and capacitor corner. `doc/crossed_corners.rst` holds the table of its run on commit e695709 (2026-12-21), with the drawn cells and core extracted and the clock path on its schematic. The core of e695709 had each tree wire 0.23 um from its shield and the S leaf's strap 0.21 um from its shield, against 0.25 um now; the crossings were not rerun on the present core, on which the Skew row and the lead room at the sign-off corners moved by less than 1 ps (the CI runs of f36acf2 and df8943c). Every row is met at every crossing. The trim rows sweep both temperatures and both supplies at each crossing, 24 points in all. The lead bench runs the trim search on the whole circuit without mismatch, at the shortest lead of the window (258 ps) and at the longest (358 ps), and after each search one cycle at the end of the range beyond it (coarse 0, trim 0 at the shortest lead, coarse 3, trim 31 at the longest), and reads the td between that cycle and the search's centre. The figures with the least room are these:
 
 | bench | row | worst crossing | figure | limit |
 |---|---|---|---|---|
@@ -297,7 +297,7 @@ ngspice reads its tolerances only when an analysis starts, so a looser control o
 | skew | spread over 63 leaves | ss, 1.08 V, 85 C | 0.49 ps | at most 3 ps |
 | startup | settling after the 100 us ramp | ss with bcs | 0.7 us | at most 5 us |
 
-The shortest lead ended on coarse 0, trim 7 at ss, 1.08 V, 85 C, and the longest on coarse 3, trim 25 at ff, 1.32 V, -40 C, which are the two ends of the window. The window is 100 ps wide, the least that the plan asks for, and its ends keep more than the 15 ps of td meant for path mismatch: 7.5 ps more at the longest lead (ff, 1.32 V, -40 C) and 14.8 ps more at the shortest (ss, 1.08 V, 85 C) at the worst crossings, and 22.8 ps more at the sign-off corners with mismatch (ss_cold sample 1, transfer bench of the CI run of f36acf2). The decision takes at most 1.40 ns at every corner and crossing, so the 2.0 ns target of the design is met everywhere. The 200-sample sigma at the two extreme crossings is in the Monte Carlo section above.
+The shortest lead ended on coarse 0, trim 7 at ss, 1.08 V, 85 C, and the longest on coarse 3, trim 25 at ff, 1.32 V, -40 C, which are the two ends of the window. The window is 100 ps wide, the least that the plan asks for, and its ends keep more than the 15 ps of td meant for path mismatch: 7.5 ps more at the longest lead (ff, 1.32 V, -40 C) and 14.8 ps more at the shortest (ss, 1.08 V, 85 C) at the worst crossings, and 22.6 ps more at the sign-off corners with mismatch (ss_cold sample 1, transfer bench of the CI run of df8943c). The decision takes at most 1.40 ns at every corner and crossing, so the 2.0 ns target of the design is met everywhere. The 200-sample sigma at the two extreme crossings is in the Monte Carlo section above.
 
 The largest fine step has 2.3% of room at ff with wcs, 85 C, 1.32 V. The trim loads were made a ninth larger so that the fine range of each coarse setting reaches the next one at ss, -40 C, 1.08 V with bcs resistors, which is the overlap row's 9.5 ps, and the two rows pull the fine step in opposite directions (`doc/design_notes.rst`). This thin room is a finding of the design, stated here rather than eased: the fine step spreads 2.3 times over the crossings (3.46 to 7.82 ps) while the overlap needs its longest fine range at the slowest one.
 
@@ -309,7 +309,7 @@ Four planted faults, each a patch applied to a copy of the project, must make th
 
 | Fault | Slip | Row that catches it | Figure under the fault |
 |---|---|---|---|
-| leaf_net_jog | a 3 um jog on one tile's sampling leaf net | Skew, drawn core | 12.1 to 17.3 ps over the corners |
+| leaf_net_jog | a 3 um jog on one tile's sampling leaf net | Skew, drawn core | 12.0 to 17.1 ps over the corners |
 | precharge_own_leaf | each comparator side precharged through its own leaf only | hold errors of the decision bench | 2 lost decisions at ff_hot |
 | tails_minimum_size | both comparator tails drawn at 0.15/0.13 um | offset sigma of the model bench's 40-sample run at ss_cold (`model_offset_sigma`, 3 to 12 ps) | 12.39 and 17.56 ps in the two samples |
 | popcount_dropped_leaf | one decision dropped from the counter's adder tree | Counter bench failures | 5348 of 10,645 codes wrong |
