@@ -469,16 +469,18 @@ PAIR_X = (-450, 450)
 PAIR_Y = (-1250, -350)
 TREE_WIDTH = 500
 SHIELD_WIDTH = 400
-# Metal(n) beside a line wider than 0.39 um keeps 0.24 um over runs above 1 um (Mn.e); the wire's
-# edge is drawn 0.25 um from its shield's
-SHIELD_OFFSET = TREE_WIDTH // 2 + 250 + SHIELD_WIDTH // 2
+# Metal(n) beside a line wider than 0.39 um keeps 0.24 um over runs above 1 um (Mn.e); such gaps are
+# drawn 0.25 um
+WIDE_GAP = 250
+SHIELD_OFFSET = TREE_WIDTH // 2 + WIDE_GAP + SHIELD_WIDTH // 2
 LEAF_POINTS = (AXIS + PAIR_X[0], TILE_H // 2 + PAIR_Y[0]), (AXIS + PAIR_X[1], TILE_H // 2 + PAIR_Y[1])
 DRIVER_Y = -12000
 FEED_TAP = 3000   # from the centre line to where each feed leaves its driver's output track
 LEAF_IN_X = LEAF_X + SD + LEAF["xmn"][1] // 2
-# The opening leaves 0.25 um (Mn.e) between the wide shield and the 0.4 um Metal3 strap that the S
-# leaf's input rises on through it
-SHIELD_HOLE = (LEAF_IN_X - 450, 2590, LEAF_IN_X + 450, 4310)
+# The S leaf's input rises through the leaf shield's opening on a 0.4 um Metal3 strap, WIDE_GAP
+# from the wide shield
+LEAF_STRAP = 400
+SHIELD_HOLE = (LEAF_IN_X - LEAF_STRAP // 2 - WIDE_GAP, 2590, LEAF_IN_X + LEAF_STRAP // 2 + WIDE_GAP, 4310)
 SHIELD_END = COLUMN_X + COLUMN_PITCH + SD + 130 + 250
 SHIELD_TIE = LEAF_WELL + 900
 
@@ -515,7 +517,7 @@ def tile(comparator_body, leaf_body):
     rect(cell, METAL4, s_x - 250, s_y - 250, TILE_W - LEAF_IN_X + 250, s_y + 250)
     rect(cell, VIA4, s_x - 95, s_y - 95, s_x + 95, s_y + 95)
     via_stack(cell, TILE_W - LEAF_IN_X, LEAF_IN_Y, 1, 3)
-    rect(cell, METAL3, TILE_W - LEAF_IN_X - 200, LEAF_IN_Y, TILE_W - LEAF_IN_X + 200, s_y)
+    rect(cell, METAL3, TILE_W - LEAF_IN_X - LEAF_STRAP // 2, LEAF_IN_Y, TILE_W - LEAF_IN_X + LEAF_STRAP // 2, s_y)
     via_stack(cell, TILE_W - LEAF_IN_X, s_y, 3, 4)
     return cell
 

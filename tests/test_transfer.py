@@ -172,10 +172,10 @@ def test_sweep_keeps_its_margin_for_every_centre_in_the_range():
 def test_sweep_reaches_past_the_range_at_a_gain_of_0_70():
     # the tree pair passes down to about 0.70 of a pin skew, below GAIN_MIN; the 29 steps still reach
     # 0.9 ps past both ends, twice the scatter of a reading
+    assert 0.9 >= 2 * transfer.READING_SCATTER_PS
     for centre_ps in np.linspace(-30, 30, 601):
         td = sweep_at_the_array(transfer.sweep_skews(centre_ps), centre_ps, 0.70)
         assert td[0] <= -30.9 and td[-1] >= 30.9
-        assert 0.9 >= 2 * transfer.READING_SCATTER_PS
 
 
 def test_sweep_costs_no_more_cycles_than_the_fixed_one():
